@@ -7,6 +7,8 @@ bias_check
 .param vdd=3.3 vddd=1.2 mode=1
 .include corner.spice
 .include cells/bias.spice
+.csparam mode={mode}
+.csparam vdd={vdd}
 
 * Gear integration because trapezoidal integration rings point to point
 * on the mirror nodes and corrupts the averaged currents.
@@ -42,6 +44,7 @@ xcr   vddc  vref1 vddc vddc sg13_hv_pmos w=6u l=0.5u ng=2
 
 .control
 set num_threads=1
+echo "resolved mode=$&mode vdd=$&vdd"
 save all @n.x1.xnbn.nsg13_hv_nmos[ids] @n.x1.xpbp.nsg13_hv_pmos[ids]
 save @n.x1.xnbnf.nsg13_hv_nmos[ids] @n.x1.xprep.nsg13_hv_pmos[ids]
 tran 0.25n 20u 0 0.5n

@@ -3,17 +3,20 @@ dda_loop
 * dda_loop.sp  Closed output CM loop with a stand-in output stage
 * ======================================================================
 
-.include corner.spice
-.include cells/dda.spice
-
-.param mode=0
+.param mode=0 vdd=3.3 vddd=1.2
 .param vcm=1.8
 .param itail=2u
 .param demand={5u + 10u*mode}
 .param fsig=100k
 .param vodpk=0.8
 .param gdrive=1m
+
+* corner and overrides after the defaults, so that they win
+.include corner.spice
+.include cells/dda.spice
 .csparam fsig={fsig}
+.csparam mode={mode}
+.csparam vdd={vdd}
 
 * ----------------------------------------------------------------------
 * Supplies and bias
@@ -47,6 +50,7 @@ x1      VDD   VSS   OUTP  OUTN  OUTP  OUTN  VCM  VBNF  dda
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+echo "resolved mode=$&mode vdd=$&vdd"
 
 * ----------------------------------------------------------------------
 * DC error

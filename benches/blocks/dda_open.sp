@@ -3,16 +3,19 @@ dda_open
 * dda_open.sp  Open DDA transfer and Vod^2 sweeps
 * ======================================================================
 
-.include corner.spice
-.include cells/dda.spice
-
-.param mode=0
+.param mode=0 vdd=3.3 vddd=1.2
 .param vcm=1.8
 .param itail=2u
 * sink of dda_loop plus its 2 Mohm load at 1.8 V
 .param icorr={6u + 10u*mode}
+
+* corner and overrides after the defaults, so that they win
+.include corner.spice
+.include cells/dda.spice
 .csparam itail={itail}
 .csparam icorr={icorr}
+.csparam mode={mode}
+.csparam vdd={vdd}
 
 * ----------------------------------------------------------------------
 * Supplies and bias
@@ -42,6 +45,7 @@ x1      VDD   VSS   OUTP  OUTN  OUTP  OUTN  VCM  VBNF  dda
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+echo "resolved mode=$&mode vdd=$&vdd"
 
 * closed-loop DR voltage for the correction demand
 dc vdr 0.8 3.3 0.005
