@@ -7,6 +7,7 @@ lardiff closed-loop response from the source to Vod
 .param mode=1 vdd=3.3 vddd=1.2
 .param vcmv=1.8
 .include cells/lardiff.spice
+.include cells/core.spice
 
 vdd    vdd    0     {vdd}
 vddd   vddd   0     {vddd}

@@ -6,6 +6,7 @@ lardiff loop gains of the differential, output common-mode and first-stage commo
 
 .param mode=1 vdd=3.3 vddd=1.2
 .param vcmv=1.8
+.include cells/core.spice
 
 * ----------------------------------------------------------------------
 * Supplies, references, drive and load as in every bench
@@ -29,18 +30,20 @@ xcl2   outn   0     cap_cmim w=36.5u l=36.5u
 * The top cell's blocks, wired as in lardiff, with probes in the loops
 * ----------------------------------------------------------------------
 * Each loop is opened by a 0 V source in series and a 0 A source in shunt,
-* which leave the operating point and every load in place.
-xbias  vdd 0 vddd iref mode vbn vbp vbnf vref1 bias
+* which leave the operating point and every load in place. The core's
+* outputs are yp and yn, its DDA sense pins senp and senn, and its
+* first-stage CMFB drives loadg into the load gates at lgo.
+xbias  vdd 0 vddd iref mode vbn vbnc vbp vbnf vbns vref1 bias
 xfb    inp inn sump sumn outp outn 0 fbnet
-xota   vdd 0 sump sumn x1p x1n yp yn loadg vbn vbp vbnf ota
-xcm1   vdd 0 sx1p sx1n vref1 loadg vbn cmfb1
-xdda   vdd 0 outp outn senp senn vcm vbnf dda
+xcore  vdd 0 sump sumn yp yn senp senn loadg lgo vcm vbn vbnc vbp vbnf vbns vref1 core
 xw1    vbn   0   cparasitic c=40f
 xw2    vbp   vdd cparasitic c=40f
 xw3    vbnf  0   cparasitic c=40f
 xw4    vref1 0   cparasitic c=20f
 xw5    outp  0   cparasitic c=50f
 xw6    outn  0   cparasitic c=50f
+xw7    vbnc  0   cparasitic c=40f
+xw8    vbns  0   cparasitic c=40f
 
 * differential loop, opened at the OTA outputs
 vdmp   yp    outp   dc 0 ac 0
@@ -52,11 +55,10 @@ vcmp   outp  senp   dc 0 ac 0
 vcmn   outn  senn   dc 0 ac 0
 icmp   0     senp   dc 0 ac 0
 icmn   0     senn   dc 0 ac 0
-* first-stage common-mode loop, opened at the CMFB1 sense inputs
-vc1p   x1p   sx1p   dc 0 ac 0
-vc1n   x1n   sx1n   dc 0 ac 0
-ic1p   0     sx1p   dc 0 ac 0
-ic1n   0     sx1n   dc 0 ac 0
+* first-stage common-mode loop, opened between the CMFB output and the
+* load gates
+vc1    loadg lgo    dc 0 ac 0
+ic1    0     lgo    dc 0 ac 0
 
 * ----------------------------------------------------------------------
 * Loop gain, phase margin
@@ -64,6 +66,8 @@ ic1n   0     sx1n   dc 0 ac 0
 * Middlebrook's double injection: Tv from the voltage run, Ti from the
 * current run, T = (Tv Ti - 1)/(Tv + Ti + 2). The probe sources point along
 * the loop, so x is the node fed by the source and y its driven side.
+* Each voltage run's plot is named when it is made, so that added analyses
+* cannot shift the plot numbering.
 .control
 save all
 
@@ -71,6 +75,7 @@ save all
 alter vdmp acmag=1
 alter vdmn acmag=-1
 ac dec 40 1k 1g
+set vplot = $curplot
 let vx = (v(outp) - v(outn))/2
 let vy = (v(yp) - v(yn))/2
 let tv = -vy/vx
@@ -81,7 +86,7 @@ alter idmn acmag=-1
 ac dec 40 1k 1g
 let iy = -(i(vdmp) - i(vdmn))/2
 let ti = iy/(1 - iy)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_dm when tdb=0 fall=1
@@ -97,6 +102,7 @@ alter idmn acmag=0
 alter vcmp acmag=1
 alter vcmn acmag=1
 ac dec 40 1k 1g
+set vplot = $curplot
 let vx = (v(senp) + v(senn))/2
 let vy = (v(outp) + v(outn))/2
 let tv = -vy/vx
@@ -107,7 +113,7 @@ alter icmn acmag=1
 ac dec 40 1k 1g
 let iy = -(i(vcmp) + i(vcmn))/2
 let ti = iy/(1 - iy)
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_cm when tdb=0 fall=1
@@ -119,21 +125,17 @@ print ugf_cm_mhz
 alter icmp acmag=0
 alter icmn acmag=0
 
-* first-stage common mode: +1 and +1
-alter vc1p acmag=1
-alter vc1n acmag=1
+* first-stage common mode, one injection point
+alter vc1 acmag=1
 ac dec 40 1k 1g
-let vx = (v(sx1p) + v(sx1n))/2
-let vy = (v(x1p) + v(x1n))/2
-let tv = -vy/vx
-alter vc1p acmag=0
-alter vc1n acmag=0
-alter ic1p acmag=1
-alter ic1n acmag=1
+set vplot = $curplot
+let tv = -v(loadg)/v(lgo)
+alter vc1 acmag=0
+alter ic1 acmag=1
 ac dec 40 1k 1g
-let iy = -(i(vc1p) + i(vc1n))/2
+let iy = -i(vc1)
 let ti = iy/(1 - iy)
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_cm1 when tdb=0 fall=1

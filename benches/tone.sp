@@ -7,6 +7,7 @@ lardiff tone bench, 1.6 Vpp differential at 100 kHz into 2 pF a side
 .param mode=1 vdd=3.3 vddd=1.2
 .param f0=100k vcmv=1.8 amp=0.2
 .include cells/lardiff.spice
+.include cells/core.spice
 
 * ----------------------------------------------------------------------
 * Supplies and references

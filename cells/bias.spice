@@ -2,11 +2,11 @@
 * bias.spice  Bias currents, mode level shifter and VREF1
 * ======================================================================
 
-.subckt bias VDD VSS VDDD IREF MODE VBN VBP VBNF VREF1
+.subckt bias VDD VSS VDDD IREF MODE VBN VBNC VBP VBNF VBNS VREF1
 
 * VREF1 replica, retuned with the OTA
-* rlen is the rppd length at w=1u (768 sq, about 200 kohm typical).
-.param rlen=768u
+* rlen and flen are rppd lengths at w=1u (about 200 and 50 kohm typical).
+.param rlen=768u flen=192u
 .param repw=6u repl=0.5u
 
 * VDDD is left unconnected because the level shifter needs no core-supply load.
@@ -75,19 +75,22 @@ xppf5 pgfix  pgfix VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 * pvtop also biases the level shifter load, whose drain swings rail to
 * rail, because kicks on this stack reach the outputs only through the
 * cascode gates.
-xnvc  vcfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xncvc vcasp  IREF  vcfeed VSS sg13_hv_nmos w=3u   l=1u   ng=1
+* The feed segment is not cascoded. Two PMOS Vsg below VDD left a cascode
+* here with 9 mV of Vds at ss, -40 C and 3.0 V, and the uncascoded segment
+* sits near its master's Vds there anyway.
+xnvc  vcasp  nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xpvcc vcasp  vcasp pvtop  VDD sg13_hv_pmos w=4u   l=1u   ng=1
 xpvcs pvtop  pvtop VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 
 * ----------------------------------------------------------------------
-* VBP master, 0.625 or 5 uA
+* VBP master, 0.31 or 5 uA
 * ----------------------------------------------------------------------
-* One NMOS segment is always on and seven more are added in fast mode.
+* A half segment is always on and seven and a half more are added in fast
+* mode. The half segments set the slow-mode current.
 * The switch sits between segment and cascode, so VBP never meets a node
 * that was pulled to a rail while the group was off. The always-on
 * segment has its own switch, tied on, for the same drop in both branches.
-xnbp0 bpseg0 nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
+xnbp0 bpseg0 nref VSS VSS sg13_hv_nmos w=0.78u l=6u ng=1
 xnbp1 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
 xnbp2 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
 xnbp3 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
@@ -95,6 +98,7 @@ xnbp4 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
 xnbp5 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
 xnbp6 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
 xnbp7 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
+xnbp8 bpseg  nref VSS VSS sg13_hv_nmos w=0.78u l=6u ng=1
 
 * switches, one 0.3u finger per segment (6 to 15 mV of drop)
 xsnbp0 bpcas0 VDD    bpseg0 VSS sg13_hv_nmos w=0.3u l=1u ng=1
@@ -108,10 +112,10 @@ xncbp  VBP IREF bpcas  VSS sg13_hv_nmos w=21u l=1u ng=7
 xpbp VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u ng=1
 
 * ----------------------------------------------------------------------
-* VBN master, 0.625 or 5 uA
+* VBN master, 0.31 or 5 uA
 * ----------------------------------------------------------------------
 * Mirror image of the VBP master with PMOS segments, switches and cascodes.
-xpbn0 bnseg0 pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn0 bnseg0 pgate VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
 xpbn1 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn2 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn3 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
@@ -119,6 +123,7 @@ xpbn4 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn5 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn6 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn7 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn8 bnseg  pgate VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
 
 * switches, one 0.3u finger per segment (20 to 55 mV of drop)
 xspbn0 bncas0 VSS     bnseg0 VDD sg13_hv_pmos w=0.3u l=1u ng=1
@@ -128,8 +133,10 @@ xspbn  bncas  mode_hb bnseg  VDD sg13_hv_pmos w=2.1u l=1u ng=7
 xpcbn0 VBN vcasp bncas0 VDD sg13_hv_pmos w=4u  l=1u ng=1
 xpcbn  VBN vcasp bncas  VDD sg13_hv_pmos w=28u l=1u ng=7
 
-* diode-connected NMOS unit
-xnbn VBN VBN VSS VSS sg13_hv_nmos w=8u l=1u ng=1
+* cascoded NMOS unit, gate from the top so that the lower device sits at
+* the output loads' Vds
+xnbn  nbm VBN  VSS VSS sg13_hv_nmos w=8u l=1u ng=1
+xnbnc VBN VBNC nbm VSS sg13_hv_nmos w=8u l=1u ng=1
 
 * ----------------------------------------------------------------------
 * VBNF master, 2 uA in both modes
@@ -145,9 +152,44 @@ xpbnf8 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xnbnf  VBNF VBNF  VSS VSS sg13_hv_nmos w=4u   l=10u  ng=1
 
 * ----------------------------------------------------------------------
+* VBNS master, 2 uA in fast mode only
+* ----------------------------------------------------------------------
+* Gates the output stage's switched sinks, which carry the fast-mode share
+* of the correction current. Their own master keeps VBNF, and so the DDA
+* tails, free of kicks when MODE toggles. In slow mode the feed is switched
+* off and VBNS is pulled to VSS.
+xpbns1 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns2 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns3 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns4 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns5 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns6 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns7 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns8 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xspbns VBNS    mode_hb bnsfeed VDD sg13_hv_pmos w=2u   l=0.5u ng=1
+xnbns  VBNS    VBNS    VSS     VSS sg13_hv_nmos w=4u   l=10u  ng=1
+xsnbns VBNS    mode_hb VSS     VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* ----------------------------------------------------------------------
+* VBNC, output-load cascode bias, 0.5 uA in both modes
+* ----------------------------------------------------------------------
+* A long diode puts VBNC about 0.5 V over an NMOS threshold, which holds the
+* lower load devices 0.3 to 0.5 V over their Vdsat in both modes.
+xpbnc1 VBNC pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnc2 VBNC pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xnbnc0 VBNC VBNC  VSS VSS sg13_hv_nmos w=1u   l=20u  ng=1
+
+* ----------------------------------------------------------------------
 * VREF1 replica chain, 2 uA
 * ----------------------------------------------------------------------
-xrref VDD   rsrc  VSS  rppd w=1u l={rlen}
+xrref VDD   rmid  VSS  rppd w=1u l={rlen}
+
+* Fast-mode segment, 50 kohm, about 0.1 V lower VREF1
+* The pair runs at three times the replica's current density in fast mode,
+* so VREF1 is lowered there to keep the second-stage tail 100 mV over its
+* Vdsat at 3.0 V and 85 C. The switch shorts it in slow mode.
+xrfast rmid  rsrc  VSS  rppd w=1u l={flen}
+xsfast rsrc  mode_h rmid VDD sg13_hv_pmos w=4u l=0.5u ng=1
 xprep VREF1 VREF1 rsrc rsrc sg13_hv_pmos w={repw} l={repl} ng=1
 
 * Sink of 3.2 NMOS segments by width. It is drawn 4.5u wide, not 4.8u,
@@ -164,6 +206,11 @@ xncvref VREF1  IREF vrsink VSS sg13_hv_nmos w=9.6u l=1u ng=3
 xplsn1 lsn pvtop VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xplsn2 lsn pvtop VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xnlsn  lsn MODE  VSS VSS sg13_hv_nmos w=2u   l=0.5u ng=1
+
+* Weak pull-down, 0.25 uA from VBNF
+* Holds MODE low, and so the part in slow mode, when the MODE driver is
+* unpowered or absent.
+xnpd   MODE VBNF VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
 * Inverter chain
 * The first inverter squares the slow rising edge of lsn. mode_hb and
@@ -189,7 +236,6 @@ xwpmfeed pmfeed  VSS cparasitic c=5f
 xwpgate  pgate   VSS cparasitic c=5f
 xwpffeed pffeed  VSS cparasitic c=5f
 xwpgfix  pgfix   VSS cparasitic c=5f
-xwvcfeed vcfeed  VSS cparasitic c=5f
 xwvcasp  vcasp   VSS cparasitic c=5f
 xwpvtop  pvtop   VSS cparasitic c=5f
 xwbpseg0 bpseg0  VSS cparasitic c=5f
@@ -202,7 +248,12 @@ xwbnseg  bnseg   VSS cparasitic c=5f
 xwbncas0 bncas0  VSS cparasitic c=5f
 xwbncas  bncas   VSS cparasitic c=5f
 xwvbn    VBN     VSS cparasitic c=5f
+xwnbm    nbm     VSS cparasitic c=5f
+xwvbnc   VBNC    VSS cparasitic c=5f
 xwvbnf   VBNF    VSS cparasitic c=5f
+xwbnsfd  bnsfeed VSS cparasitic c=5f
+xwvbns   VBNS    VSS cparasitic c=5f
+xwrmid   rmid    VSS cparasitic c=5f
 xwrsrc   rsrc    VSS cparasitic c=5f
 xwvrsink vrsink  VSS cparasitic c=5f
 xwvref1  VREF1   VSS cparasitic c=5f

@@ -7,13 +7,15 @@
 * ----------------------------------------------------------------------
 * Input side, 75 kohm and 2 pF
 * ----------------------------------------------------------------------
-* Cs is two units of the Cf capacitor so that Rin Cs = Rf Cf tracks
+* Cs is two units of the Cf capacitor so that Rin Cs = Rf Cf tracks.
+* Every MIM has its top plate on the summing node and its bottom plate,
+* with its substrate capacitance, on the driven input or output.
 xrinp INP  SUMP VSS rppd     w=0.5u  l=144u
 xrinn INN  SUMN VSS rppd     w=0.5u  l=144u
-xcsp1 INP  SUMP     cap_cmim w=25.8u l=25.8u
-xcsp2 INP  SUMP     cap_cmim w=25.8u l=25.8u
-xcsn1 INN  SUMN     cap_cmim w=25.8u l=25.8u
-xcsn2 INN  SUMN     cap_cmim w=25.8u l=25.8u
+xcsp1 SUMP INP      cap_cmim w=25.8u l=25.8u
+xcsp2 SUMP INP      cap_cmim w=25.8u l=25.8u
+xcsn1 SUMN INN      cap_cmim w=25.8u l=25.8u
+xcsn2 SUMN INN      cap_cmim w=25.8u l=25.8u
 
 * ----------------------------------------------------------------------
 * Feedback side, 150 kohm and 1 pF

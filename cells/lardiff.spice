@@ -4,17 +4,17 @@
 
 .subckt lardiff VDD VSS VDDD INP INN OUTP OUTN VCM IREF MODE
 
-xbias VDD VSS VDDD IREF MODE vbn vbp vbnf vref1 bias
+xbias VDD VSS VDDD IREF MODE vbn vbnc vbp vbnf vbns vref1 bias
 xfb   INP INN sump sumn OUTP OUTN VSS fbnet
-xota  VDD VSS sump sumn x1p x1n OUTP OUTN loadg vbn vbp vbnf ota
-xcm1  VDD VSS x1p x1n vref1 loadg vbn cmfb1
-xdda  VDD VSS OUTP OUTN OUTP OUTN VCM vbnf dda
+xcore VDD VSS sump sumn OUTP OUTN OUTP OUTN loadg loadg VCM vbn vbnc vbp vbnf vbns vref1 core
 
-* bias lines run across the core
+* bias lines and the summing nodes between the blocks
 xw1   vbn   VSS cparasitic c=40f
 xw2   vbp   VDD cparasitic c=40f
 xw3   vbnf  VSS cparasitic c=40f
 xw4   vref1 VSS cparasitic c=20f
 xw5   OUTP  VSS cparasitic c=50f
 xw6   OUTN  VSS cparasitic c=50f
+xw7   vbnc  VSS cparasitic c=40f
+xw8   vbns  VSS cparasitic c=40f
 .ends lardiff

@@ -2,7 +2,7 @@
 * ota.spice  Two-stage Miller fully differential OTA
 * ======================================================================
 
-.subckt ota VDD VSS INP INN X1P X1N OUTP OUTN LOADG VBN VBP VBNF
+.subckt ota VDD VSS INP INN X1P X1N OUTP OUTN LOADG VBN VBNC VBP VBNF VBNS
 
 * ----------------------------------------------------------------------
 * First stage
@@ -28,12 +28,22 @@ xm5   tail2 VBP  VDD   VDD  sg13_hv_pmos w=512u l=1u ng=64
 * pair with its n-well on the tail node, 1.4 mS a side fast
 xm6   OUTP  X1N  tail2 tail2 sg13_hv_pmos w=160u l=0.5u ng=16
 xm7   OUTN  X1P  tail2 tail2 sg13_hv_pmos w=160u l=0.5u ng=16
-* loads, 32 VBN units each: half the tail
-xm8   OUTP  VBN  VSS   VSS  sg13_hv_nmos w=256u l=1u ng=32
-xm9   OUTN  VBN  VSS   VSS  sg13_hv_nmos w=256u l=1u ng=32
-* fixed 4 uA a side, the DDA's correction current in both modes
-xm10  OUTP  VBNF VSS   VSS  sg13_hv_nmos w=8u   l=10u ng=2
-xm11  OUTN  VBNF VSS   VSS  sg13_hv_nmos w=8u   l=10u ng=2
+* loads, 32 cascoded VBN units each: exactly half the tail
+* The cascode holds each load at its master's Vds. Uncascoded, the l=1u
+* loads carried 13 to 17 % over half the tail through channel-length
+* modulation, and the correction current took whatever was left.
+xm8   OUTPC VBN  VSS   VSS  sg13_hv_nmos w=256u l=1u ng=32
+xm9   OUTNC VBN  VSS   VSS  sg13_hv_nmos w=256u l=1u ng=32
+xm8c  OUTP  VBNC OUTPC VSS  sg13_hv_nmos w=256u l=1u ng=32
+xm9c  OUTN  VBNC OUTNC VSS  sg13_hv_nmos w=256u l=1u ng=32
+* sinks that set the DDA's correction current, 6 uA a side in both modes
+* and 10 uA more in fast mode
+* The loads match half the tail only to 3 % sigma in fast mode, and the
+* correction current must stay positive in every mismatch sample.
+xm10  OUTP  VBNF VSS   VSS  sg13_hv_nmos w=12u  l=10u ng=3
+xm11  OUTN  VBNF VSS   VSS  sg13_hv_nmos w=12u  l=10u ng=3
+xm12  OUTP  VBNS VSS   VSS  sg13_hv_nmos w=20u  l=10u ng=5
+xm13  OUTN  VBNS VSS   VSS  sg13_hv_nmos w=20u  l=10u ng=5
 
 * ----------------------------------------------------------------------
 * Miller compensation

@@ -26,7 +26,7 @@ iiref supi  iref 10u
 vmode modesrc 0 pulse({(1-mode)*vddd} {mode*vddd} 5u 1n 1n 1 2)
 rmode modesrc mode 100
 
-x1 vdd 0 vddd iref mode vbn vbp vbnf vref1 bias
+x1 vdd 0 vddd iref mode vbn vbnc vbp vbnf vbns vref1 bias
 
 * ----------------------------------------------------------------------
 * Consumer replicas
@@ -35,8 +35,9 @@ x1 vdd 0 vddd iref mode vbn vbp vbnf vref1 bias
 vdrn  drn   0    1.5
 vdrp  drp   0    {vdd-1.5}
 vvddc vddc  0    {vdd}
-xcn   drnn  vbn   0    0    sg13_hv_nmos w=8u l=1u  ng=1
-vsn   drn   drnn  0
+xcn   cns   vbn   0    0    sg13_hv_nmos w=8u l=1u  ng=1
+xcnc  drnc  vbnc  cns  0    sg13_hv_nmos w=8u l=1u  ng=1
+vsn   drn   drnc  0
 xcp   drp   vbp   vddc vddc sg13_hv_pmos w=8u l=1u  ng=1
 xcf   drnf  vbnf  0    0    sg13_hv_nmos w=4u l=10u ng=1
 vsf   drn   drnf  0
