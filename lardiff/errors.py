@@ -13,3 +13,7 @@ class RawFileError(LardiffError):
 
 class MeasurementError(LardiffError):
     """A record cannot give trustworthy harmonic figures."""
+
+
+class TallyError(LardiffError):
+    """A mismatch run is missing a sample or printed no pass figure."""
