@@ -14,8 +14,4 @@ xm1b  VDD   X1N   tlb  VSS  sg13_hv_nmos w=8u  l=1u ng=1
 xm2b  LOADG VREF1 tlb  VSS  sg13_hv_nmos w=8u  l=1u ng=1
 * diode, half of each load's controlled part
 xm3   LOADG LOADG VDD  VDD  sg13_hv_pmos w=8u  l=1u ng=1
-
-xw1   LOADG VSS cparasitic c=10f
-xw2   tla   VSS cparasitic c=5f
-xw3   tlb   VSS cparasitic c=5f
 .ends cmfb1

@@ -19,10 +19,10 @@ xa2    DR    VCM   SA2   SA2   sg13_hv_nmos  w=10u l=8u ng=1
 xb1    DO    SENN  SB1   SB1   sg13_hv_nmos  w=10u l=8u ng=1
 xb2    DR    VCM   SB2   SB2   sg13_hv_nmos  w=10u l=8u ng=1
 
-xwella1  SA1  VDD  VSS  isolbox  w=14u l=14u
-xwella2  SA2  VDD  VSS  isolbox  w=14u l=14u
-xwellb1  SB1  VDD  VSS  isolbox  w=14u l=14u
-xwellb2  SB2  VDD  VSS  isolbox  w=14u l=14u
+xwella1  SA1  VDD  VSS  isolbox  w=13.34u l=12.65u
+xwella2  SA2  VDD  VSS  isolbox  w=13.34u l=12.65u
+xwellb1  SB1  VDD  VSS  isolbox  w=13.34u l=12.65u
+xwellb2  SB2  VDD  VSS  isolbox  w=13.34u l=12.65u
 
 * degeneration, 300 kohm typical, 2 uA * R = 0.6 V
 xra    SA1   SA2   VSS   rppd  w=0.5u l=584u
@@ -57,8 +57,9 @@ xtb2d  TB2   VBNF  VSS   VSS   sg13_hv_nmos  w=4u l=10u ng=1
 * Load mirror
 * ----------------------------------------------------------------------
 * 50 kohm drops 0.2 V at 4 uA and takes most of the mirror's offset
-* away from the PMOS thresholds. W/L = 20 keeps DO high enough for the
-* input devices to stay saturated at 2.2 V out, ss, 85 C.
+* away from the PMOS thresholds. W/L = 5, in four 2.5 um fingers, keeps
+* DO high enough for the input devices to stay saturated at 2.2 V out,
+* ss, 85 C.
 xrld   VDD   LD    VSS   rppd  w=1u l=190u
 xrlr   VDD   LR    VSS   rppd  w=1u l=190u
 xld    DO    DO    LD    VDD   sg13_hv_pmos  w=10u l=2u ng=4
@@ -67,9 +68,10 @@ xlr    DR    DO    LR    VDD   sg13_hv_pmos  w=10u l=2u ng=4
 * ----------------------------------------------------------------------
 * Correction devices
 * ----------------------------------------------------------------------
-* Short and wide for gm at 5 uA, so the loop's output pole stays well
-* above the 1 MHz crossover. They carry 8 to 31 uA each, as the output
-* stage demands.
+* Eight 0.625 um fingers, short and wide for gm at 5 uA, so the loop's
+* output pole stays well above the 1 MHz crossover. They carry the current
+* that the output stage's sinks set, about 6 uA each in slow mode and
+* 16 uA in fast mode.
 xcp    OUTP  DR    VDD   VDD   sg13_hv_pmos  w=5u l=0.5u ng=8
 xcn    OUTN  DR    VDD   VDD   sg13_hv_pmos  w=5u l=0.5u ng=8
 
@@ -81,17 +83,5 @@ xcn    OUTN  DR    VDD   VDD   sg13_hv_pmos  w=5u l=0.5u ng=8
 * parasitics.
 xcmp   DR    OUTP  cap_cmim  w=23u l=23u
 xcmn   DR    OUTN  cap_cmim  w=23u l=23u
-
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-xwdo   DO    VSS   cparasitic  c=5f
-xwdr   DR    VSS   cparasitic  c=5f
-xwsa1  SA1   VSS   cparasitic  c=5f
-xwsa2  SA2   VSS   cparasitic  c=5f
-xwsb1  SB1   VSS   cparasitic  c=5f
-xwsb2  SB2   VSS   cparasitic  c=5f
-xwld   LD    VSS   cparasitic  c=5f
-xwlr   LR    VSS   cparasitic  c=5f
 
 .ends dda
