@@ -118,3 +118,69 @@ A second reading of the plan and the specification found the case below.
        feedback network, against the same limits. The stb bench already
        wires the blocks separately so that the extracted cells can stand in.
      - not built yet, listed under the drawn core
+
+3. Review of the first cut
+==========================
+
+The first cut was read cell by cell and bench by bench, and short runs of one
+bench or one block were made at single corners, at the crossings of the rated
+ranges and over a larger mismatch set. The table below gives each finding, its
+fix and the row, test or run that covers it. The figures of the fixes are in
+the repairs note and in the sign-off table of run repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The l=1u output loads carried 13 to 17 % over half the tail, so the
+       correction current (8 to 31 uA a side) followed the single-unit bias
+       masters, and the output CM margin spanned 54 to 62 deg over 20
+       samples at ss, 85 C, bcs.
+     - serious
+     - Cascoded output loads at exactly half the tail, a cascoded VBN
+       master, and sinks that set the correction current (6 uA a side from
+       VBNF in both modes, 10 uA more from the switched VBNS line in fast
+       mode).
+     - project row pm_cm_mismatch (20 samples at ss_hot_bcs, both modes)
+   * - F2
+     - benches/blocks/run put the corner header before the deck's own
+       parameters, so its overrides never reached the DDA benches.
+     - moderate
+     - Defaults above the header, resolved parameters echoed by every block
+       bench.
+     - tests/test_blocks.py (one bench in both modes gives different figures)
+   * - F3
+     - The second-stage tail kept only 58 mV over its Vdsat at ss, 85 C, bcs
+       in fast mode at 3.0 V.
+     - serious
+     - VREF1 lowered by about 0.1 V in fast mode only, by a switched rppd
+       segment in its replica.
+     - headroom block bench at every corner and crossing (least margin
+       112 mV)
+   * - F4
+     - startup_logic_off never simulated an absent VDDD, and start-up settled
+       on Voc alone.
+     - serious
+     - A 0.25 uA pull-down on MODE inside the bias cell. The start-up bench
+       holds MODE by its pin capacitance and leakage when VDDD is 0, and
+       settles on Voc, Vod and the selected mode's supply current.
+     - rows startup_fast, startup_slow, startup_logic_off
+   * - F5
+     - The DDA's 2f tone grew with the size of its isolated wells (0.43 to
+       0.65 mV at ss, 85 C for 14 to 18 um boxes).
+     - serious
+     - Four identical, equally oriented wells of 13.34 by 12.65 um, the
+       smallest the rules allow, with interleaved degeneration resistors,
+       common-centroid tails and an interleaved load mirror.
+     - rows voc2f_fast and voc2f_slow on the extracted core
+   * - R9
+     - No row covered a MODE toggle during the tone.
+     - moderate
+     - The toggle bench records the recovery time in both directions.
+     - project row mode_toggle at every corner

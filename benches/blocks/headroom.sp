@@ -92,6 +92,15 @@ while side < 2
   end
   let side = side + 1
 end
+* correction current at rest
+alter vip dc = $&vcmv
+alter vin dc = $&vcmv
+op
+let icorr_ua = abs(@n.xdut.xcore.xdda.xcp.nsg13_hv_pmos[ids])*1e6
+let surplus_ua = (abs(@n.xdut.xcore.xota.xm8.nsg13_hv_nmos[ids]) - abs(@n.xdut.xcore.xota.xm5.nsg13_hv_pmos[ids])/2)*1e6
+echo "icorr_ua = $&icorr_ua"
+echo "surplus_ua = $&surplus_ua"
+
 * a device list that matched nothing leaves least_mv at its start value
 if least_mv < 1e5
   echo "least device $least_dev"

@@ -30,7 +30,7 @@ The sizes and their reasons are given in the following table.
 | Input pairs xa1, xa2, xb1, xb2 | sg13_hv_nmos w=10u l=8u, each in an isolbox w=14u l=14u | 80 um2 gives about 0.8 mV offset sigma per device. The 8 um channel keeps the drain-voltage swing of the output-side devices from adding a Vod^2 term |
 | Degeneration xra, xrb | rppd w=0.5u l=584u (300 kohm typical) | I R = 0.6 V. The 292 um2 area gives about 0.1 % ratio sigma, well inside the 0.4 % that the tone at f allows |
 | Tails (4) | 2x2 series-parallel composites of the VBNF unit | same current density as VBNF, so 2 uA each, with half the unit's offset. At ss, -40 C the tail needs 0.3 V and its drain sits at 0.61 V or more |
-| Load mirror xld, xlr | sg13_hv_pmos w=10u l=2u ng=4 on rppd w=1u l=190u (50 kohm) | 0.2 V of matched degeneration against PMOS threshold mismatch. W/L = 20 keeps DO high enough for the output-side input devices at 2.2 V out |
+| Load mirror xld, xlr | sg13_hv_pmos w=10u l=2u ng=4 on rppd w=1u l=190u (50 kohm) | 0.2 V of matched degeneration against PMOS threshold mismatch. W/L = 5 (four 2.5 um fingers, since the kit's w is the total width) keeps DO high enough for the output-side input devices at 2.2 V out |
 | Correction xcp, xcn | sg13_hv_pmos w=5u l=0.5u ng=8 | gm/Id of 8 to 10 at 5 uA puts the output pole well above the crossover. They were tested at 4 to 25 uA each, and carry 7.6 to 31 uA in the whole circuit |
 | Miller xcmp, xcmn | cap_cmim w=23u l=23u (0.79 pF typical), top plate on DR | crossover near 1 MHz with Gm of 9 to 11 uS |
 | Wire loads | cparasitic 5 fF on DO, DR, the four sources and both mirror source nodes | estimate until the core is drawn |
@@ -69,7 +69,7 @@ The limits are 10 mV DC in every sample, 3 mV at f in 19 of 20 samples and 1 mV 
 
 ## 6. Design problems met
 
-1. The first sizing (input devices l=4u, load mirror W/L = 0.4 to 5, R = 350 kohm) gave a systematic offset of 2.1 to 2.6 mV and a Vod^2 term of -15 nA at ss, 85 C. At 2.2 V out DO sat at 1.65 V, and the output-side input device was left with 0.19 V of Vds, so its drain-voltage swing added a large Vod^2 term. The input devices were lengthened to 8 um, the load mirror was widened to W/L = 20 (DO 1.78 V, leaving 0.39 V of Vds) and R was reduced to 300 kohm to hold V_lin under 0.91 V. The offset fell to 1.1 mV and the Vod^2 term to -2.1 nA.
+1. The first sizing (input devices l=4u, load mirror W/L = 0.4 to 5, R = 350 kohm) gave a systematic offset of 2.1 to 2.6 mV and a Vod^2 term of -15 nA at ss, 85 C. At 2.2 V out DO sat at 1.65 V, and the output-side input device was left with 0.19 V of Vds, so its drain-voltage swing added a large Vod^2 term. The input devices were lengthened to 8 um, the load mirror was widened to W/L = 5 in four 2.5 um fingers (DO 1.78 V, leaving 0.39 V of Vds) and R was reduced to 300 kohm to hold V_lin under 0.91 V. The offset fell to 1.1 mV and the Vod^2 term to -2.1 nA.
 2. The remaining 2f tone (0.34 to 0.44 mV) is in quadrature with Vod^2, so it is carried by capacitance. It comes from the 96 fF junction of each isolated p-well on the moving source nodes. A 3 um well brings it to 0.1 mV, but the well must hold the input device, and halving the device area only reached 0.29 mV while doubling the pair's offset variance. The 80 um2 devices were kept because the tone is inside the 0.5 mV budget.
 3. The systematic offset follows the voltage difference between DR and DO, at about 2.6 mV/V, through the mirror's and input devices' output conductance. It is largest in slow mode, where the correction devices' Vsg is smallest, and reaches 1.12 mV at ss, 85 C against the 1 mV systematic target.
 
