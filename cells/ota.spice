@@ -54,13 +54,4 @@ xcc2  X1P   zn   cap_cmim w=25.8u l=25.8u
 xrz1  zp    OUTP VSS rppd w=1u l=11u
 xrz2  zn    OUTN VSS rppd w=1u l=11u
 
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-xw1   tail1 VSS cparasitic c=10f
-xw2   tail2 VSS cparasitic c=30f
-xw3   X1P   VSS cparasitic c=10f
-xw4   X1N   VSS cparasitic c=10f
-xw5   OUTP  VSS cparasitic c=30f
-xw6   OUTN  VSS cparasitic c=30f
 .ends ota

@@ -1,0 +1,452 @@
+# ======================================================================
+# ota.py  Layout of the two-stage Miller OTA
+# ======================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+from kit import box, path, via, place  # noqa: E402
+
+# ----------------------------------------------------------------------
+# Device sizes (cells/ota.spice)
+# ----------------------------------------------------------------------
+# Transistors are (total width, length, fingers) in um, and each is drawn
+# as equal units of the finger count given in the last column.
+#               width   length  fingers  unit
+TAIL1       = (96.0,    1.0,    12,      6)     # xm0
+INPUT       = (40.0,    1.0,    4,       2)     # xm1 xm2
+LOAD_FIXED  = (32.0,    1.0,    4,       1)     # xm3a xm4a
+LOAD_CTRL   = (16.0,    1.0,    2,       1)     # xm3b xm4b
+TAIL2       = (512.0,   1.0,    64,      16)    # xm5
+PAIR2       = (160.0,   0.5,    16,      4)     # xm6 xm7
+SINK        = (256.0,   1.0,    32,      8)     # xm8 xm9
+CASCODE     = (256.0,   1.0,    32,      8)     # xm8c xm9c
+FIXED_SINK  = (12.0,    10.0,   3,       1)     # xm10 xm11
+SLOW_SINK   = (20.0,    10.0,   5,       1)     # xm12 xm13
+MILLER      = 25.8                              # xcc1 xcc2, square
+NULLING     = (1.0,     11.0)                   # xrz1 xrz2, width and length
+
+GAP = 0.6           # diffusion to diffusion within a row
+SINK_PITCH = 4.8    # turned sink columns
+WIRE = 0.3
+
+
+def unit(layout, kind, size):
+    width, length, fingers, per_unit = size
+    return kit.Mos(layout, kind, width * per_unit / fingers, length, per_unit)
+
+
+def dummy(layout, kind, finger, length):
+    return kit.Mos(layout, kind, finger, length, 1)
+
+
+def via_rows(width):
+    return max(1, int((width + 0.12) // 0.41))
+
+
+def track(cell, y, x1, x2, width, metal="Metal2"):
+    path(cell, metal, [(x1, y), (x2, y)], width)
+
+
+def riser(cell, metal, x, y1, y2, width=WIRE):
+    path(cell, metal, [(x, y1), (x, y2)], width)
+
+
+def jumper(cell, x, y1, y2, width=0.5):
+    """Metal3 link between two Metal2 tracks at x."""
+    riser(cell, "Metal3", x, y1, y2, width)
+    via(cell, x, y1, "Metal2", "Metal3", rows=2)
+    via(cell, x, y2, "Metal2", "Metal3", rows=2)
+
+
+# ----------------------------------------------------------------------
+# Rows of upright units
+# ----------------------------------------------------------------------
+# Each entry is (device, source, drain, gate). Strips alternate source and
+# drain from the left, and a strip reaches the Metal2 track of its net
+# through a via column. A dummy has source, drain and gate joined on Metal1.
+class Row:
+    def __init__(self, cell, entries, x, y, tracks):
+        self.cell = cell
+        self.y = y
+        self.tracks = tracks
+        self.units = []
+        for mos, source, drain, gate in entries:
+            place(cell, mos.cell, x, y)
+            for index in range(mos.fingers + 1):
+                net = source if index % 2 == 0 else drain
+                if net in tracks:
+                    offset, width = tracks[net]
+                    via(cell, x + mos.strip(index), y + offset, "Metal1", "Metal2", rows=via_rows(width))
+            if gate == "dummy":
+                box(cell, "Metal1", x + 0.07, y + mos.finger - 0.3, x + mos.right - 0.07, y + mos.gate.top)
+            self.units.append((x, mos, source, drain, gate))
+            x += mos.right + GAP
+        self.left = self.units[0][0]
+        self.right = self.units[-1][0] + self.units[-1][1].right
+        self.finger = max(mos.finger for _, mos, *_ in self.units)
+
+    def real(self):
+        return [entry for entry in self.units if entry[4] != "dummy"]
+
+    def span(self, net, x1=None, x2=None):
+        """Draw the track of a net from x1 (default the row's left) to x2."""
+        offset, width = self.tracks[net]
+        track(self.cell, self.y + offset, self.left if x1 is None else x1, self.right if x2 is None else x2, width)
+        return self.y + offset
+
+    def gate_bar(self):
+        """Join the gate strips of every unit that is no dummy on Metal1."""
+        units = self.real()
+        first, last = units[0], units[-1]
+        y1, y2 = self.y + first[1].gate.bottom, self.y + first[1].gate.top
+        box(self.cell, "Metal1", first[0] + first[1].gate.left, y1, last[0] + last[1].gate.right, y2)
+        return first[0] + first[1].gate.left + 0.2, (y1 + y2) / 2
+
+    def gate_riser(self, entry, y):
+        """A Metal3 riser from the gate strip of one unit up to a Metal2 track at y."""
+        x, mos = entry[0], entry[1]
+
+        # Between the first drain and the next source, so the riser clears
+        # the tail2 links that rise from the source strips of xm6 and xm7.
+        gx = x + (mos.strip(0) + mos.strip(1)) / 2 if mos.fingers == 1 else x + (mos.strip(1) + mos.strip(2)) / 2
+        gy = self.y + mos.gate.center().y
+        via(self.cell, gx, gy, "Metal1", "Metal3")
+        riser(self.cell, "Metal3", gx, gy, y)
+        via(self.cell, gx, y, "Metal2", "Metal3")
+        return gx
+
+
+def substrate_strip(cell, x1, x2, y, rail_x):
+    """A ptap1 strip from x1 to x2 with its Metal1 carried left to the VSS rail."""
+    kit.ptap(cell, x1, y, x2 - x1, 0.5)
+    box(cell, "Metal1", rail_x, y + 0.12, x2 - 0.08, y + 0.38)
+    via(cell, rail_x, y + 0.25, "Metal1", "Metal3")
+
+
+# ----------------------------------------------------------------------
+# Turned sink row
+# ----------------------------------------------------------------------
+# The 16 single-finger units of xm10 to xm13 lie on their side in one row
+# of columns. The P-side pattern is mirrored onto the N side, so each pair
+# shares a centroid.
+SINK_LEFT = ["xm12", "xm11", "xm13", "xm12", "xm10", "xm13", "xm11", "xm12"]
+MIRROR = {"xm10": "xm11", "xm11": "xm10", "xm12": "xm13", "xm13": "xm12"}
+SINK_ORDER = SINK_LEFT + [MIRROR[name] for name in reversed(SINK_LEFT)]
+SINK_DRAIN = {"xm10": "OUTP", "xm12": "OUTP", "xm11": "OUTN", "xm13": "OUTN"}
+SINK_GATE = {"xm10": "VBNF", "xm11": "VBNF", "xm12": "VBNS", "xm13": "VBNS"}
+
+
+def sink_row(top, layout, x0, y0):
+    mos = kit.Mos(layout, "nmosHV", FIXED_SINK[0] / FIXED_SINK[2], FIXED_SINK[1], 1)
+    width, height = mos.finger, mos.right
+    columns = [x0 + index * SINK_PITCH for index in range(len(SINK_ORDER) + 2)]
+    above = y0 + height
+    tracks = {"OUTP": above + 0.9, "OUTN": above + 1.8, "VBNF": above + 2.5, "VBNS": above + 3.1}
+    for x in columns:
+        place(top, mos.cell, x + width, y0, rotation=90)
+
+    # sources down to the substrate strip below
+    box(top, "Metal1", columns[0] - 0.5, y0 - 0.98, columns[-1] + width + 0.3, y0 + 0.23)
+
+    for index, x in enumerate(columns):
+        gate_x = x - 0.305
+        bottom = y0 + mos.gate.left + 0.1
+        if index in (0, len(columns) - 1):
+            path(top, "Metal1", [(gate_x, bottom), (gate_x, above - mos.gate.left - 0.1)], 0.23)
+            box(top, "Metal1", x - 0.42, y0 + 0.07, x + 0.3, y0 + 0.6)
+            box(top, "Metal1", x - 0.42, above - 0.6, x + 0.3, above - 0.07)
+            continue
+        name = SINK_ORDER[index - 1]
+        gate_y = tracks[SINK_GATE[name]]
+        path(top, "Metal1", [(gate_x, bottom), (gate_x, gate_y + 0.1)], 0.23)
+        via(top, gate_x, gate_y, "Metal1", "Metal2")
+        drain_y = tracks[SINK_DRAIN[name]]
+        via(top, x + width / 2, above - 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x + width / 2, above - 0.15, drain_y)
+        via(top, x + width / 2, drain_y, "Metal2", "Metal3")
+    return {"tracks": tracks, "top": tracks["VBNS"] + 0.15, "first": columns[1] + width / 2, "last": columns[-2] + width / 2}
+
+
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+BUSES = ["VBNS", "VBNF", "VBN", "VBNC", "INP", "INN", "VBP", "LOADG"]
+
+
+def draw(layout):
+    top = layout.create_cell("ota")
+    pins = {}
+    rail = (0.0, 2.0)
+    rail_x = 1.0
+    bus_x = {net: 2.9 + index * 0.9 for index, net in enumerate(BUSES)}
+    taps = {net: [] for net in BUSES}
+    centre = 61.0
+
+    nmos_sink = unit(layout, "nmosHV", SINK)
+    nmos_cascode = unit(layout, "nmosHV", CASCODE)
+    nmos_end = dummy(layout, "nmosHV", 8.0, 1.0)
+
+    # ------------------------------------------------------------------
+    # Output loads xm8 xm9, cascodes above
+    # ------------------------------------------------------------------
+    order = ["P", "N", "N", "P", "P", "N", "N", "P"]
+    width_row = 8 * (nmos_sink.right + GAP) + 2 * (nmos_end.right + GAP) - GAP
+    x_row = kit.snap(centre - width_row / 2)
+    substrate_strip(top, x_row - 0.6, x_row + width_row + 0.6, 1.0, rail_x)
+    load_y = 2.1
+    entries = [(nmos_end, "VSS", "VSS", "dummy")]
+    entries += [(nmos_sink, "VSS", "OUTPC" if side == "P" else "OUTNC", "VBN") for side in order]
+    entries += [(nmos_end, "VSS", "VSS", "dummy")]
+    loads = Row(top, entries, x_row, load_y, {"VSS": (1.0, 1.6), "OUTPC": (3.2, 1.0), "OUTNC": (5.0, 1.0)})
+    vss_y = loads.span("VSS", rail_x)
+    via(top, rail_x, vss_y, "Metal2", "Metal3", columns=2, rows=3)
+    loads.span("OUTPC")
+    loads.span("OUTNC")
+    bar_x, bar_y = loads.gate_bar()
+    via(top, bar_x, bar_y, "Metal1", "Metal2")
+    track(top, bar_y, bus_x["VBN"], bar_x, WIRE)
+    taps["VBN"].append(bar_y)
+
+    strip_y = load_y + nmos_sink.finger + 0.8
+    substrate_strip(top, x_row - 0.6, x_row + width_row + 0.6, strip_y, rail_x)
+    cascode_y = strip_y + 1.1
+    entries = [(nmos_end, "VSS", "VSS", "dummy")]
+    entries += [(nmos_cascode, "OUTPC" if side == "P" else "OUTNC", "OUTP" if side == "P" else "OUTN", "VBNC")
+                for side in order]
+    entries += [(nmos_end, "VSS", "VSS", "dummy")]
+    cascodes = Row(top, entries, x_row, cascode_y,
+                   {"OUTPC": (1.0, 1.0), "OUTNC": (2.6, 1.0), "OUTP": (4.4, 1.2), "OUTN": (6.2, 1.2)})
+    for entry in (cascodes.units[0], cascodes.units[-1]):
+        x = entry[0]
+        box(top, "Metal1", x + 0.07, strip_y + 0.3, x + 0.23, cascode_y + 0.3)
+    cascodes.span("OUTPC")
+    cascodes.span("OUTNC")
+    bar_x, bar_y = cascodes.gate_bar()
+    via(top, bar_x, bar_y, "Metal1", "Metal2")
+    track(top, bar_y, bus_x["VBNC"], bar_x, WIRE)
+    taps["VBNC"].append(bar_y)
+
+    # cascode sources meet the load drains unit by unit
+    for x, mos, _, drain, _ in loads.units[1:-1]:
+        lower_y = load_y + loads.tracks[drain][0]
+        upper_y = cascode_y + cascodes.tracks[drain][0]
+        for strip in (1, mos.fingers - 1):
+            jumper(top, x + mos.strip(strip), lower_y, upper_y)
+
+    # ------------------------------------------------------------------
+    # Sinks xm10 to xm13
+    # ------------------------------------------------------------------
+    strip_y = cascode_y + nmos_cascode.finger + 0.8
+    sink_x = kit.snap(centre - (17 * SINK_PITCH + 4.0) / 2)
+    sinks_y = strip_y + 1.25
+    substrate_strip(top, x_row - 0.6, x_row + width_row + 0.6, strip_y, rail_x)
+    sinks = sink_row(top, layout, sink_x, sinks_y)
+    for net in ("VBNF", "VBNS"):
+        y = sinks["tracks"][net]
+        track(top, y, bus_x[net], sinks["last"] + 0.3, WIRE)
+        taps[net].append(y)
+
+    # ------------------------------------------------------------------
+    # First stage: xm0 halves around the input pair A B B A
+    # ------------------------------------------------------------------
+    strip_y = sinks["top"] + 0.8
+    substrate_strip(top, x_row - 0.6, x_row + width_row + 0.6, strip_y, rail_x)
+    first_y = strip_y + 1.1
+    tail = unit(layout, "nmosHV", TAIL1)
+    pair = unit(layout, "nmosHV", INPUT)
+    entries = [(nmos_end, "VSS", "VSS", "dummy"), (tail, "VSS", "tail1", "VBN")]
+    entries += [(pair, "tail1", "X1N" if name == "A" else "X1P", "INP" if name == "A" else "INN") for name in "ABBA"]
+    entries += [(tail, "VSS", "tail1", "VBN"), (nmos_end, "VSS", "VSS", "dummy")]
+    widths = [mos.right for mos, *_ in entries]
+    first_x = kit.snap(centre - (sum(widths) + GAP * (len(widths) - 1)) / 2)
+    first = Row(top, entries, first_x, first_y,
+                {"VSS": (1.0, 1.2), "tail1": (2.8, 1.2), "X1N": (4.6, 0.8), "X1P": (6.2, 0.8)})
+    vss_y = first.span("VSS", rail_x)
+    via(top, rail_x, vss_y, "Metal2", "Metal3", columns=2, rows=2)
+    first.span("tail1")
+    gates = {"VBN": first_y + 11.0, "INP": first_y + 11.6, "INN": first_y + 12.2}
+    for entry in first.real():
+        first.gate_riser(entry, gates[entry[4]])
+    for net, y in gates.items():
+        track(top, y, bus_x[net], first.right - 2.0, WIRE)
+        taps[net].append(y)
+    x1_low = {"X1N": first_y + 4.6, "X1P": first_y + 6.2}
+    box(top, "Metal3", rail[0], 0.0, rail[1], vss_y + 0.6)
+
+    # ------------------------------------------------------------------
+    # PMOS row: first-stage loads (VDD well), second-stage pair (tail2 well)
+    # ------------------------------------------------------------------
+    pmos_y = kit.snap(gates["INN"] + 3.3)
+    load = unit(layout, "pmosHV", LOAD_FIXED)
+    load_end = dummy(layout, "pmosHV", 8.0, 1.0)
+    order = ["xm3a", "xm4a", "xm3b", "xm4b", "xm3a", "xm4a"]
+    order += [{"xm3a": "xm4a", "xm4a": "xm3a", "xm3b": "xm4b", "xm4b": "xm3b"}[name] for name in reversed(order)]
+    drain = {"xm3a": "X1N", "xm3b": "X1N", "xm4a": "X1P", "xm4b": "X1P"}
+    gate = {"xm3a": "VBP", "xm4a": "VBP", "xm3b": "LOADG", "xm4b": "LOADG"}
+    entries = [(load_end, "VDD", "VDD", "dummy")]
+    entries += [(load, "VDD", drain[name], gate[name]) for name in order]
+    entries += [(load_end, "VDD", "VDD", "dummy")]
+    widths = [mos.right for mos, *_ in entries]
+    loads_x = kit.snap(centre - 2.5 - sum(widths) - GAP * (len(widths) - 1))
+    first_loads = Row(top, entries, loads_x, pmos_y, {"VDD": (1.0, 1.2), "X1N": (3.0, 0.8), "X1P": (4.6, 0.8)})
+    vdd_y = first_loads.span("VDD", rail_x)
+    via(top, rail_x, vdd_y, "Metal2", "Metal3", columns=2, rows=2)
+    x1_mid = {net: pmos_y + first_loads.tracks[net][0] for net in ("X1N", "X1P")}
+    load_gates = {"VBP": pmos_y + 11.0, "LOADG": pmos_y + 11.6}
+    for entry in first_loads.real():
+        first_loads.gate_riser(entry, load_gates[entry[4]])
+    for net, y in load_gates.items():
+        track(top, y, bus_x[net], first_loads.right - 1.0, WIRE)
+        taps[net].append(y)
+
+    pair2 = unit(layout, "pmosHV", PAIR2)
+    pair2_end = dummy(layout, "pmosHV", PAIR2[0] / PAIR2[2], PAIR2[1])
+    entries = [(pair2_end, "tail2", "tail2", "dummy")]
+    entries += [(pair2, "tail2", "OUTP" if name == "A" else "OUTN", "X1N" if name == "A" else "X1P") for name in "ABBAABBA"]
+    entries += [(pair2_end, "tail2", "tail2", "dummy")]
+    pair2_x = kit.snap(centre + 2.5)
+    second = Row(top, entries, pair2_x, pmos_y, {"OUTP": (1.4, 1.2), "OUTN": (3.6, 1.2), "tail2": (7.6, 2.0)})
+    second.span("tail2")
+    x1_high = {"X1N": pmos_y + 11.0, "X1P": pmos_y + 11.6}
+    for entry in second.real():
+        second.gate_riser(entry, x1_high[entry[4]])
+
+    # wells, ties and implant
+    # The wells reach 0.62 um past the n-well ties, which the PCell's own
+    # well does not do under thick oxide (NW.e1).
+    load_well = (first_loads.left - 0.62, pmos_y - 2.52, first_loads.right + 0.62, pmos_y + load.finger + 0.62)
+    pair_well = (second.left - 0.62, pmos_y - 2.52, second.right + 1.9, pmos_y + pair2.finger + 0.62)
+    box(top, "NWell", *load_well)
+    box(top, "NWell", *pair_well)
+    box(top, "pSD", first_loads.left - 0.18, pmos_y - 0.4, first_loads.right + 0.18, pmos_y + load.finger + 0.4)
+    box(top, "pSD", second.left - 0.18, pmos_y - 0.4, second.right + 0.18, pmos_y + pair2.finger + 0.4)
+    tie_y = pmos_y - 1.9
+    kit.ntap(top, first_loads.left, tie_y, first_loads.right - first_loads.left, 1.0)
+    box(top, "Metal1", rail_x, tie_y + 0.35, first_loads.left + 0.5, tie_y + 0.65)
+    via(top, rail_x, tie_y + 0.5, "Metal1", "Metal3")
+    kit.ntap(top, second.left, tie_y, second.right - second.left + 1.2, 1.0)
+    tie_x = second.right + 0.7
+    box(top, "Metal1", tie_x - 0.4, tie_y + 0.03, tie_x + 0.4, tie_y + 0.97)
+    via(top, tie_x, tie_y + 0.5, "Metal1", "Metal3", rows=2)
+    riser(top, "Metal3", tie_x, tie_y + 0.5, pmos_y + second.tracks["tail2"][0], 0.5)
+    via(top, tie_x, pmos_y + second.tracks["tail2"][0], "Metal2", "Metal3", rows=2)
+    track(top, pmos_y + second.tracks["tail2"][0], second.right, tie_x, 2.0)
+
+    # ------------------------------------------------------------------
+    # Second-stage tail xm5
+    # ------------------------------------------------------------------
+    tail2_y = kit.snap(pmos_y + pair2.finger + 0.62 + 1.9 + 0.62)
+    quarter = unit(layout, "pmosHV", TAIL2)
+    entries = [(load_end, "VDD", "VDD", "dummy")] + [(quarter, "VDD", "tail2", "VBP")] * 4
+    entries += [(load_end, "VDD", "VDD", "dummy")]
+    widths = [mos.right for mos, *_ in entries]
+    tail2_x = kit.snap(centre - (sum(widths) + GAP * (len(widths) - 1)) / 2)
+    tail2_row = Row(top, entries, tail2_x, tail2_y, {"tail2": (1.2, 1.6), "VDD": (4.6, 2.0)})
+    tail2_row.span("tail2")
+    vdd_y = tail2_row.span("VDD", rail_x)
+    via(top, rail_x, vdd_y, "Metal2", "Metal3", columns=2, rows=3)
+    bar_x, bar_y = tail2_row.gate_bar()
+    via(top, bar_x, bar_y, "Metal1", "Metal2")
+    track(top, bar_y, bus_x["VBP"], bar_x, WIRE)
+    taps["VBP"].append(bar_y)
+    tie_y = tail2_y + quarter.finger + 0.8
+    kit.ntap(top, tail2_row.left, tie_y, tail2_row.right - tail2_row.left, 1.0)
+    box(top, "Metal1", rail_x, tie_y + 0.35, tail2_row.left + 0.5, tie_y + 0.65)
+    via(top, rail_x, tie_y + 0.5, "Metal1", "Metal3")
+    box(top, "NWell", tail2_row.left - 0.62, tail2_y - 0.62, tail2_row.right + 0.62, tie_y + 1.62)
+    box(top, "pSD", tail2_row.left - 0.18, tail2_y - 0.4, tail2_row.right + 0.18, tail2_y + quarter.finger + 0.4)
+    box(top, "Metal3", rail[0], pmos_y - 1.9, rail[1], tie_y + 1.0)
+
+    # tail2 between the tail and the pair
+    for x, mos, *_ in second.units:
+        for strip in (0, mos.fingers):
+            jumper(top, x + mos.strip(strip), pmos_y + second.tracks["tail2"][0], tail2_y + tail2_row.tracks["tail2"][0], 0.6)
+
+    box(top, "ThickGateOx", x_row - 1.2, 0.4, x_row + width_row + 1.2, tie_y + 1.3)
+
+    # ------------------------------------------------------------------
+    # Miller capacitors and nulling resistors
+    # ------------------------------------------------------------------
+    route_y = tie_y + 2.0
+    x1_pin = {"X1N": route_y, "X1P": route_y + 0.6}
+    out_y = {"OUTP": route_y + 1.6, "OUTN": route_y + 3.0}
+    cap_y = kit.snap(route_y + 7.5)
+    cap = kit.pcell(layout, "cmim", w=f"{MILLER:g}u", l=f"{MILLER:g}u")
+    cap_x = {"X1N": kit.snap(centre - 2.5 - MILLER - 0.6), "X1P": kit.snap(centre + 2.5 + 0.6)}
+    for x in cap_x.values():
+        place(top, cap, x, cap_y)
+    tab_x = {"X1N": cap_x["X1N"] + MILLER - 1.8, "X1P": cap_x["X1P"] + 1.8}
+    tab_y = cap_y - 2.2
+    for net, x in tab_x.items():
+        box(top, "TopMetal1", x - 1.0, tab_y - 1.0, x + 1.0, cap_y + 1.0)
+        via(top, x, tab_y, "Metal4", "TopMetal1")
+
+    # first-stage outputs on Metal4 up the gap between the wells
+    x1_x = {"X1N": centre - 0.8, "X1P": centre + 0.8}
+    for net, x in x1_x.items():
+        for y in (x1_low[net], x1_mid[net], x1_high[net], x1_pin[net]):
+            via(top, x, y, "Metal2", "Metal4")
+        path(top, "Metal4", [(x, x1_low[net]), (x, tab_y), (tab_x[net], tab_y)], 0.6)
+    first.span("X1N")
+    first.span("X1P")
+    first_loads.span("X1N", None, x1_x["X1N"])
+    first_loads.span("X1P", None, x1_x["X1P"])
+    track(top, x1_high["X1N"], x1_x["X1N"], second.right - 1.0, WIRE)
+    track(top, x1_high["X1P"], x1_x["X1P"], second.right - 1.0, WIRE)
+    for net in ("X1N", "X1P"):
+        track(top, x1_pin[net], 0.15, x1_x[net], WIRE)
+        pins[net] = kit.port(top, "Metal2", net, 0.0, x1_pin[net] - 0.15, 0.6, x1_pin[net] + 0.15)
+
+    # nulling resistors between the capacitors
+    resistor = kit.pcell(layout, "rppd", w=f"{NULLING[0]:g}u", l=f"{NULLING[1]:g}u")
+    res_y = cap_y + 2.0
+    res_x = {"OUTP": centre - 1.5, "OUTN": centre + 0.5}
+    for net, x in res_x.items():
+        place(top, resistor, x, res_y)
+        middle = x + NULLING[0] / 2
+        high = res_y + NULLING[1] + 0.28
+        via(top, middle, high, "Metal1", "Metal5")
+        plate = cap_x["X1N"] + MILLER + 0.5 if net == "OUTP" else cap_x["X1P"] - 0.5
+        box(top, "Metal5", min(middle, plate) - 0.3, high - 0.4, max(middle, plate) + 0.3, high + 0.4)
+        low = res_y - 0.28
+        via(top, middle, low, "Metal1", "Metal3")
+        riser(top, "Metal3", middle, low, out_y[net], 0.5)
+
+    # ------------------------------------------------------------------
+    # Outputs on Metal4 up the right side
+    # ------------------------------------------------------------------
+    out_x = {"OUTP": x_row + width_row + 2.0, "OUTN": x_row + width_row + 3.6}
+    edge = out_x["OUTN"] + 1.2
+    for net, x in out_x.items():
+        levels = [cascode_y + cascodes.tracks[net][0], sinks["tracks"][net], pmos_y + second.tracks[net][0]]
+        cascodes.span(net, None, x)
+        track(top, sinks["tracks"][net], sinks["first"] - 0.3, x, 0.6)
+        second.span(net, None, x)
+        for y in levels:
+            via(top, x, y, "Metal2", "Metal4", rows=2)
+        via(top, x, out_y[net], "Metal3", "Metal4", columns=2, rows=2)
+        path(top, "Metal4", [(x, levels[0]), (x, out_y[net])], 1.0)
+        track(top, out_y[net], res_x[net] + NULLING[0] / 2, edge - 0.4, 0.8, "Metal3")
+        pins[net] = kit.port(top, "Metal3", net, edge - 0.8, out_y[net] - 0.4, edge, out_y[net] + 0.4)
+
+    # ------------------------------------------------------------------
+    # Bias buses and ports
+    # ------------------------------------------------------------------
+    for net, x in bus_x.items():
+        riser(top, "Metal3", x, 0.2, max(taps[net]), 0.4)
+        for y in taps[net]:
+            via(top, x, y, "Metal2", "Metal3")
+        pins[net] = kit.port(top, "Metal3", net, x - 0.2, 0.0, x + 0.2, 0.6)
+    pins["VSS"] = kit.port(top, "Metal3", "VSS", rail[0], 0.0, rail[1], 0.6)
+    supply_y = pmos_y + 6.0
+    pins["VDD"] = kit.port(top, "Metal3", "VDD", rail[0], supply_y - 0.5, rail[0] + 0.6, supply_y + 0.5)
+    return top, pins
+
+
+if __name__ == "__main__":
+    layout = kit.new_layout()
+    cell, _ = draw(layout)
+    print(kit.write(cell))
