@@ -82,7 +82,7 @@ signoff:
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test layout rules signoff
 
 clean:
 	rm -rf build

@@ -117,7 +117,9 @@ A second reading of the plan and the specification found the case below.
        tone and stb rows on the extracted core with schematic bias and
        feedback network, against the same limits. The stb bench already
        wires the blocks separately so that the extracted cells can stand in.
-     - not built yet, listed under the drawn core
+     - every row of signoff/lardiff.toml, run on the extracted core with
+       schematic bias and feedback network, and signoff/core.toml for the
+       drawn core (run extracted-core)
 
 3. Review of the first cut
 ==========================
