@@ -98,7 +98,7 @@ The make targets are listed below.
 | `make picture` | doc/core-layout.png from the drawn core |
 | `make check` | tests, layout, own rules and both sign-off configurations, the project's test command |
 
-CI runs .ci/run, which installs the Python packages (numpy, spicelib, pytest) and the Debian packages it uses, checks for the tools above, prints signoff/pending and runs `make check`. A whole run took CI_SECONDS s in a clean clone on this machine (8 cores, run extracted-core).
+CI runs .ci/run, which installs the Python packages (numpy, spicelib, pytest) and the Debian packages it uses, checks for the tools above, prints signoff/pending and runs `make check`. A whole run took 719 s in a clean clone on this machine (8 cores, run extracted-core).
 
 ## 5. Layout of the repository
 
