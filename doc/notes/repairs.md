@@ -30,7 +30,7 @@ The fast-mode spread comes from the single-unit VBN and VBP masters, whose ratio
 
 ## 3. Slow-mode current, attempts
 
-Each attempt below was measured with `signoff sim signoff/lardiff.toml idle --corner tt --at mode=0` (supply current) and with the stb bench over 20 samples at ss_hot_bcs (output CM margin). The limit of the stretch row idd_slow_low is 60 uA at tt.
+The supply current of attempt 1 was taken from an operating point of the whole circuit at tt, and that of attempt 2 from the idle bench in the sign-off run repairs. The output CM margin of both came from `signoff sim signoff/lardiff.toml stb --corner ss_hot_bcs --at mode=0 --samples 20`. The first cut's figures are those of its sign-off run and of the review. The limit of the stretch row idd_slow_low is 60 uA at tt.
 
 | Attempt | Change | Slow-mode idd, tt | pm_cm, slow, 20 samples at ss_hot_bcs | Verdict |
 |---|---|---|---|---|
