@@ -185,6 +185,12 @@ def draw(layout):
     taps = {net: [] for net in BUSES}
     centre = 61.0
 
+    def gates_to_bus(row, net):
+        bar_x, bar_y = row.gate_bar()
+        via(top, bar_x, bar_y, "Metal1", "Metal2")
+        track(top, bar_y, bus_x[net], bar_x, WIRE)
+        taps[net].append(bar_y)
+
     nmos_sink = unit(layout, "nmosHV", SINK)
     nmos_cascode = unit(layout, "nmosHV", CASCODE)
     nmos_end = dummy(layout, "nmosHV", 8.0, 1.0)
@@ -205,10 +211,7 @@ def draw(layout):
     via(top, rail_x, vss_y, "Metal2", "Metal3", columns=2, rows=3)
     loads.span("OUTPC")
     loads.span("OUTNC")
-    bar_x, bar_y = loads.gate_bar()
-    via(top, bar_x, bar_y, "Metal1", "Metal2")
-    track(top, bar_y, bus_x["VBN"], bar_x, WIRE)
-    taps["VBN"].append(bar_y)
+    gates_to_bus(loads, "VBN")
 
     strip_y = load_y + nmos_sink.finger + 0.8
     substrate_strip(top, x_row - 0.6, x_row + width_row + 0.6, strip_y, rail_x)
@@ -224,10 +227,7 @@ def draw(layout):
         box(top, "Metal1", x + 0.07, strip_y + 0.3, x + 0.23, cascode_y + 0.3)
     cascodes.span("OUTPC")
     cascodes.span("OUTNC")
-    bar_x, bar_y = cascodes.gate_bar()
-    via(top, bar_x, bar_y, "Metal1", "Metal2")
-    track(top, bar_y, bus_x["VBNC"], bar_x, WIRE)
-    taps["VBNC"].append(bar_y)
+    gates_to_bus(cascodes, "VBNC")
 
     # cascode sources meet the load drains unit by unit
     for x, mos, _, drain, _ in loads.units[1:-1]:
@@ -348,10 +348,7 @@ def draw(layout):
     tail2_row.span("tail2")
     vdd_y = tail2_row.span("VDD", rail_x)
     via(top, rail_x, vdd_y, "Metal2", "Metal3", columns=2, rows=3)
-    bar_x, bar_y = tail2_row.gate_bar()
-    via(top, bar_x, bar_y, "Metal1", "Metal2")
-    track(top, bar_y, bus_x["VBP"], bar_x, WIRE)
-    taps["VBP"].append(bar_y)
+    gates_to_bus(tail2_row, "VBP")
     tie_y = tail2_y + quarter.finger + 0.8
     kit.ntap(top, tail2_row.left, tie_y, tail2_row.right - tail2_row.left, 1.0)
     box(top, "Metal1", rail_x, tie_y + 0.35, tail2_row.left + 0.5, tie_y + 0.65)
