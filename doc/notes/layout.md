@@ -41,7 +41,7 @@ The cmfb1 cell is one row of eight NMOS devices (w=8u l=1u) in the order dummy, 
 
 ## 4. Verification
 
-Signoff gave the figures below on the cells as drawn.
+The figures below come from `signoff run CONFIG --only drc,lvs,pex -v` on the cells as drawn at commit 4a9c883, with a configuration of kind analog that lists the one cell. These runs are not part of CI, which checks the core (signoff/core.toml).
 
 | Check | dda | cmfb1 |
 |---|---|---|
@@ -179,7 +179,7 @@ Every port leaves on a Metal3 line at the bottom edge, except OUTP (Metal2) and 
 
 ## 10. OTA and core verification
 
-The OTA was checked with a configuration of kind analog that lists ota alone, and the core with one that lists core, with the schematic files cells/core.spice, cells/ota.spice, cells/cmfb1.spice and cells/dda.spice. The own rules were checked with `$PYTHON_EXE layout/rules.py lub build/gds/CELL.gds --top CELL` and `... widespace ...`. The results are given below.
+The OTA was checked at commit ee3d23e with a configuration of kind analog that lists ota alone (outside CI), and the core with one that lists core, with the schematic files cells/core.spice, cells/ota.spice, cells/cmfb1.spice and cells/dda.spice. The own rules were checked with `$PYTHON_EXE layout/rules.py lub build/gds/CELL.gds --top CELL` and `... widespace ...`. The results are given below.
 
 | Check | ota | core |
 |---|---|---|
