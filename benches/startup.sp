@@ -4,37 +4,12 @@ lardiff power-up from a 10 us supply ramp
 * startup.sp  Power-up settling and settled supply current
 * ======================================================================
 
-.param mode=1 vdd=3.3 vddd=1.2
-.param vcmv=1.8 ramp=10u
+.include benches/harness.spice
+.param vstart=0
 .csparam ramp={ramp}
 .csparam mode={mode}
 .include cells/lardiff.spice
 .include cells/core.spice
-
-* ----------------------------------------------------------------------
-* Supplies ramp together, references are present from the start
-* ----------------------------------------------------------------------
-vdd    vdd    0     pwl(0 0 {ramp} {vdd})
-vddd   vddd   0     pwl(0 0 {ramp} {vddd})
-virefs irefs  0     3.3
-iref   irefs  iref  10u
-vcms   vcms   0     {vcmv}
-rcm    vcms   vcm   1k
-* MODE driver powered from VDDD. With VDDD at 0 the driver is absent and
-* MODE keeps only its pin capacitance and a 1 Gohm leakage path to the
-* dead supply. A junction diode in that path stopped the operating point
-* at ff, -40 C, so the leakage is drawn as a resistor.
-vmode  modes  0     pwl(0 0 {ramp} {mode*vddd})
-rmode  modes  mode  {vddd > 0 ? 100 : 1e12}
-cmode  mode   0     2p
-rleak  mode   vddd  1e9
-
-vip    vips   0     {vcmv}
-vin    vins   0     {vcmv}
-rip    vips   inp   100
-rin    vins   inn   100
-xcl1   outp   0     cap_cmim w=36.5u l=36.5u
-xcl2   outn   0     cap_cmim w=36.5u l=36.5u
 
 xdut   vdd 0 vddd inp inn outp outn vcm iref mode lardiff
 

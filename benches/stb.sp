@@ -4,46 +4,18 @@ lardiff loop gains of the differential, output common-mode and first-stage commo
 * stb.sp  Double-injection loop gain of the three loops
 * ======================================================================
 
-.param mode=1 vdd=3.3 vddd=1.2
-.param vcmv=1.8
+.include benches/harness.spice
+.include cells/lardiff.spice
 .include cells/core.spice
 
 * ----------------------------------------------------------------------
-* Supplies, references, drive and load as in every bench
-* ----------------------------------------------------------------------
-vdd    vdd    0     {vdd}
-vddd   vddd   0     {vddd}
-virefs irefs  0     3.3
-iref   irefs  iref  10u
-vcms   vcms   0     {vcmv}
-rcm    vcms   vcm   1k
-vmode  modes  0     {mode*vddd}
-rmode  modes  mode  100
-vip    vips   0     {vcmv}
-vin    vins   0     {vcmv}
-rip    vips   inp   100
-rin    vins   inn   100
-xcl1   outp   0     cap_cmim w=36.5u l=36.5u
-xcl2   outn   0     cap_cmim w=36.5u l=36.5u
-
-* ----------------------------------------------------------------------
-* The top cell's blocks, wired as in lardiff, with probes in the loops
+* The top cell with its loops brought out
 * ----------------------------------------------------------------------
 * Each loop is opened by a 0 V source in series and a 0 A source in shunt,
 * which leave the operating point and every load in place. The core's
 * outputs are yp and yn, its DDA sense pins senp and senn, and its
 * first-stage CMFB drives loadg into the load gates at lgo.
-xbias  vdd 0 vddd iref mode vbn vbnc vbp vbnf vbns vref1 bias
-xfb    inp inn sump sumn outp outn 0 fbnet
-xcore  vdd 0 sump sumn yp yn senp senn loadg lgo vcm vbn vbnc vbp vbnf vbns vref1 core
-xw1    vbn   0   cparasitic c=40f
-xw2    vbp   vdd cparasitic c=40f
-xw3    vbnf  0   cparasitic c=40f
-xw4    vref1 0   cparasitic c=20f
-xw5    outp  0   cparasitic c=50f
-xw6    outn  0   cparasitic c=50f
-xw7    vbnc  0   cparasitic c=40f
-xw8    vbns  0   cparasitic c=40f
+xdut   vdd 0 vddd inp inn outp outn vcm iref mode yp yn sump sumn sump sumn senp senn loadg lgo lardiff_loops
 
 * differential loop, opened at the OTA outputs
 vdmp   yp    outp   dc 0 ac 0

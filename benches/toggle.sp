@@ -4,35 +4,12 @@ lardiff MODE toggled during the 1.6 Vpp tone
 * toggle.sp  Recovery after MODE toggles during the tone
 * ======================================================================
 
-.param mode=1 vdd=3.3 vddd=1.2
-.param f0=100k vcmv=1.8 amp=0.2 ttoggle=20u
+.include benches/harness.spice
+.param amp=0.2 toggle=1 ttoggle=20u
 .csparam ttoggle={ttoggle}
 .csparam vcmv={vcmv}
 .include cells/lardiff.spice
 .include cells/core.spice
-
-* ----------------------------------------------------------------------
-* Supplies and references
-* ----------------------------------------------------------------------
-* MODE starts at {mode} and takes the other value at ttoggle, 10 ns edge
-vdd    vdd    0     {vdd}
-vddd   vddd   0     {vddd}
-virefs irefs  0     3.3
-iref   irefs  iref  10u
-vcms   vcms   0     {vcmv}
-rcm    vcms   vcm   1k
-vmode  modes  0     pwl(0 {mode*vddd} {ttoggle} {mode*vddd} {ttoggle+10n} {(1-mode)*vddd})
-rmode  modes  mode  100
-
-* ----------------------------------------------------------------------
-* Input drive and load as in the tone bench
-* ----------------------------------------------------------------------
-vip    vips   0     sin({vcmv} {amp} {f0} 0 0 0)
-vin    vins   0     sin({vcmv} {amp} {f0} 0 0 180)
-rip    vips   inp   100
-rin    vins   inn   100
-xcl1   outp   0     cap_cmim w=36.5u l=36.5u
-xcl2   outn   0     cap_cmim w=36.5u l=36.5u
 
 xdut   vdd 0 vddd inp inn outp outn vcm iref mode lardiff
 

@@ -3,12 +3,23 @@
 * ======================================================================
 
 .subckt lardiff VDD VSS VDDD INP INN OUTP OUTN VCM IREF MODE
+xloops VDD VSS VDDD INP INN OUTP OUTN VCM IREF MODE OUTP OUTN sump sumn sump sumn OUTP OUTN loadg loadg lardiff_loops
+.ends lardiff
 
+* ----------------------------------------------------------------------
+* Blocks and their wiring, with each loop brought out
+* ----------------------------------------------------------------------
+* The three feedback loops and the summing nodes have a pin on each side
+* (YP and YN drive OUTP and OUTN, the network's summing nodes SUMP and
+* SUMN reach the core at CSP and CSN, and so on), which lardiff ties
+* together. The stability and model benches open them here, so they
+* simulate this wiring and no copy of it.
+.subckt lardiff_loops VDD VSS VDDD INP INN OUTP OUTN VCM IREF MODE YP YN SUMP SUMN CSP CSN SENP SENN LOADG LOADGO
 xbias VDD VSS VDDD IREF MODE vbn vbnc vbp vbnf vbns vref1 bias
-xfb   INP INN sump sumn OUTP OUTN VSS fbnet
-xcore VDD VSS sump sumn OUTP OUTN OUTP OUTN loadg loadg VCM vbn vbnc vbp vbnf vbns vref1 core
+xfb   INP INN SUMP SUMN OUTP OUTN VSS fbnet
+xcore VDD VSS CSP CSN YP YN SENP SENN LOADG LOADGO VCM vbn vbnc vbp vbnf vbns vref1 core
 
-* bias lines and the summing nodes between the blocks
+* bias lines and outputs between the blocks
 xw1   vbn   VSS cparasitic c=40f
 xw2   vbp   VDD cparasitic c=40f
 xw3   vbnf  VSS cparasitic c=40f
@@ -17,4 +28,4 @@ xw5   OUTP  VSS cparasitic c=50f
 xw6   OUTN  VSS cparasitic c=50f
 xw7   vbnc  VSS cparasitic c=40f
 xw8   vbns  VSS cparasitic c=40f
-.ends lardiff
+.ends lardiff_loops

@@ -3,8 +3,7 @@ headroom
 * headroom.sp  Least Vds over Vdsat at both ends of the swing
 * ======================================================================
 
-.param mode=1 vdd=3.3 vddd=1.2
-.param vcmv=1.8
+.include benches/harness.spice
 
 * corner and overrides after the defaults, so that they win
 .include corner.spice
@@ -18,22 +17,6 @@ headroom
 .csparam mode={mode}
 .csparam vdd={vdd}
 .csparam vcmv={vcmv}
-
-* ----------------------------------------------------------------------
-* Pins as in every bench, inputs at DC
-* ----------------------------------------------------------------------
-vdd    vdd    0     {vdd}
-vddd   vddd   0     {vddd}
-virefs irefs  0     3.3
-iref   irefs  iref  10u
-vcms   vcms   0     {vcmv}
-rcm    vcms   vcm   1k
-vmode  modes  0     {mode*vddd}
-rmode  modes  mode  100
-vip    inp    0     {vcmv}
-vin    inn    0     {vcmv}
-xcl1   outp   0     cap_cmim w=36.5u l=36.5u
-xcl2   outn   0     cap_cmim w=36.5u l=36.5u
 
 xdut   vdd 0 vddd inp inn outp outn vcm iref mode lardiff
 
@@ -70,14 +53,14 @@ while side < 2
   op
   let edge_mv = 1e6
   foreach dev $nmos
-    let margin = (abs(@n.xdut.xcore.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.{$dev}.nsg13_hv_nmos[vdss]))*1000
+    let margin = (abs(@n.xdut.xloops.xcore.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xloops.xcore.{$dev}.nsg13_hv_nmos[vdss]))*1000
     if margin < edge_mv
       let edge_mv = margin
       set edge_dev = $dev
     end
   end
   foreach dev $pmos
-    let margin = (abs(@n.xdut.xcore.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.{$dev}.nsg13_hv_pmos[vdss]))*1000
+    let margin = (abs(@n.xdut.xloops.xcore.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloops.xcore.{$dev}.nsg13_hv_pmos[vdss]))*1000
     if margin < edge_mv
       let edge_mv = margin
       set edge_dev = $dev
@@ -96,8 +79,8 @@ end
 alter vip dc = $&vcmv
 alter vin dc = $&vcmv
 op
-let icorr_ua = abs(@n.xdut.xcore.xdda.xcp.nsg13_hv_pmos[ids])*1e6
-let surplus_ua = (abs(@n.xdut.xcore.xota.xm8.nsg13_hv_nmos[ids]) - abs(@n.xdut.xcore.xota.xm5.nsg13_hv_pmos[ids])/2)*1e6
+let icorr_ua = abs(@n.xdut.xloops.xcore.xdda.xcp.nsg13_hv_pmos[ids])*1e6
+let surplus_ua = (abs(@n.xdut.xloops.xcore.xota.xm8.nsg13_hv_nmos[ids]) - abs(@n.xdut.xloops.xcore.xota.xm5.nsg13_hv_pmos[ids])/2)*1e6
 echo "icorr_ua = $&icorr_ua"
 echo "surplus_ua = $&surplus_ua"
 
