@@ -17,3 +17,11 @@ class MeasurementError(LardiffError):
 
 class TallyError(LardiffError):
     """A mismatch run is missing a sample or printed no pass figure."""
+
+
+class DdaFitError(LardiffError):
+    """A DDA sweep is unreadable or its fit breaks a sign check."""
+
+
+class ModelFitError(LardiffError):
+    """Block runs cannot give the behavioural model's parameters."""
