@@ -19,7 +19,7 @@ mode_value   = $(if $(filter fast 1,$(MODE)),1,$(if $(filter slow 0,$(MODE)),0,$
 corner_name  = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
 at_values    = --at mode=$(mode_value)$(if $(VDD), --at vdd=$(VDD))$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: all tran mc headroom layout rules picture check test signoff clean
+.PHONY: all tran mc headroom gatestress ddasweep model spectrum datasheet layout rules picture check test signoff clean
 
 all: check
 
@@ -52,6 +52,63 @@ headroom:
 	benches/blocks/run headroom $(corner_name) mode=$(mode_value)$(if $(VDD), vdd=$(VDD))
 
 # ----------------------------------------------------------------------
+# Gate voltages of every device
+# ----------------------------------------------------------------------
+# Device names are read from the cells, so the schematic netlists are run.
+gatestress:
+	rm -rf build/gatestress
+	$(SIGNOFF) sim $(CONFIG) gatestress --schematic --corner $(corner_name) $(at_values) --out build/gatestress \
+	  | grep -v '^row '
+
+# ----------------------------------------------------------------------
+# Open DDA against the Taylor series
+# ----------------------------------------------------------------------
+# The fit takes the rated swing, 0.8 V of Vod. The PNG goes beside the
+# sweep unless DDA_PNG names another file.
+DDA_FOLDER = build/blocks/ddasweep.$(corner_name)
+DDA_PNG   ?= $(DDA_FOLDER)/ddasweep-fit.png
+
+ddasweep:
+	benches/blocks/run ddasweep $(corner_name) mode=$(mode_value)$(if $(VDD), vdd=$(VDD))
+	$(PYTHON) -m lardiff.ddafit $(DDA_FOLDER)/ddasweep.txt --vod-max 0.8 --png $(DDA_PNG) \
+	  --label "Open DDA, $(corner_name), $(MODE) mode"
+
+# ----------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------
+MODEL_OSDI := build/model/lardiff_ota.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/lardiff_ota.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# The model bench fits the model at one corner and mode and runs a
+# 200-period tone on it. Its spectrum is drawn beside the run.
+spectrum: model
+	rm -rf build/spectrum
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name) $(at_values) --out build/spectrum > build/spectrum.log
+	grep -hE '^(hd2_dbc|hd3_dbc|sfdr_db|bw_err_pct) = ' build/spectrum/spec/model/*/command.log
+	$(PYTHON) -m lardiff.plots build/spectrum --out build/spectrum --run spectrum \
+	  --plot model_spectrum --corner $(corner_name)
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+# Tables and curves of doc/datasheet.md and the README's results, from the
+# last sign-off run of the whole circuit (RUN names it), and the DDA fit
+# at tt in slow mode.
+RUN      ?= last
+SIGNOFFS := build/signoff/lardiff
+
+datasheet: model
+	$(PYTHON) -m lardiff.datasheet --values $(SIGNOFFS)/spec/values.csv --limits signoff/lardiff.limits.toml \
+	  --config $(CONFIG) --run $(RUN) --datasheet doc/datasheet.md --readme README.md
+	$(PYTHON) -m lardiff.plots $(SIGNOFFS) --out doc --run $(RUN)
+	$(MAKE) ddasweep CORNER=tt MODE=slow DDA_PNG=doc/ddasweep-fit.png
+
+# ----------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------
 # The layout scripts need the klayout module, which PYTHON_EXE has.
@@ -82,7 +139,7 @@ signoff:
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: test layout rules signoff
+check: test model layout rules signoff
 
 clean:
 	rm -rf build

@@ -13,9 +13,11 @@
 * ----------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------
-* vstart=0 ramps both supplies and the MODE driver from zero.
-vdd    vdd    0     pwl(0 {vstart*vdd} {ramp} {vdd})
-vddd   vddd   0     pwl(0 {vstart*vddd} {ramp} {vddd})
+* vstart=0 ramps both supplies and the MODE driver from zero in a
+* transient. An operating point takes the DC values, since one sample at
+* ss_cold failed to converge with the sources given by their waves alone.
+vdd    vdd    0     dc {vdd}  pwl(0 {vstart*vdd} {ramp} {vdd})
+vddd   vddd   0     dc {vddd} pwl(0 {vstart*vddd} {ramp} {vddd})
 virefs irefs  0     3.3
 iref   irefs  iref  10u
 vcms   vcms   0     {vcmv}
@@ -29,7 +31,7 @@ rcm    vcms   vcm   1k
 * as a resistor because a junction diode there stopped the operating point
 * at ff, -40 C.
 * toggle=1 flips MODE at ttoggle with a 10 ns edge.
-vmode  modes  0     pwl(0 {vstart*mode*vddd} {ramp} {mode*vddd} {ttoggle} {mode*vddd} {ttoggle+10n} {(toggle ? 1-mode : mode)*vddd})
+vmode  modes  0     dc {mode*vddd} pwl(0 {vstart*mode*vddd} {ramp} {mode*vddd} {ttoggle} {mode*vddd} {ttoggle+10n} {(toggle ? 1-mode : mode)*vddd})
 rmode  modes  mode  {vddd > 0 ? 100 : 1e12}
 cmode  mode   0     2p
 rleak  mode   vddd  1e9

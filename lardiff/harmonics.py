@@ -138,3 +138,53 @@ def measure(time, outp, outn, inp, inn, f0=DEFAULT_F0, periods=DEFAULT_PERIODS):
                        hd3_dbc=20 * math.log10(vod_3f / vod_f),
                        voc_f_mv=voc_f * 1e3,
                        voc_2f_mv=voc_2f * 1e3)
+
+
+# ----------------------------------------------------------------------
+# Spectrum of one wave
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spectrum:
+    frequency: np.ndarray    # Hz, bins of f0/periods
+    amplitude: np.ndarray    # V peak
+    hd2_dbc:   float
+    hd3_dbc:   float
+    sfdr_db:   float
+
+
+def spectrum(time, wave, f0=DEFAULT_F0, periods=DEFAULT_PERIODS):
+    """Coherent spectrum of the last whole periods, with HD2, HD3 and SFDR.
+
+    The spurious-free range is taken against the largest bin other than DC
+    and the fundamental, up to the Nyquist frequency of the grid.
+    """
+    _check_tone(f0, periods)
+    time, waves = _check_waves(time, {"wave": wave})
+    grid = _window(time, f0, periods)
+    values = np.interp(grid, time, waves["wave"])
+
+    amplitude = np.abs(np.fft.rfft(values)) * (2 / len(values))
+    amplitude[0] /= 2
+    frequency = np.arange(len(amplitude)) * (f0 / periods)
+
+    fundamental = amplitude[periods]
+    if not fundamental > 0:
+        raise MeasurementError(f"no tone at {f0:g} Hz, the spectrum has no reference")
+    spurs = amplitude.copy()
+    spurs[0] = 0
+    spurs[periods] = 0
+    largest = float(np.max(spurs))
+    if not largest > 0:
+        raise MeasurementError("every bin but the fundamental is exactly zero, SFDR is undefined")
+    if not fundamental > largest:
+        raise MeasurementError(f"the bin at {f0:g} Hz is not the largest, the record holds "
+                               "no tone at f0")
+
+    def relative(value):
+        return 20 * math.log10(value / fundamental) if value > 0 else -math.inf
+
+    return Spectrum(frequency=frequency, amplitude=amplitude,
+                    hd2_dbc=relative(amplitude[2 * periods]),
+                    hd3_dbc=relative(amplitude[3 * periods]),
+                    sfdr_db=-relative(largest))

@@ -1,0 +1,252 @@
+# ======================================================================
+# test_modelbench.py  File helpers of the model bench
+# ======================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from lardiff.errors import ModelFitError
+from lardiff.modelbench import FAILURE, corner_params, read_columns, read_static, without_blocks
+from lardiff.modelfit import bandwidth
+
+# tests/cases/modelbench_wrdata.sp wrote both files with ngspice-45
+AC_FILE      = CASES / "modelbench_ac.txt"
+STATIC_FILE  = CASES / "modelbench_static.txt"
+CELLS        = CASES / "modelbench_cells.spice"
+
+POLE          = 1 / (2 * math.pi * 1e3 * 159.154943091895e-12)
+STATIC_STEPS  = 7
+
+
+def lines_of(path):
+    return path.read_text().splitlines()
+
+
+def write_lines(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------
+# wrdata columns
+# ----------------------------------------------------------------------
+
+def test_columns_read_in_order():
+    freq, (out, drop) = read_columns(AC_FILE, 2)
+    np.testing.assert_allclose(freq, np.logspace(3, 9, 13), rtol=1e-11)
+    s = 1j * freq / POLE
+    np.testing.assert_allclose(out, 1 / (1 + s), rtol=1e-9)
+    np.testing.assert_allclose(drop, s / (1 + s), rtol=1e-9)
+
+
+@pytest.mark.parametrize("columns", [1, 3])
+def test_wrong_column_count_fails(columns):
+    with pytest.raises(ModelFitError, match=f"expected {columns} complex columns"):
+        read_columns(AC_FILE, columns)
+
+
+@pytest.mark.parametrize("line", [
+    " 1.000000000000e+05  9.900990099010e-01 -9.900990099010e-02  1.000000000000e+05  9.9x",
+    " 1.000000000000e+05  9.900990099010e-01 -9.900990099010e-02  1.000000000000e+05",
+], ids=["not_numeric", "truncated"])
+def test_garbled_line_fails(tmp_path, line):
+    lines = lines_of(AC_FILE)
+    lines[4] = line
+    path = write_lines(tmp_path / "closed.txt", lines)
+    with pytest.raises(ModelFitError, match="unreadable"):
+        read_columns(path, 2)
+
+
+def test_short_file_fails(tmp_path):
+    path = write_lines(tmp_path / "closed.txt", lines_of(AC_FILE)[:7])
+    with pytest.raises(ModelFitError, match="expected 2 complex columns"):
+        read_columns(path, 2)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "closed.txt"
+    path.write_text("")
+    with pytest.raises(ModelFitError):
+        read_columns(path, 2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ModelFitError, match="not written"):
+        read_columns(tmp_path / "closed.txt", 1)
+
+
+def test_nan_reaches_the_fit_and_fails(tmp_path):
+    # loadtxt accepts nan, so the fit is the step that must refuse it.
+    lines = lines_of(AC_FILE)
+    fields = lines[4].split()
+    fields[1] = "nan"
+    lines[4] = " ".join(fields)
+    freq, (out, _) = read_columns(write_lines(tmp_path / "closed.txt", lines), 2)
+    with pytest.raises(ModelFitError, match="non-finite"):
+        bandwidth(freq, out)
+
+
+# ----------------------------------------------------------------------
+# Static sweep
+# ----------------------------------------------------------------------
+
+def test_static_read_in_order():
+    vod, vid = read_static(STATIC_FILE, STATIC_STEPS)
+    sweep = np.linspace(-0.3, 0.3, STATIC_STEPS)
+    np.testing.assert_allclose(vod, 0.75 * sweep, atol=1e-15)
+    np.testing.assert_allclose(vid, 0.5 * sweep, atol=1e-15)
+
+
+@pytest.mark.parametrize("steps", [STATIC_STEPS - 1, STATIC_STEPS + 1])
+def test_static_wrong_step_count_fails(steps):
+    with pytest.raises(ModelFitError, match=f"expected {steps} rows of 4 columns"):
+        read_static(STATIC_FILE, steps)
+
+
+def test_static_wrong_columns_fail():
+    with pytest.raises(ModelFitError, match="rows of 4 columns, got \\(13, 6\\)"):
+        read_static(AC_FILE, 13)
+
+
+def test_static_garbled_line_fails(tmp_path):
+    lines = lines_of(STATIC_FILE)
+    lines[2] = lines[2].replace("e-02", "e-0x", 1)
+    path = write_lines(tmp_path / "static.txt", lines)
+    with pytest.raises(ModelFitError, match="unreadable"):
+        read_static(path, STATIC_STEPS)
+
+
+def test_static_missing_file_fails(tmp_path):
+    with pytest.raises(ModelFitError, match="not written"):
+        read_static(tmp_path / "static.txt", STATIC_STEPS)
+
+
+# ----------------------------------------------------------------------
+# Block removal
+# ----------------------------------------------------------------------
+
+def block(lines, name):
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(f".ends {name}"))
+    return start, end
+
+
+def without(lines, *names):
+    for name in names:
+        start, end = block(lines, name)
+        lines = lines[:start] + lines[end + 1:]
+    return lines
+
+
+def test_blocks_left_out(tmp_path):
+    lines = lines_of(CELLS)
+    target = tmp_path / "model_cells.spice"
+    headers = without_blocks(CELLS, target)
+    assert lines_of(target) == without(lines, "core", "bias")
+    assert headers == {"core": lines[block(lines, "core")[0]], "bias": lines[block(lines, "bias")[0]]}
+
+
+def test_other_subcircuits_kept(tmp_path):
+    target = tmp_path / "model_cells.spice"
+    without_blocks(CELLS, target)
+    text = target.read_text()
+    for line in (".subckt fbnet", ".ends fbnet", ".subckt corebias", ".ends corebias",
+                 "R0 VDD VBN 100k"):
+        assert line in text
+    for line in (".subckt core ", ".ends core\n", "+ l=10u", "X0 OUTN VBNS",
+                 ".subckt bias", "R0 IREF VBN 1k"):
+        assert line not in text
+
+
+def test_core_alone_left_out(tmp_path):
+    netlist = write_lines(tmp_path / "cells.spice", without(lines_of(CELLS), "bias"))
+    target = tmp_path / "model_cells.spice"
+    headers = without_blocks(netlist, target, names=("core",))
+    assert set(headers) == {"core"}
+    assert lines_of(target) == without(lines_of(CELLS), "bias", "core")
+
+
+def test_upper_case_core_left_out(tmp_path):
+    lines = lines_of(CELLS)
+    start, end = block(lines, "core")
+    upper = lines[:start] + [line.upper() for line in lines[start:end + 1]] + lines[end + 1:]
+    target = tmp_path / "model_cells.spice"
+    headers = without_blocks(write_lines(tmp_path / "cells.spice", upper), target)
+    assert lines_of(target) == without(lines, "core", "bias")
+    assert headers["core"] == upper[start]
+
+
+def test_continued_subckt_line_keeps_every_port(tmp_path):
+    # A netlister may wrap a long port list onto + lines, and the stand-in
+    # written from the header must still have every port.
+    lines = lines_of(CELLS)
+    start, _ = block(lines, "core")
+    ports = lines[start].split()[2:]
+    wrapped = lines[:start] + [".subckt core " + " ".join(ports[:9]), "+ " + " ".join(ports[9:])]
+    netlist = write_lines(tmp_path / "cells.spice", wrapped + lines[start + 1:])
+    headers = without_blocks(netlist, tmp_path / "model_cells.spice")
+    assert [word for word in headers["core"].split() if word != "+"][2:] == ports
+
+
+@pytest.mark.parametrize("name", ["core", "bias"])
+def test_netlist_without_block_fails(tmp_path, name):
+    netlist = write_lines(tmp_path / "cells.spice", without(lines_of(CELLS), name))
+    target = tmp_path / "model_cells.spice"
+    with pytest.raises(ModelFitError, match=f"no complete subcircuit {name}"):
+        without_blocks(netlist, target)
+    assert not target.exists()
+
+
+def test_unterminated_block_fails(tmp_path):
+    lines = lines_of(CELLS)
+    start, _ = block(lines, "bias")
+    netlist = write_lines(tmp_path / "cells.spice", lines[:start + 2])
+    target = tmp_path / "model_cells.spice"
+    with pytest.raises(ModelFitError, match="no complete subcircuit bias"):
+        without_blocks(netlist, target)
+    assert not target.exists()
+
+
+def test_core_without_ends_before_next_subcircuit_fails(tmp_path):
+    # Without its .ends the core would run on to the .ends of corebias, and
+    # the copy would lose corebias without a word.
+    lines = lines_of(CELLS)
+    _, end = block(lines, "core")
+    netlist = write_lines(tmp_path / "cells.spice", lines[:end] + lines[end + 1:])
+    target = tmp_path / "model_cells.spice"
+    with pytest.raises(ModelFitError, match="no complete subcircuit"):
+        without_blocks(netlist, target)
+    assert not target.exists()
+
+
+# ----------------------------------------------------------------------
+# Corner header and ngspice log
+# ----------------------------------------------------------------------
+
+def test_corner_params_taken_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss\n.temp 85\n.param vdd=3.0\n.param mode=0.0\n")
+    assert corner_params(header) == ".param vdd=3.0\n.param mode=0.0"
+
+
+def test_header_without_mode_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=3.0\n")
+    with pytest.raises(ModelFitError, match="no mode"):
+        corner_params(header)
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Note: Simulation executed from .control section\n", False),
+    ("the reltol error margin is kept\n", False),
+    ("Error: RHS \"k + 1\" invalid\n", True),
+    ("op done\n  error: no such vector\n", True),
+    ("tran simulation(s) aborted\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2e-10\n", True),
+])
+def test_failed_run_recognised(log, failed):
+    assert bool(FAILURE.search(log)) is failed

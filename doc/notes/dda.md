@@ -73,6 +73,26 @@ The limits are 10 mV DC in every sample, 3 mV at f in 19 of 20 samples and 1 mV 
 2. The remaining 2f tone (0.34 to 0.44 mV) is in quadrature with Vod^2, so it is carried by capacitance. It comes from the 96 fF junction of each isolated p-well on the moving source nodes. A 3 um well brings it to 0.1 mV, but the well must hold the input device, and halving the device area only reached 0.29 mV while doubling the pair's offset variance. The 80 um2 devices were kept because the tone is inside the 0.5 mV budget.
 3. The systematic offset follows the voltage difference between DR and DO, at about 2.6 mV/V, through the mirror's and input devices' output conductance. It is largest in slow mode, where the correction devices' Vsg is smallest, and reaches 1.12 mV at ss, 85 C against the 1 mV systematic target.
 
-## 7. Verification status
+## 7. Taylor-series fit
+
+`make ddasweep` sweeps the open DDA (benches/blocks/ddasweep.sp) over Vod from -1.2 to 1.2 V at Verr = -40, -20, 0, 20 and 40 mV, with DR held at its closed-loop value, and fits the DR current with lardiff/ddafit.py as
+
+    I = I0 + G Verr (1 - a2 Vod^2 - a4 Vod^4 - a6 Vod^6) + b2 Vod^2 + b4 Vod^4 + b6 Vod^6,
+
+the series of equation (5) of Zhang and Hurst, "Effect of Nonlinearity in the CMFB Circuit that Uses the Differential-Difference Amplifier", section II.B, with the pure even terms b2 to b6 at Verr = 0 beside it. The fit takes |Vod| up to 0.8 V, the rated swing. Beside it the paper's equations (6b) and (6c) give a4 and a6 for the overdrive that (6a) assigns to the fitted a2. The table below gives the fits of single runs.
+
+| Figure | tt, slow | ss_hot_bcs, slow | tt, fast |
+|---|---|---|---|
+| G (uS) | 9.854 | 10.128 | 9.856 |
+| a2 (1/V^2) | 0.0517 | 0.0657 | 0.0517 |
+| a4 (1/V^4), fitted and from the series | 0.0110, 0.00074 | 0.0138, 0.0012 | 0.0110, 0.00074 |
+| a6 (1/V^6), fitted and from the series | 0.0036, 0.000018 | 0.0061, 0.000037 | 0.0036, 0.000018 |
+| Overdrive from a2 (V) | 1.35 | 1.20 | 1.35 |
+| b2 (nA/V^2) | -1.33 | -2.13 | -1.43 |
+| Residual, rms and largest (nA) | 0.016, 0.034 | 0.030, 0.087 | 0.016, 0.034 |
+
+G agrees with dda_open's gm within 0.03 %. The degenerated pairs keep their Gm flat longer than a square-law pair with the same a2 and then lose it faster, so the fitted a4 and a6 exceed the series by about 15 and 200 times. The pure Vod^2 term is about 1 % of G a2 per 10 mV of Verr. Over the full 1.2 V sweep at ss_hot_bcs the Verr = 0 current falls steeply beyond 1.0 V of Vod (-7.1 nA at 1.2 V) and the fit degrades (residual 3.9 nA, a4 negative), which is why the fit stops at the rated swing.
+
+## 8. Verification status
 
 Both testbenches were run at the four corners in both modes, the CM loop gain was cross-checked against a direct break, and the mismatch runs above were made. The following were not run: mismatch at corners other than ss, -40 C, a CM step or start-up transient, noise, the corner crossings other than ss, 85 C with bcs passives, and the cell inside the real OTA. The systematic offset of item 3 in section 6 is still above its 1 mV target, and the split of the DC Voc sigma by contributor is open.
