@@ -217,10 +217,10 @@ xnpd   MODE VBNF VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 * mode_h come from the next two stages, one fast inverter apart, so that
 * the VBN and VBP switches move together. Small devices suffice because
 * they drive only switch gates.
-* Rail-to-rail gates see up to 3.6 V, above the 3.3 V VGS rating of the
-* hv devices: all six inverter devices and xsnbns (as VGS), xsnbp, xspbn,
-* xspbns and xsfast (as gate-to-bulk, VGS stays below 3.3 V), and xnlsn
-* (gate to drain).
+* Rail-to-rail gates see up to 3.6 V, above the 3.3 V gate rating of the
+* hv devices: the six inverter devices, xnlsn, xsnbns, the mode switches
+* xsnbp, xspbn, xspbns and xsfast, and the always-on switches xsnbp0 and
+* xspbn0. The gate-stress bench lists the terminal pair and mode of each.
 xpinv1 lsbuf   lsn     VDD VDD sg13_hv_pmos w=1u   l=0.5u ng=1
 xninv1 lsbuf   lsn     VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 xpinv2 mode_hb lsbuf   VDD VDD sg13_hv_pmos w=1u   l=0.5u ng=1

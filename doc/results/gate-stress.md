@@ -1,0 +1,76 @@
+# Gate voltage stress at 3.6 V
+
+## 1. Bench
+
+The kit rates the gate voltage of its hv devices at 3.3 V, while the analog rail of lardiff reaches 3.6 V. A gate that swings from rail to rail, or sits at one rail while another terminal of its device sits at the other, is then 0.3 V over the rating. The gate stress bench lists every such device.
+
+The deck benches/gatestress.sp solves the operating point of the whole circuit, with the pins driven from benches/harness.spice as in every other bench, and writes every node voltage. Its post script, `python3 -m lardiff.gatestress`, reads the simulated deck and the cell netlists that it includes, so the device list is taken from the netlists and never typed. It flattens the hierarchy, finds every instance of the kit's MOS devices (152 in lardiff) and takes the largest of |Vgs|, |Vgd| and |Vgb| from the voltages at each device's own terminals. It prints one line for every device, largest first, with the terminal pair that sets it, and then the figures below.
+
+| Figure | Meaning |
+|---|---|
+| gate_over_count | devices whose largest gate voltage exceeds 3.3 V by more than 1 mV |
+| gate_max_v | largest gate voltage of any device, in V |
+| gate_max_below_v | largest gate voltage that stays more than 1 mV under 3.3 V, in V |
+| gate_device_count | MOS devices found in the netlists |
+
+The 1 mV band keeps a gate held at exactly 3.3 V from being counted over the rating by the solver's last microvolts. The runs use the schematic netlists (`--schematic`), because the extracted core renames its devices and inner nets. In one run (tt, 3.6 V, slow mode) the terminal voltages were checked against the kit model's own device probes, which gave 3.6000 V for Vgs of xsnbns and 3.2124 V for Vds of xspbn with its Vgs at zero, as the bench reports.
+
+The bench covers the operating point only. The supply ramp and the MODE edges were not examined.
+
+## 2. Runs
+
+The runs used the configuration listed in Input common-mode range, section 2 (saved as ratings.toml), which adds the gate stress bench and the corner ff_hot_3v6 (ff, 3.6 V, 85 C, bcs passives). The commands below were run from the project's root, on the tree of commit 9e6f7fb.
+
+| Runs | Command |
+|---|---|
+| tt and ff_cold, both supplies | `signoff sim ratings.toml gatestress --schematic --corner tt,ff_cold --at mode=0,1 --at vdd=3.6,3.0 --out build/ratings/gates -j 2` |
+| Hot corners at 3.6 V | `signoff sim ratings.toml gatestress --schematic --corner ff_hot_3v6,ss_hot --at mode=0,1 --at vdd=3.6 --out build/ratings/gates_hot -j 2` |
+| ss_cold at 3.6 V | `signoff sim ratings.toml gatestress --schematic --corner ss_cold --at mode=0,1 --at vdd=3.6 --out build/ratings/gates_sscold -j 1` |
+
+## 3. Results
+
+At 3.0 V no gate exceeds the rating, and the largest gate voltage is the supply itself. At 3.6 V 11 devices exceed it in fast mode and 12 in slow mode, 13 at ss_cold. The figures of every run are given in the table below. The last column names the device with the largest gate voltage under the rating.
+
+| Corner | VDD (V) | Mode | gate_over_count | gate_max_v (V) | gate_max_below_v (V) | Device under the rating |
+|---|---|---|---|---|---|---|
+| tt | 3.0 | slow | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
+| tt | 3.0 | fast | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
+| ff_cold | 3.0 | slow | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
+| ff_cold | 3.0 | fast | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
+| tt | 3.6 | slow | 12 | 3.600 | 3.212 | xspbn, gate to drain |
+| tt | 3.6 | fast | 11 | 3.600 | 2.705 | xplsn1, gate to drain |
+| ff_cold | 3.6 | slow | 12 | 3.600 | 2.877 | xspbn, gate to drain |
+| ff_cold | 3.6 | fast | 11 | 3.600 | 2.723 | xplsn1, gate to drain |
+| ff_hot_3v6 | 3.6 | slow | 12 | 3.600 | 2.689 | xcm1.xm2a, gate to bulk |
+| ff_hot_3v6 | 3.6 | fast | 11 | 3.600 | 2.803 | xplsn1, gate to drain |
+| ss_hot | 3.6 | slow | 12 | 3.600 | 2.487 | xcm1.xm2a, gate to bulk |
+| ss_hot | 3.6 | fast | 11 | 3.600 | 2.689 | xplsn1, gate to drain |
+| ss_cold | 3.6 | slow | 13 | 3.600 | 2.363 | xcm1.xm2a, gate to bulk |
+| ss_cold | 3.6 | fast | 11 | 3.600 | 2.608 | xplsn1, gate to drain |
+
+## 4. Devices over the rating
+
+Every device over the rating is in the bias block (instance xdut.xloops.xbias in the benches), and no device of the OTA, either CMFB or the feedback network comes within 0.5 V of it. The devices are given in the table below with their largest gate voltage over the five corners at 3.6 V, in each mode. Pairs are written gs, gd and gb for gate to source, drain and bulk, and a value under 3.3 V is given in parentheses.
+
+| Device | Function | Slow mode | Fast mode |
+|---|---|---|---|
+| xpinv1 | first inverter, PMOS | 3.600 V, gd | 3.594 to 3.598 V, gs gd gb |
+| xninv1 | first inverter, NMOS | 3.600 V, gs gd gb | 3.594 to 3.598 V, gd |
+| xpinv2 | second inverter, PMOS | 3.600 V, gs gd gb | 3.600 V, gd |
+| xninv2 | second inverter, NMOS | 3.600 V, gd | 3.600 V, gs gd gb |
+| xpinv3 | third inverter, PMOS | 3.600 V, gd | 3.600 V, gs gd gb |
+| xninv3 | third inverter, NMOS | 3.600 V, gs gd gb | 3.600 V, gd |
+| xnlsn | level-shifter NMOS | 3.600 V, gd | (1.08 to 1.32 V, the MODE level) |
+| xsnbns | VBNS pull-down | 3.600 V, gs gd gb | (0.84 to 0.99 V) |
+| xsnbp | VBP master switch | (1.13 to 1.31 V) | 3.600 V, gb |
+| xsnbp0 | VBP always-on switch, gate on VDD | 3.600 V, gb | 3.600 V, gb |
+| xspbn | VBN master switch | 3.595 V, gd, at ss_cold only (1.22 to 3.21 V elsewhere) | 3.600 V, gb |
+| xspbn0 | VBN always-on switch, gate on VSS | 3.600 V, gb | 3.600 V, gb |
+| xspbns | VBNS feed switch | 3.600 V, gd | 3.600 V, gb |
+| xsfast | VREF1 fast-segment switch | 3.600 V, gb | (0.44 to 0.54 V) |
+
+Note that xsnbp0 and xspbn0, the switches of the always-on half segments, hold 3.6 V between gate and bulk in both modes, since their gates are tied to the opposite rail from their bulk. The comment in the bias cell does not list them. In slow mode the drain of xspbn (node bncas) is held only by subthreshold currents, so its gate-to-drain voltage depends on temperature and process and reaches 3.595 V at ss_cold. The gate-to-drain stress of xspbns in slow mode comes from VBNS, which xsnbns pulls to VSS while the gate of xspbns is at VDD.
+
+## 5. Largest gate voltage under the rating
+
+Of the devices that stay under the rating at every corner, the largest gate voltage is 2.803 V, gate to drain of the level-shifter loads xplsn1 and xplsn2 at ff_hot_3v6 in fast mode, followed by 2.689 V gate to bulk of the CMFB1 reference devices xm2a and xm2b (VREF1 against VSS) at ff_hot_3v6 in slow mode. The largest value under the rating in any run, 3.212 V for xspbn at tt in slow mode, belongs to a device that exceeds it at ss_cold.
