@@ -111,20 +111,24 @@ datasheet: model
 # ----------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------
-# The layout scripts need the klayout module, which PYTHON_EXE has.
+# The layout scripts need the klayout module, which PYTHON_EXE has. The
+# kit's PCell library writes fixed file names in the temporary folder and
+# removes them, so each project copy gets a folder of its own, or the
+# copies that the fault checks build at once break each other's layout.
 CORE_GDS := build/gds/core.gds
+KLAYOUT  := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE)
 
 layout:
-	$(PYTHON_EXE) layout/core.py
-	$(PYTHON_EXE) layout/extract.py $(CORE_GDS) core -o build/extracted/core_own.spice
+	$(KLAYOUT) layout/core.py
+	$(KLAYOUT) layout/extract.py $(CORE_GDS) core -o build/extracted/core_own.spice
 
 rules:
 	@status=0; for rule in lub widespace; do \
-	  $(PYTHON_EXE) layout/rules.py $$rule $(CORE_GDS) --top core || status=1; \
+	  $(KLAYOUT) layout/rules.py $$rule $(CORE_GDS) --top core || status=1; \
 	done; exit $$status
 
 picture:
-	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/core-layout.png --top core
+	$(KLAYOUT) layout/picture.py $(CORE_GDS) doc/core-layout.png --top core
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
