@@ -25,3 +25,15 @@ class DdaFitError(LardiffError):
 
 class ModelFitError(LardiffError):
     """Block runs cannot give the behavioural model's parameters."""
+
+
+class DatasheetError(LardiffError):
+    """An input of the datasheet tables is missing, garbled or inconsistent."""
+
+
+class NetlistError(LardiffError):
+    """A netlist cannot be read or does not describe one circuit."""
+
+
+class PlotError(LardiffError):
+    """An input of a datasheet plot is missing or garbled."""

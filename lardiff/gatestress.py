@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from lardiff.errors import LardiffError, RawFileError
+from lardiff.errors import LardiffError, NetlistError, RawFileError
 
 # The kit's MOS devices, each a subcircuit with pins d g s b
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
@@ -23,10 +23,6 @@ PAIRS      = ("gs", "gd", "gb")
 # counts as over the rating only by more than this, so that a rail-to-rail
 # gate at exactly 3.3 V is not counted for the solver's last microvolts.
 TIE_V = 1e-3
-
-
-class NetlistError(LardiffError):
-    """A netlist cannot be read or does not describe one circuit."""
 
 
 @dataclass(frozen=True)

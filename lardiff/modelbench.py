@@ -194,14 +194,19 @@ def ngspice(folder, deck):
         raise ModelFitError(f"{folder / deck}: ngspice failed, see {log}")
 
 
-def read_columns(path, complex_columns):
-    """Frequency and complex vectors from an ngspice wrdata file."""
+def load_table(path):
+    """Numbers of a file that ngspice wrote, as a 2-D array."""
     if not path.is_file():
         raise ModelFitError(f"{path}: not written")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ModelFitError(f"{path}: unreadable ({error})") from error
+
+
+def read_columns(path, complex_columns):
+    """Frequency and complex vectors from an ngspice wrdata file."""
+    table = load_table(path)
     if table.shape[1] != 3 * complex_columns or len(table) < 8:
         raise ModelFitError(f"{path}: expected {complex_columns} complex columns")
     freq = table[:, 0]
@@ -210,12 +215,7 @@ def read_columns(path, complex_columns):
 
 
 def read_static(path, steps):
-    if not path.is_file():
-        raise ModelFitError(f"{path}: not written")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ModelFitError(f"{path}: unreadable ({error})") from error
+    table = load_table(path)
     if table.shape != (steps, 4):
         raise ModelFitError(f"{path}: expected {steps} rows of 4 columns, got {table.shape}")
     return table[:, 1], table[:, 3]
