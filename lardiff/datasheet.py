@@ -48,6 +48,14 @@ def written(number):
     return str(number) if number is not None else ""
 
 
+def condition_values(value):
+    """One value of an 'at' table, or a list of them, as words."""
+    if isinstance(value, list):
+        texts = [written(item) for item in value]
+        return ", ".join(texts[:-1]) + " and " + texts[-1] if len(texts) > 1 else "".join(texts)
+    return written(value)
+
+
 @dataclass(frozen=True)
 class Corner:
     name:    str
@@ -399,7 +407,7 @@ def _conditions(row, mode, values, specification):
     parts = []
     if mode is not None:
         parts.append(mode_name(mode))
-    parts += [f"{name.upper()} = {written(value)}" for name, value in row.at.items() if name != "mode"]
+    parts += [f"{name.upper()} = {condition_values(value)}" for name, value in row.at.items() if name != "mode"]
 
     if not values:
         rated = list(row.corners) or specification.corner_names()

@@ -400,12 +400,51 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]))
 
 
+# ----------------------------------------------------------------------
+# Summary of a sign-off run
+# ----------------------------------------------------------------------
+
+SUMMARY = ("a0", "fp1_khz", "fp2_mhz", "fz_mhz", "rout_ohm", "cout_ff", "cin_ff", "cr_ff", "c3",
+           "fcm_mhz", "gcm_us", "a2", "b2_na", "bw_transistors_mhz", "bw_model_mhz", "bw_err_pct",
+           "pm_dm_transistors_deg", "pm_dm_deg", "hd3_dbc", "sfdr_db")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def summary(run_folder):
+    """Markdown table of the model bench's figures at every corner and mode."""
+    folders = sorted(path for path in (Path(run_folder) / "spec" / "model").glob("*_mode_*")
+                     if path.is_dir())
+    if not folders:
+        raise ModelFitError(f"{run_folder}: no model bench runs")
+    lines = ["| Figure | " + " | ".join(path.name.replace("_mode_", ", mode ") for path in folders) + " |",
+             "|---|" + "---|" * len(folders)]
+    columns = []
+    for folder in folders:
+        log = folder / "command.log"
+        if not log.is_file():
+            raise ModelFitError(f"{folder}: no command.log")
+        figures = dict(match.groups() for match in map(FIGURE_LINE.match, log.read_text().splitlines())
+                       if match)
+        missing = [name for name in SUMMARY if name not in figures]
+        if missing:
+            raise ModelFitError(f"{log}: no {', '.join(missing)}")
+        columns.append(figures)
+    for name in SUMMARY:
+        lines.append(f"| {name} | " + " | ".join(f"{float(figures[name]):.4g}" for figures in columns) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lardiff.modelbench",
                                      description="Fit the behavioural model at the signoff "
                                                  "corner and compare it with the transistors.")
-    parser.parse_args(argv)
+    parser.add_argument("--summary", metavar="RUN_FOLDER",
+                        help="print the figures of a sign-off run's model bench instead")
+    args = parser.parse_args(argv)
     try:
+        if args.summary:
+            print(summary(args.summary))
+            return 0
         folder, header, netlist = environment()
         figures = bench(folder, header, netlist)
     except LardiffError as error:

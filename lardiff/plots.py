@@ -30,6 +30,7 @@ NUMBER      = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 VOC_F_LINE  = re.compile(rf"^voc_f_mv = ({NUMBER})$")
 MODE_PART   = re.compile(r"(?:^|_)mode_(-?\d+(?:\.\d+)?)(?=_|$)")
 SAMPLE_PART = re.compile(r"_sample_(\d+)$")
+PARAM_PART  = re.compile(r"_(?!mode_|sample_)([a-z]\w*?)_(-?[\d.]+(?:e-?\d+)?)(?=_|$)")
 
 
 # ----------------------------------------------------------------------
@@ -226,6 +227,10 @@ def point_folders(bench_folder, corners):
         if corner is None:
             raise PlotError(f"{folder}: the folder names no known corner")
         rest = folder.name[len(corner):]
+        # Runs at other parameters than the mode, such as the input common
+        # mode's edges, are not the corner's own point.
+        if PARAM_PART.search(rest):
+            continue
         mode = MODE_PART.search(rest)
         sample = SAMPLE_PART.search(rest)
         key = (corner,

@@ -372,7 +372,7 @@ def test_garbled_post_log_fails(tmp_path, text):
 
 
 def test_folders_take_the_longest_corner(tmp_path):
-    for name in ["ss_hot_mode_0", "ss_hot_bcs_mode_0", "ss_cold_mode_0.0_vdd_3.0_sample_7"]:
+    for name in ["ss_hot_mode_0", "ss_hot_bcs_mode_0", "ss_cold_mode_0.0_sample_7"]:
         (tmp_path / name).mkdir()
     points = point_folders(tmp_path, ["ss_hot", "ss_hot_bcs", "ss_cold"])
     assert set(points) == {("ss_hot", 0, None), ("ss_hot_bcs", 0, None), ("ss_cold", 0, 7)}
@@ -469,3 +469,10 @@ def test_spectrum_from_arrays(tmp_path):
 def test_spectrum_arrays_of_unequal_length_fail(tmp_path):
     with pytest.raises(PlotError):
         plot_spectrum([1e3, 2e3, 3e3], [0.0, -60.0], tmp_path / "bad.png", title="bad", run=RUN, view="model")
+
+
+def test_runs_at_other_parameters_left_out(tmp_path):
+    for name in ("tt_mode_0", "tt_mode_0_vicm_1.2", "tt_mode_0_vicm_2.4", "tt_mode_1_vddd_0"):
+        (tmp_path / name).mkdir()
+    points = point_folders(tmp_path, ["tt"])
+    assert {key: folder.name for key, folder in points.items()} == {("tt", 0, None): "tt_mode_0"}

@@ -9,7 +9,8 @@ import pytest
 
 from conftest import CASES
 from lardiff.errors import ModelFitError
-from lardiff.modelbench import FAILURE, corner_params, read_columns, read_static, without_blocks
+from lardiff.modelbench import (FAILURE, SUMMARY, corner_params, read_columns, read_static, summary,
+                                 without_blocks)
 from lardiff.modelfit import bandwidth
 
 # tests/cases/modelbench_wrdata.sp wrote both files with ngspice-45
@@ -250,3 +251,33 @@ def test_header_without_mode_fails(tmp_path):
 ])
 def test_failed_run_recognised(log, failed):
     assert bool(FAILURE.search(log)) is failed
+
+
+# ----------------------------------------------------------------------
+# Summary of a run
+# ----------------------------------------------------------------------
+
+def write_model_run(folder, figures):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_summary_lists_every_corner(tmp_path):
+    figures = {name: 1.5 for name in SUMMARY}
+    write_model_run(tmp_path / "spec" / "model" / "tt_mode_1", figures)
+    write_model_run(tmp_path / "spec" / "model" / "ss_hot_mode_0", {**figures, "bw_err_pct": 7.25})
+    table = summary(tmp_path).splitlines()
+    assert table[0] == "| Figure | ss_hot, mode 0 | tt, mode 1 |"
+    assert "| bw_err_pct | 7.25 | 1.5 |" in table
+
+
+def test_summary_with_a_figure_missing_fails(tmp_path):
+    figures = {name: 1.5 for name in SUMMARY if name != "sfdr_db"}
+    write_model_run(tmp_path / "spec" / "model" / "tt_mode_1", figures)
+    with pytest.raises(ModelFitError, match="sfdr_db"):
+        summary(tmp_path)
+
+
+def test_summary_without_runs_fails(tmp_path):
+    with pytest.raises(ModelFitError, match="no model bench runs"):
+        summary(tmp_path)
