@@ -22,6 +22,11 @@ xdut   vdd 0 vddd inp inn outp outn vcm iref mode lardiff
 * recovers reports the whole 20 us window.
 .control
 save v(outp) v(outn)
+
+* The default 1 pA current tolerance let the step at the MODE edge collapse
+* at ff, -40 C in fast mode, depending only on the order of the extracted
+* capacitors, so it is tightened tenfold.
+option abstol=1e-13
 tran 10n 60u 0 10n
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)

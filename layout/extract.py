@@ -363,12 +363,18 @@ def extract(gds, cell, output, schematic, folder):
             values = [value for value in values if not value.startswith("pre_layout=")] + ["pre_layout=0"]
         lines.append(" ".join([f"X{number}", *map(rename, nodes), model, *values]))
 
-    total, count, on_capacitors = 0.0, 0, set()
+    # Magic lists the capacitors in an order that changes from run to run,
+    # and the order moves ngspice's time steps, so they are sorted.
+    kept_capacitors = []
     for first, second, value in capacitors:
-        first, second = nets.find(first), nets.find(second)
+        first, second = sorted((nets.find(first), nets.find(second)), key=lambda root: names[root])
         if names[first] == names[second] or farads(value) <= 0:
             continue
-        lines.append(f"C{count} {names[first]} {names[second]} {value}")
+        kept_capacitors.append((names[first], names[second], value, first, second))
+
+    total, count, on_capacitors = 0.0, 0, set()
+    for first_name, second_name, value, first, second in sorted(kept_capacitors, key=lambda c: c[:2] + (farads(c[2]),)):
+        lines.append(f"C{count} {first_name} {second_name} {value}")
         total += farads(value)
         count += 1
         on_capacitors |= {first, second}
