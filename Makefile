@@ -102,7 +102,7 @@ spectrum: model
 RUN      ?= last
 SIGNOFFS := build/signoff/lardiff
 
-datasheet: model
+datasheet:
 	$(PYTHON) -m lardiff.datasheet --values $(SIGNOFFS)/spec/values.csv --limits signoff/lardiff.limits.toml \
 	  --config $(CONFIG) --run $(RUN) --datasheet doc/datasheet.md --readme README.md
 	$(PYTHON) -m lardiff.plots $(SIGNOFFS) --out doc --run $(RUN)

@@ -316,18 +316,16 @@ def dda_run(folder, header):
 
 
 def model_parameters(transistors, dda):
-    # The loop forces the DDA's current to its demand, so only the sign of
-    # G against the even terms matters, and the model takes |G|.
-    sign = math.copysign(1.0, dda.g)
+    # The DDA fit refuses a negative G, so its terms keep their signs.
     loop = transistors["loop"]
     return {
         "a0": loop.a0, "fp1": loop.fp1, "fp2": min(loop.fp2, NO_POLE),
         "tz": 1 / (2 * math.pi * loop.fz), "c3": transistors["static"]["c3"],
         "cin": transistors["cin"], "cr": transistors["cr"],
         "rout": transistors["rout"], "cout": transistors["cout"],
-        "fcm": transistors["fcm"], "gcm": abs(dda.g),
+        "fcm": transistors["fcm"], "gcm": dda.g,
         "a2": dda.a2, "a4": dda.a4, "a6": dda.a6,
-        "b2": sign * dda.b2, "b4": sign * dda.b4, "b6": sign * dda.b6,
+        "b2": dda.b2, "b4": dda.b4, "b6": dda.b6,
     }
 
 
@@ -381,7 +379,7 @@ def bench(folder, header, netlist):
         "cout_ff": transistors["cout"] * 1e15, "cin_ff": transistors["cin"] * 1e15,
         "cr_ff": transistors["cr"] * 1e15,
         "c3": transistors["static"]["c3"],
-        "fcm_mhz": transistors["fcm"] / 1e6, "gcm_us": abs(dda.g) * 1e6,
+        "fcm_mhz": transistors["fcm"] / 1e6, "gcm_us": dda.g * 1e6,
         "a2": dda.a2, "b2_na": dda.b2 * 1e9,
         "bw_transistors_mhz": transistors["bw"] / 1e6, "bw_model_mhz": bw_model / 1e6,
         "bw_err_pct": modelfit.error_pct(bw_model, transistors["bw"]),
