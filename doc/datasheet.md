@@ -143,17 +143,17 @@ Figure 7 shows the Voc tone at f in each of 20 mismatch samples at ss_cold in sl
 
 ![Voc tone at f per mismatch sample](voc-f-spread.png)
 
-Figure 8 shows the open DDA's control current against Vod at five steps of Verr = Voc - VCM at tt in slow mode, with its fit over the rated swing (`make ddasweep`, schematic DDA). The fitted a4 and a6 exceed the Taylor series' prediction from the fitted a2 by about 15 and 200 times, because the degenerated pairs hold their Gm flat longer and then lose it faster than a square-law pair.
+Figure 8 shows the open DDA's control current against Vod at five steps of Verr = Voc - VCM at tt in slow mode, with its fit over the rated swing (`make ddasweep`, schematic DDA, drawn by `make datasheet` for run model-fit-2). The fitted a4 and a6 exceed the Taylor series' prediction from the fitted a2 by about 15 and 200 times, because the degenerated pairs hold their Gm flat longer and then lose it faster than a square-law pair.
 
 ![Open DDA fit](ddasweep-fit.png)
 
 ## 8. Input common-mode range
 
-The summing nodes sit at (2 Vin,cm + 1.8 V)/3, so the input common mode can differ from VCM. It is rated from 1.2 to 2.4 V. The tone at both edges, in both modes, is held to the specification's limits on gain, HD3 and the Voc tone at 2f at the two slow, hot corners by the rows input_cm_gain, input_cm_hd3 and input_cm_voc2f of section 5. Runs at every sign-off corner at both edges met every limit, and the first figure to fail was found at 0.35 V in fast mode at ss_cold, 0.85 V below the rated edge (Input common-mode range, sections 3 and 4).
+The summing nodes sit at (2 Vin,cm + 1.8 V)/3, so the input common mode can differ from VCM. It is rated from 1.2 to 2.4 V. The tone at both edges, in both modes, is held to the specification's limits on gain, HD3 and the Voc tone at 2f at the two slow, hot corners by the rows input_cm_gain, input_cm_hd3 and input_cm_voc2f of section 5. Runs at every sign-off corner at both edges met every limit, and the first figure to fail was found at 0.35 V in fast mode at ss_cold, 0.85 V below the rated edge (Input common-mode range, sections 3 and 4, runs on the tree of commit 9e6f7fb).
 
 ## 9. Gate over-voltage exception
 
-At a supply above 3.3 V, the devices below see the full supply between their gate and another terminal, which exceeds the kit's 3.3 V gate rating for sg13_hv devices by up to 0.3 V. Every one of them is in the bias block. No device of the OTA, either CMFB or the feedback network comes within 0.5 V of the rating, and at 3.0 V no device exceeds it. The list comes from the gate-stress bench (`make gatestress`) at the operating point at 3.6 V over five corners (Gate voltage stress at 3.6 V, section 4). The supply ramp and the MODE edges were not examined.
+At a supply above 3.3 V, the devices below see the full supply between their gate and another terminal, which exceeds the kit's 3.3 V gate rating for sg13_hv devices by up to 0.3 V. Every one of them is in the bias block. No device of the OTA, either CMFB or the feedback network comes within 0.5 V of the rating, and at 3.0 V no device exceeds it. The list comes from the gate-stress bench (`make gatestress`) at the operating point at 3.6 V over five corners (Gate voltage stress at 3.6 V, section 4, runs on the tree of commit 9e6f7fb). The supply ramp and the MODE edges were not examined.
 
 | Device | Function | Slow mode | Fast mode |
 |---|---|---|---|
@@ -168,6 +168,6 @@ At a supply above 3.3 V, the devices below see the full supply between their gat
 
 ## 10. Layout
 
-The core is drawn from the kit's PCells by short klayout.db scripts (`make layout`). It measures 21921 um2 and carries 1624 fF of extracted wiring in the project's own extraction. It has no DRC violation in the kit's deck or in the project's own LU.b and wide-line spacing scripts. The sign-off tool's LVS refuses the kit's isolbox in a schematic, so the tool's pex check, which matches the own extraction to the schematic, stands in. The bias block and the feedback network are not drawn.
+The core is drawn from the kit's PCells by short klayout.db scripts (`make layout`). It measures 21921 um2 and carries 1624 fF of extracted wiring in the project's own extraction (run model-fit-2). It has no DRC violation in the kit's deck or in the project's own LU.b and wide-line spacing scripts. The sign-off tool's LVS refuses the kit's isolbox in a schematic, so the tool's pex check, which matches the own extraction to the schematic, stands in. The bias block and the feedback network are not drawn.
 
 ![Layout of the core](core-layout.png)

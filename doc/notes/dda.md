@@ -79,7 +79,7 @@ The limits are 10 mV DC in every sample, 3 mV at f in 19 of 20 samples and 1 mV 
 
     I = I0 + G Verr (1 - a2 Vod^2 - a4 Vod^4 - a6 Vod^6) + b2 Vod^2 + b4 Vod^4 + b6 Vod^6,
 
-the series of equation (5) of Zhang and Hurst, "Effect of Nonlinearity in the CMFB Circuit that Uses the Differential-Difference Amplifier", section II.B, with the pure even terms b2 to b6 at Verr = 0 beside it. The fit takes |Vod| up to 0.8 V, the rated swing. Beside it the paper's equations (6b) and (6c) give a4 and a6 for the overdrive that (6a) assigns to the fitted a2. The table below gives the fits of single runs.
+the series of equation (5) of Zhang and Hurst, "Effect of Nonlinearity in the CMFB Circuit that Uses the Differential-Difference Amplifier", section II.B, with the pure even terms b2 to b6 at Verr = 0 beside it. The fit takes |Vod| up to 0.8 V, the rated swing. Beside it the paper's equations (6b) and (6c) give a4 and a6 for the overdrive that (6a) assigns to the fitted a2. The table below gives the fits of single runs of the bench on the tree of commit 9e6f7fb. `make datasheet` for run model-fit-2 gave the same tt figures.
 
 | Figure | tt, slow | ss_hot_bcs, slow | tt, fast |
 |---|---|---|---|

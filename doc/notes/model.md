@@ -35,13 +35,13 @@ The model then runs in the same top cell with the core replaced by the model and
 
 ## 3. Limits of the model
 
-The cubic c3 is referred to the input and taken as independent of frequency. With it, the model's HD3 at 100 kHz was -116.8 dBc at tt in fast mode against the transistors' -117.0 dBc, but -98.5 dBc at ss_hot in slow mode against -85.0 dBc (section 4, item 5). The transistors' HD3 is the binding figure, and the model's SFDR is a stretch figure.
+The cubic c3 is referred to the input and taken as independent of frequency. With it, the model's HD3 at 100 kHz was -116.8 dBc at tt in fast mode against the transistors' -117.0 dBc, but -98.5 dBc at ss_hot in slow mode against -85.0 dBc, both in the sign-off run model-fit-2 (section 4, item 5). The transistors' HD3 is the binding figure, and the model's SFDR is a stretch figure.
 
-The model's Voc tone at 2f comes from the DDA's static polynomial only. It was 0.042 mV at tt in fast mode against the transistors' 0.378 mV, because most of the transistors' tone is carried by the capacitance of the DDA's isolated wells on its moving source nodes (DDA note, section 6), which a static sweep does not see.
+The model's Voc tone at 2f comes from the DDA's static polynomial only. It was 0.042 mV at tt in fast mode against the transistors' 0.378 mV in run model-fit-2, because most of the transistors' tone is carried by the capacitance of the DDA's isolated wells on its moving source nodes (DDA note, section 6), which a static sweep does not see.
 
 ## 4. Design problems met
 
-Each item gives the run that showed the problem, its cause and the fix. The runs are single-corner runs of the model bench from a private configuration that adds the bench to the whole-circuit configuration.
+Each item gives the run that showed the problem, its cause and the fix. The runs are single-corner development runs of the model bench, from a private configuration that added the bench to the whole-circuit configuration, on the working tree of commit 9e6f7fb before the model was committed.
 
 1. A two-pole fit to the ratio of the core's output and input voltages in the voltage-injection run failed at tt in fast mode, with a phase lag of 80.8 deg at the crossover. That ratio also holds the output impedance's response to the injected voltage, so it is not the core's gain. The gain is now taken from both injection runs together (section 2).
 2. A two-pole fit to the loop gain divided by the feedback factor, with an ideal model output, gave the transistors' phase margin but a closed-loop bandwidth 7.3 % low at tt in fast mode (24.0 against 25.9 MHz). The transistors' output impedance, about 860 ohm with 0.66 pF at the crossover, passes the input network's feedthrough that an ideal output shorts. The model now carries rout, cout, the nulling resistor's zero and the reverse capacitance, and the error fell to 1.0 %.
@@ -52,6 +52,6 @@ Each item gives the run that showed the problem, its cause and the fix. The runs
 
 ## 5. Planted fault miller_half
 
-The fault miller_half types the side of the OTA's Miller capacitors at half, 12.9 um for 25.8 um, in the schematic and in the layout script, so each capacitor has a quarter of its capacitance. Its first entry is caught by pm_dm_fast on the transistors and its second by the project row model_pm_dm_fast, the differential phase margin of the model fitted from the faulty extracted core.
+The fault miller_half types the side of the OTA's Miller capacitors at half, 12.9 um for 25.8 um, in the schematic and in the layout script, so each capacitor has a quarter of its capacitance. Its first entry is caught by pm_dm_fast on the transistors (35.5 deg at ss_hot_bcs in run model-fit-2) and its second by the project row model_pm_dm_fast, the differential phase margin of the model fitted from the faulty extracted core (33.5 deg at ff_cold in the same run).
 
-A capacitance at half was tried first, with the stability bench on the schematic core in fast mode. With one capacitor at half area the differential margin was 69.6 deg at ss_hot_bcs, and with both at half area it was 58.1 deg at ss_hot_bcs and 59.0 deg at ff_cold, so neither falls under the 55 deg limit and neither slip is caught by a row. With the side at half the margin was 38.0 deg at ss_hot_bcs and 39.7 deg at tt.
+A capacitance at half was tried first, with the stability bench on the schematic core in fast mode, in a copy of the tree of commit 9e6f7fb. With one capacitor at half area the differential margin was 69.6 deg at ss_hot_bcs, and with both at half area it was 58.1 deg at ss_hot_bcs and 59.0 deg at ff_cold, so neither falls under the 55 deg limit and neither slip is caught by a row. With the side at half the margin was 38.0 deg at ss_hot_bcs and 39.7 deg at tt.
