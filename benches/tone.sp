@@ -9,6 +9,7 @@ lardiff tone bench, 1.6 Vpp differential at 100 kHz into 2 pF a side
 .include cells/lardiff.spice
 .include cells/core.spice
 .include cells/bias.spice
+.include cells/ctrl.spice
 .include cells/fbnet.spice
 
 xdut   vdd 0 vddd inp inn outp outn vcm iref mode lardiff

@@ -1,15 +1,17 @@
 * ======================================================================
-* bias.spice  Bias currents, mode level shifter and VREF1
+* bias.spice  Bias currents, mode switches and VREF1
 * ======================================================================
 
-.subckt bias VDD VSS VDDD IREF MODE VBN VBNC VBP VBNF VBNS VREF1
+.subckt bias VDD VSS IREF PGFIX PVTOP NRAIL MODE_NF MODE_NS VBN VBNC VBP VBNF VBNS VREF1
 
 * VREF1 replica, retuned with the OTA
-* rlen and flen are rppd lengths at w=1u (about 200 and 50 kohm typical).
-.param rlen=768u flen=192u
+* rlen is an rppd length at w=1u (about 200 kohm typical).
+.param rlen=768u
 .param repw=6u repl=0.5u
 
-* VDDD is left unconnected because the level shifter needs no core-supply load.
+* Every mode switch is an NMOS driven from ctrl between VSS and NRAIL.
+* Where a switch would meet a node that rises to VDD while it is off, an
+* NMOS cascode on NRAIL stands between them.
 
 * ----------------------------------------------------------------------
 * Reference mirror
@@ -42,45 +44,57 @@ xncref IREF IREF nref VSS sg13_hv_nmos w=48u l=1u ng=16
 * ----------------------------------------------------------------------
 * PMOS masters
 * ----------------------------------------------------------------------
-* VBN path master, 2.5 uA
-* The switched segments of the VBN master kick pgate on every MODE edge
-* (their gate charge changes as they enter and leave triode), so pgate
-* gets 4 segments of current for a fast recovery.
+* VBN path masters
+* The always-on half segment has a master of its own (pgate, 1.25 uA).
+* The switched group's master (pgsw, 2.5 uA) is fed through an NMOS
+* switch on the NMOS side, so in slow mode its diodes pull pgsw up to
+* about 0.3 V under VDD and the group turns off at its gates. No node of
+* the group is then pulled to a rail, and nothing is dumped into VBN at
+* the slow-to-fast step. Switching the group below its cascode instead
+* left bnd at VDD in slow mode, and its charge stepped Voc by 0.53 V
+* at the toggle at tt against 68 mV.
 * PMOS segment w=1.4u l=2.1u runs at 0.94 uA/sq (gm/Id near 7.5).
 xnpm1 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnpm2 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xnpm3 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xnpm4 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xncpm pgate  IREF  pmfeed VSS sg13_hv_nmos w=12u  l=1u   ng=4
+xncpm pgate  IREF  pmfeed VSS sg13_hv_nmos w=6u   l=1u   ng=2
 xppm1 pgate  pgate VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppm2 pgate  pgate VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xppm3 pgate  pgate VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xppm4 pgate  pgate VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+
+xnps1 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
+xnps2 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
+xnps3 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
+xnps4 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
+xsnps pscas  MODE_NF psfeed VSS sg13_hv_nmos w=1.2u l=1u ng=4
+xncps pgsw   IREF  pscas  VSS sg13_hv_nmos w=12u  l=1u   ng=4
+xppsw1 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppsw2 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppsw3 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppsw4 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 
 * Fixed-current master, 1.25 uA
 * Kept apart from pgate so that VBNF does not see its kicks. Five
 * segments at 0.25 uA each give VBNF (8 segments, 2 uA) an integer ratio.
 xnpf1 pffeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnpf2 pffeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xncpf pgfix  IREF  pffeed VSS sg13_hv_nmos w=6u   l=1u   ng=2
-xppf1 pgfix  pgfix VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xppf2 pgfix  pgfix VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xppf3 pgfix  pgfix VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xppf4 pgfix  pgfix VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xppf5 pgfix  pgfix VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xncpf PGFIX  IREF  pffeed VSS sg13_hv_nmos w=6u   l=1u   ng=2
+xppf1 PGFIX  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppf2 PGFIX  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppf3 PGFIX  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppf4 PGFIX  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppf5 PGFIX  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 
 * PMOS cascode bias, 0.625 uA
 * Replica stack of one PMOS segment and one cascode finger, so that the
 * cascoded VBN segments run at the Vsd of their master (no CLM error).
-* pvtop also biases the level shifter load, whose drain swings rail to
-* rail, because kicks on this stack reach the outputs only through the
-* cascode gates.
+* PVTOP also biases the MODE level shifter's load in ctrl, whose drain
+* swings rail to rail, because kicks on this stack reach the outputs only
+* through the cascode gates.
 * The feed segment is not cascoded. Two PMOS Vsg below VDD left a cascode
 * here with 9 mV of Vds at ss, -40 C and 3.0 V, and the uncascoded segment
 * sits near its master's Vds there anyway.
 xnvc  vcasp  nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xpvcc vcasp  vcasp pvtop  VDD sg13_hv_pmos w=4u   l=1u   ng=1
-xpvcs pvtop  pvtop VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpvcc vcasp  vcasp PVTOP  VDD sg13_hv_pmos w=4u   l=1u   ng=1
+xpvcs PVTOP  PVTOP VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 
 * ----------------------------------------------------------------------
 * VBP master, 0.31 or 5 uA
@@ -101,8 +115,10 @@ xnbp7 bpseg  nref VSS VSS sg13_hv_nmos w=1.5u l=6u ng=1
 xnbp8 bpseg  nref VSS VSS sg13_hv_nmos w=0.78u l=6u ng=1
 
 * switches, one 0.3u finger per segment (6 to 15 mV of drop)
-xsnbp0 bpcas0 VDD    bpseg0 VSS sg13_hv_nmos w=0.3u l=1u ng=1
-xsnbp  bpcas  mode_h bpseg  VSS sg13_hv_nmos w=2.1u l=1u ng=7
+* The always-on switch takes its gate from NRAIL, the switched one's
+* high level, so both drop the same.
+xsnbp0 bpcas0 NRAIL   bpseg0 VSS sg13_hv_nmos w=0.3u l=1u ng=1
+xsnbp  bpcas  MODE_NF bpseg  VSS sg13_hv_nmos w=2.1u l=1u ng=7
 
 * cascodes, w=3u l=1u per segment as in the reference stack
 xncbp0 VBP IREF bpcas0 VSS sg13_hv_nmos w=3u  l=1u ng=1
@@ -114,24 +130,21 @@ xpbp VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u ng=1
 * ----------------------------------------------------------------------
 * VBN master, 0.31 or 5 uA
 * ----------------------------------------------------------------------
-* Mirror image of the VBP master with PMOS segments, switches and cascodes.
+* PMOS segments and cascodes as in the VBP master's mirror image. The
+* switched group takes its gates from pgsw.
 xpbn0 bnseg0 pgate VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
-xpbn1 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn2 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn3 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn4 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn5 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn6 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn7 bnseg  pgate VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbn8 bnseg  pgate VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
-
-* switches, one 0.3u finger per segment (20 to 55 mV of drop)
-xspbn0 bncas0 VSS     bnseg0 VDD sg13_hv_pmos w=0.3u l=1u ng=1
-xspbn  bncas  mode_hb bnseg  VDD sg13_hv_pmos w=2.1u l=1u ng=7
+xpbn1 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn2 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn3 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn4 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn5 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn6 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn7 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbn8 bnseg  pgsw  VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
 
 * cascodes, w=4u l=1u per segment as in the vcasp stack
-xpcbn0 VBN vcasp bncas0 VDD sg13_hv_pmos w=4u  l=1u ng=1
-xpcbn  VBN vcasp bncas  VDD sg13_hv_pmos w=28u l=1u ng=7
+xpcbn0 VBN vcasp bnseg0 VDD sg13_hv_pmos w=4u  l=1u ng=1
+xpcbn  VBN vcasp bnseg  VDD sg13_hv_pmos w=28u l=1u ng=7
 
 * cascoded NMOS unit, gate from the top so that the lower device sits at
 * the output loads' Vds
@@ -141,14 +154,14 @@ xnbnc VBN VBNC nbm VSS sg13_hv_nmos w=8u l=1u ng=1
 * ----------------------------------------------------------------------
 * VBNF master, 2 uA in both modes
 * ----------------------------------------------------------------------
-xpbnf1 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf2 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf3 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf4 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf5 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf6 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf7 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnf8 VBNF pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf1 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf2 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf3 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf4 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf5 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf6 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf7 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnf8 VBNF PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xnbnf  VBNF VBNF  VSS VSS sg13_hv_nmos w=4u   l=10u  ng=1
 
 * ----------------------------------------------------------------------
@@ -158,25 +171,29 @@ xnbnf  VBNF VBNF  VSS VSS sg13_hv_nmos w=4u   l=10u  ng=1
 * of the correction current. Their own master keeps VBNF, and so the DDA
 * tails, free of kicks when MODE toggles. In slow mode the feed is switched
 * off and VBNS is pulled to VSS.
-xpbns1 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns2 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns3 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns4 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns5 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns6 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns7 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbns8 bnsfeed pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xspbns VBNS    mode_hb bnsfeed VDD sg13_hv_pmos w=2u   l=0.5u ng=1
+xpbns1 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns2 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns3 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns4 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns5 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns6 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns7 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbns8 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+* The feed is switched below an NMOS cascode on NRAIL. While it is off
+* the segments pull bnsfeed to VDD, which the cascode holds off the
+* switch, and VBNS is pulled to VSS.
+xncbns bnsfeed NRAIL   bnsmid  VSS sg13_hv_nmos w=2u   l=0.6u ng=1
+xsnbnf bnsmid  MODE_NF VBNS    VSS sg13_hv_nmos w=2u   l=0.6u ng=1
 xnbns  VBNS    VBNS    VSS     VSS sg13_hv_nmos w=4u   l=10u  ng=1
-xsnbns VBNS    mode_hb VSS     VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+xsnbns VBNS    MODE_NS VSS     VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * ----------------------------------------------------------------------
 * VBNC, output-load cascode bias, 0.5 uA in both modes
 * ----------------------------------------------------------------------
 * A long diode puts VBNC about 0.5 V over an NMOS threshold, which holds the
 * lower load devices 0.3 to 0.5 V over their Vdsat in both modes.
-xpbnc1 VBNC pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xpbnc2 VBNC pgfix VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnc1 VBNC PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xpbnc2 VBNC PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xnbnc0 VBNC VBNC  VSS VSS sg13_hv_nmos w=1u   l=20u  ng=1
 
 * ----------------------------------------------------------------------
@@ -184,49 +201,21 @@ xnbnc0 VBNC VBNC  VSS VSS sg13_hv_nmos w=1u   l=20u  ng=1
 * ----------------------------------------------------------------------
 xrref VDD   rmid  VSS  rppd w=1u l={rlen}
 
-* Fast-mode segment, 50 kohm, about 0.1 V lower VREF1
+xprep VREF1 VREF1 rmid rmid sg13_hv_pmos w={repw} l={repl} ng=1
+
+* Fast-mode sink, 0.5 uA more through xrref, about 0.1 V lower VREF1
 * The pair runs at three times the replica's current density in fast mode,
 * so VREF1 is lowered there to keep the second-stage tail 100 mV over its
-* Vdsat at 3.0 V and 85 C. The switch shorts it in slow mode.
-xrfast rmid  rsrc  VSS  rppd w=1u l={flen}
-xsfast rsrc  mode_h rmid VDD sg13_hv_pmos w=4u l=0.5u ng=1
-xprep VREF1 VREF1 rsrc rsrc sg13_hv_pmos w={repw} l={repl} ng=1
+* Vdsat at 3.0 V and 85 C. The sink is 0.8 segment by width, and its
+* cascode on NRAIL keeps rmid off the switch.
+xncvf  rmid  NRAIL   vfm    VSS sg13_hv_nmos w=2u   l=0.6u ng=1
+xsnvf  vfm   MODE_NF vfs    VSS sg13_hv_nmos w=2u   l=0.6u ng=1
+xnvf   vfs   nref    VSS    VSS sg13_hv_nmos w=1.2u l=6u   ng=1
 
 * Sink of 3.2 NMOS segments by width. It is drawn 4.5u wide, not 4.8u,
 * because the narrow segments carry more current per width.
 xnvref  vrsink nref VSS    VSS sg13_hv_nmos w=4.5u l=6u ng=1
 xncvref VREF1  IREF vrsink VSS sg13_hv_nmos w=9.6u l=1u ng=3
-
-* ----------------------------------------------------------------------
-* MODE level shifter
-* ----------------------------------------------------------------------
-* The PMOS load (two segments, 1.25 uA) limits the current while MODE
-* is high. The NMOS is wide and short so that 1.08 V on MODE still sinks
-* well over 1 uA at ss and -40 C.
-xplsn1 lsn pvtop VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xplsn2 lsn pvtop VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
-xnlsn  lsn MODE  VSS VSS sg13_hv_nmos w=2u   l=0.5u ng=1
-
-* Weak pull-down, 0.25 uA from VBNF
-* Holds MODE low, and so the part in slow mode, when the MODE driver is
-* unpowered or absent.
-xnpd   MODE VBNF VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
-
-* Inverter chain
-* The first inverter squares the slow rising edge of lsn. mode_hb and
-* mode_h come from the next two stages, one fast inverter apart, so that
-* the VBN and VBP switches move together. Small devices suffice because
-* they drive only switch gates.
-* Rail-to-rail gates see up to 3.6 V, above the 3.3 V gate rating of the
-* hv devices: the six inverter devices, xnlsn, xsnbns, the mode switches
-* xsnbp, xspbn, xspbns and xsfast, and the always-on switches xsnbp0 and
-* xspbn0. The gate-stress bench lists the terminal pair and mode of each.
-xpinv1 lsbuf   lsn     VDD VDD sg13_hv_pmos w=1u   l=0.5u ng=1
-xninv1 lsbuf   lsn     VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-xpinv2 mode_hb lsbuf   VDD VDD sg13_hv_pmos w=1u   l=0.5u ng=1
-xninv2 mode_hb lsbuf   VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-xpinv3 mode_h  mode_hb VDD VDD sg13_hv_pmos w=1u   l=0.5u ng=1
-xninv3 mode_h  mode_hb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -235,32 +224,31 @@ xwiref   IREF    VSS cparasitic c=5f
 xwnref   nref    VSS cparasitic c=5f
 xwpmfeed pmfeed  VSS cparasitic c=5f
 xwpgate  pgate   VSS cparasitic c=5f
+xwpsfeed psfeed  VSS cparasitic c=5f
+xwpscas  pscas   VSS cparasitic c=5f
+xwpgsw   pgsw    VSS cparasitic c=5f
 xwpffeed pffeed  VSS cparasitic c=5f
-xwpgfix  pgfix   VSS cparasitic c=5f
+xwpgfix  PGFIX   VSS cparasitic c=5f
 xwvcasp  vcasp   VSS cparasitic c=5f
-xwpvtop  pvtop   VSS cparasitic c=5f
+xwpvtop  PVTOP   VSS cparasitic c=5f
 xwbpseg0 bpseg0  VSS cparasitic c=5f
 xwbpseg  bpseg   VSS cparasitic c=5f
 xwbpcas0 bpcas0  VSS cparasitic c=5f
 xwbpcas  bpcas   VSS cparasitic c=5f
 xwvbp    VBP     VSS cparasitic c=5f
-xwbnseg0 bnseg0  VSS cparasitic c=5f
 xwbnseg  bnseg   VSS cparasitic c=5f
-xwbncas0 bncas0  VSS cparasitic c=5f
-xwbncas  bncas   VSS cparasitic c=5f
+xwbnseg0 bnseg0  VSS cparasitic c=5f
 xwvbn    VBN     VSS cparasitic c=5f
 xwnbm    nbm     VSS cparasitic c=5f
 xwvbnc   VBNC    VSS cparasitic c=5f
 xwvbnf   VBNF    VSS cparasitic c=5f
 xwbnsfd  bnsfeed VSS cparasitic c=5f
+xwbnsmid bnsmid  VSS cparasitic c=5f
 xwvbns   VBNS    VSS cparasitic c=5f
 xwrmid   rmid    VSS cparasitic c=5f
-xwrsrc   rsrc    VSS cparasitic c=5f
 xwvrsink vrsink  VSS cparasitic c=5f
+xwvfm    vfm     VSS cparasitic c=5f
+xwvfs    vfs     VSS cparasitic c=5f
 xwvref1  VREF1   VSS cparasitic c=5f
-xwlsn    lsn     VSS cparasitic c=5f
-xwlsbuf  lsbuf   VSS cparasitic c=5f
-xwmodehb mode_hb VSS cparasitic c=5f
-xwmodeh  mode_h  VSS cparasitic c=5f
 
 .ends bias

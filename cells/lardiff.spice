@@ -15,7 +15,8 @@ xloops VDD VSS VDDD INP INN OUTP OUTN VCM IREF MODE OUTP OUTN sump sumn sump sum
 * together. The stability and model benches open them here, so they
 * simulate this wiring and no copy of it.
 .subckt lardiff_loops VDD VSS VDDD INP INN OUTP OUTN VCM IREF MODE YP YN SUMP SUMN CSP CSN SENP SENN LOADG LOADGO
-xbias VDD VSS VDDD IREF MODE vbn vbnc vbp vbnf vbns vref1 bias
+xctrl VDD VSS VDDD MODE pgfix pvtop vbnf nrail mode_nf mode_ns ctrl
+xbias VDD VSS IREF pgfix pvtop nrail mode_nf mode_ns vbn vbnc vbp vbnf vbns vref1 bias
 xfb   INP INN SUMP SUMN OUTP OUTN VSS fbnet
 xcore VDD VSS CSP CSN YP YN SENP SENN LOADG LOADGO VCM vbn vbnc vbp vbnf vbns vref1 core
 

@@ -1,12 +1,13 @@
 bias_check
 * ======================================================================
-* bias_check.sp  Static and mode-step check of the bias cell
+* bias_check.sp  Static and mode-step check of the bias and ctrl cells
 * ======================================================================
 * Run with benches/blocks/run bias_check CORNER [mode=0], which writes corner.spice.
 
 .param vdd=3.3 vddd=1.2 mode=1
 .include corner.spice
 .include cells/bias.spice
+.include cells/ctrl.spice
 .csparam mode={mode}
 .csparam vdd={vdd}
 
@@ -26,7 +27,8 @@ iiref supi  iref 10u
 vmode modesrc 0 pulse({(1-mode)*vddd} {mode*vddd} 5u 1n 1n 1 2)
 rmode modesrc mode 100
 
-x1 vdd 0 vddd iref mode vbn vbnc vbp vbnf vbns vref1 bias
+x1 vdd 0 iref pgfix pvtop nrail mode_nf mode_ns vbn vbnc vbp vbnf vbns vref1 bias
+x2 vdd 0 vddd mode pgfix pvtop vbnf nrail mode_nf mode_ns ctrl
 
 * ----------------------------------------------------------------------
 * Consumer replicas
@@ -61,7 +63,7 @@ let imn = @n.x1.xnbn.nsg13_hv_nmos[ids]
 let imp = abs(@n.x1.xpbp.nsg13_hv_pmos[ids])
 let imf = @n.x1.xnbnf.nsg13_hv_nmos[ids]
 let imr = abs(@n.x1.xprep.nsg13_hv_pmos[ids])
-let vswn = v(x1.bncas0) - v(x1.bnseg0)
+let vswn = v(x1.bnseg0) - v(x1.bnseg)
 let vswp = v(x1.bpcas0) - v(x1.bpseg0)
 let vsdp = v(vdd) - v(x1.bnseg0)
 meas tran ivbn   avg in            from=15u to=20u
@@ -69,8 +71,9 @@ meas tran ivbp   avg ip            from=15u to=20u
 meas tran ivbnf  avg inf           from=15u to=20u
 meas tran vref1  avg v(vref1)      from=15u to=20u
 meas tran iddav  avg idd           from=15u to=20u
-meas tran modeh  avg v(x1.mode_h)  from=15u to=20u
-meas tran lsnav  avg v(x1.lsn)     from=15u to=20u
+meas tran modeh  avg v(mode_nf)    from=15u to=20u
+meas tran lsnav  avg v(x2.lsn)     from=15u to=20u
+meas tran nrail  avg v(nrail)      from=15u to=20u
 meas tran vbnav  avg v(vbn)        from=15u to=20u
 meas tran vbpav  avg v(vbp)        from=15u to=20u
 meas tran vbnfav avg v(vbnf)       from=15u to=20u
@@ -127,7 +130,7 @@ let peak_vbp_ua   = pkvbp*1e6
 let settle_vbn_ns = tsetn*1e9
 let settle_vbp_ns = tsetp*1e9
 let i_vref1_ua    = imvref*1e6
-let vsw_vbn_mv    = abs(vswbn)*1e3
+let vds_vbn_seg_mv    = abs(vswbn)*1e3
 let vsw_vbp_mv    = abs(vswbp)*1e3
 let vsd_pseg_v    = vsdseg
 let skew_ns       = (thn - thp)*1e9
@@ -137,7 +140,8 @@ echo "i_vbp_ua = $&i_vbp_ua"
 echo "i_vbnf_ua = $&i_vbnf_ua"
 echo "vref1_v = $&vref1"
 echo "idd_ua = $&idd_ua"
-echo "modeh_v = $&modeh"
+echo "mode_nf_v = $&modeh"
+echo "nrail_v = $&nrail"
 echo "lsn_v = $&lsnav"
 echo "vbn_v = $&vbnav"
 echo "vbp_v = $&vbpav"
@@ -151,7 +155,7 @@ echo "peak_vbp_ua = $&peak_vbp_ua"
 echo "settle_vbn_ns = $&settle_vbn_ns"
 echo "settle_vbp_ns = $&settle_vbp_ns"
 echo "i_vref1_ua = $&i_vref1_ua"
-echo "vsw_vbn_mv = $&vsw_vbn_mv"
+echo "vds_vbn_seg_mv = $&vds_vbn_seg_mv"
 echo "vsw_vbp_mv = $&vsw_vbp_mv"
 echo "vsd_pseg_v = $&vsd_pseg_v"
 echo "skew_ns = $&skew_ns"
@@ -160,10 +164,10 @@ echo "vbnf_step_pct = $&vbnf_step_pct"
 * ----------------------------------------------------------------------
 * Level shifter trip point
 * ----------------------------------------------------------------------
-* MODE voltage at which mode_h crosses half of VDD, rising MODE.
+* MODE voltage at which MODE_NF crosses half of NRAIL, rising MODE.
 dc vmode 0 1.4 2m
-let vhalf = v(vdd)[0]/2
-meas dc trip when v(x1.mode_h)=vhalf cross=1
+let vhalf = v(nrail)[0]/2
+meas dc trip when v(mode_nf)=vhalf cross=1
 echo "mode_trip_v = $&trip"
 .endc
 .end

@@ -10,6 +10,7 @@ headroom
 .include cells/lardiff.spice
 .include cells/core.spice
 .include cells/bias.spice
+.include cells/ctrl.spice
 .include cells/fbnet.spice
 .include cells/ota.spice
 .include cells/cmfb1.spice
