@@ -246,6 +246,44 @@ class Nets:
         return name in self.parent
 
 
+def resistor_bodies(ext_text):
+    """{body node: (end, end, bulk)} for every resistor whose body Magic gives a node of its own."""
+    bodies = {}
+    for line in ext_text.splitlines():
+        if not line.startswith("device rsubckt "):
+            continue
+        nodes = re.findall(r'"([^"]*)"', line)
+        if len(nodes) != 4:
+            raise ExtractionError(f"cannot read the resistor line of the .ext file: {line[:80]}")
+        bulk, body, *ends = nodes
+        bodies[body] = (*ends, bulk)
+    return bodies
+
+
+def fold_bodies(capacitors, bodies, nets):
+    """Capacitors with each resistor body's share moved onto the resistor's ends.
+
+    Half of a body's coupling goes to each end, which is the pi model of a
+    line whose coupling is spread evenly along it, as between interleaved
+    segments. The body's capacitance to the resistor's own bulk net is
+    dropped, because the kit's rppd model already places it, half at each
+    end, on its bulk terminal.
+    """
+    share = {}
+    for body, (first, second, bulk) in bodies.items():
+        share[nets.find(body)] = ([(nets.find(first), 0.5), (nets.find(second), 0.5)], nets.find(bulk))
+    folded = defaultdict(float)
+    for first, second, value in capacitors:
+        one, other = nets.find(first), nets.find(second)
+        if share.get(one, (None, None))[1] == other or share.get(other, (None, None))[1] == one:
+            continue
+        for node, weight in share.get(one, ([(one, 1.0)], None))[0]:
+            for partner, partner_weight in share.get(other, ([(other, 1.0)], None))[0]:
+                if node != partner:
+                    folded[tuple(sorted((node, partner)))] += farads(value) * weight * partner_weight
+    return folded
+
+
 def read_spice(path):
     lines = []
     for line in path.read_text().splitlines():
@@ -363,19 +401,27 @@ def extract(gds, cell, output, schematic, folder):
             values = [value for value in values if not value.startswith("pre_layout=")] + ["pre_layout=0"]
         lines.append(" ".join([f"X{number}", *map(rename, nodes), model, *values]))
 
+    # Resistor bodies reach no device, so their coupling is folded onto the ends.
+    bodies = resistor_bodies((folder / f"{cell}.ext").read_text())
+    for body in bodies:
+        if body not in nets:
+            raise ExtractionError(f"the resistor body {body} is not a node of Magic's .ext file")
+        if nets.find(body) in wired:
+            raise ExtractionError(f"the resistor body {body} is wired to {names[nets.find(body)]}")
+    folded = fold_bodies(capacitors, bodies, nets)
+
     # Magic lists the capacitors in an order that changes from run to run,
     # and the order moves ngspice's time steps, so they are sorted.
-    kept_capacitors = []
-    for first, second, value in capacitors:
-        first, second = sorted((nets.find(first), nets.find(second)), key=lambda root: names[root])
-        if names[first] == names[second] or farads(value) <= 0:
-            continue
-        kept_capacitors.append((names[first], names[second], value, first, second))
-
+    merged = defaultdict(float)
+    for (first, second), value in folded.items():
+        if names[first] != names[second]:
+            merged[tuple(sorted((names[first], names[second])))] += value
     total, count, on_capacitors = 0.0, 0, set()
-    for first_name, second_name, value, first, second in sorted(kept_capacitors, key=lambda c: c[:2] + (farads(c[2]),)):
-        lines.append(f"C{count} {first_name} {second_name} {value}")
-        total += farads(value)
+    for (first, second), value in sorted(merged.items()):
+        if value <= 0:
+            continue
+        lines.append(f"C{count} {first} {second} {value * 1e15:.6g}f")
+        total += value
         count += 1
         on_capacitors |= {first, second}
 
@@ -387,7 +433,7 @@ def extract(gds, cell, output, schematic, folder):
     # ngspice needs a DC path from metal that reaches only capacitors.
     kept = on_devices | {nets.find(token) for token in probes}
     kept |= {nets.find(token) for token, text in labels.items() if text in ports}
-    loose = sorted(names[root] for root in on_capacitors - kept)
+    loose = sorted(on_capacitors - {names[root] for root in kept})
     lines += [f"Rfloat{number} {node} 0 1e15" for number, node in enumerate(loose)]
     lines.append(f".ends {cell}")
 
