@@ -39,6 +39,7 @@ def riser(cell, metal, x, y1, y2):
 def draw(layout):
     top = layout.create_cell("cmfb1")
     pins = {}
+    inner = {}
     unit = kit.Mos(layout, "nmosHV", *UNIT)
     diode = kit.Mos(layout, "pmosHV", *UNIT)
     x0 = 1.5
@@ -104,13 +105,15 @@ def draw(layout):
         path(top, "Metal2", [(first, y), (max(ends), y)], WIRE)
         if net not in ("tla", "tlb"):
             pins[net] = kit.port(top, "Metal2", net, 0, y - 0.15, 0.6, y + 0.15)
+        else:
+            inner[net] = ("Metal2", max(ends), y)
     via(top, xs[0] - 0.3, -0.68, "Metal1", "Metal2")
     path(top, "Metal2", [(0, -0.68), (xs[0] - 0.3, -0.68)], WIRE)
     pins["VSS"] = kit.port(top, "Metal2", "VSS", 0, -0.83, 0.6, -0.53)
-    return top, pins
+    return top, pins, inner
 
 
 if __name__ == "__main__":
     layout = kit.new_layout()
-    cell, _ = draw(layout)
+    cell, *_ = draw(layout)
     print(kit.write(cell))

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import klayout.db as db  # noqa: E402
 import kit  # noqa: E402
 import cmfb1  # noqa: E402
 import dda  # noqa: E402
@@ -69,6 +70,11 @@ def land(cell, x, y, width, bottom="Metal2", top="Metal3"):
     via(cell, x, y, bottom, top, columns=columns, rows=2 if columns == 2 else 1)
 
 
+def name_net(cell, name, metal, x, y):
+    text = db.DText(name, db.DTrans(kit.snap(x), kit.snap(y)))
+    cell.shapes(kit.layer(cell.layout(), metal, kit.LABEL_TYPE)).insert(text)
+
+
 def strip_labels(layout, cells):
     """Drop the sub-cells' own port labels, so only the core's names reach LVS."""
     for index in layout.layer_indexes():
@@ -82,9 +88,9 @@ def strip_labels(layout, cells):
 # ----------------------------------------------------------------------
 def draw(layout):
     top = layout.create_cell("core")
-    ota_cell, ota_pins = ota.draw(layout)
-    cmfb_cell, cmfb_pins = cmfb1.draw(layout)
-    dda_cell, dda_pins = dda.draw(layout)
+    ota_cell, ota_pins, ota_inner = ota.draw(layout)
+    cmfb_cell, cmfb_pins, cmfb_inner = cmfb1.draw(layout)
+    dda_cell, dda_pins, dda_inner = dda.draw(layout)
     strip_labels(layout, [ota_cell, cmfb_cell, dda_cell])
 
     ota_x, ota_y = OTA_AT
@@ -203,6 +209,19 @@ def draw(layout):
     via(top, x, level["OUTP"], "Metal2", "Metal3", columns=2, rows=2)
     line(top, x, level["OUTP"], top_edge, OUTPUT_WIDTH, "Metal2")
     pins["OUTP"] = kit.port(top, "Metal2", "OUTP", x - half, top_edge - PIN, x + half, top_edge)
+
+    # ------------------------------------------------------------------
+    # Inner nets
+    # ------------------------------------------------------------------
+    # Each gets the name that the flattened schematic gives it, so that the
+    # extraction and the symmetry check name it.
+    for net in ("X1P", "X1N"):
+        centre = ota_at[net].center()
+        name_net(top, net.lower(), "Metal2", centre.x, centre.y)
+    for prefix, inner, (x0, y0) in (("xota", ota_inner, (ota_x, ota_y)), ("xcm1", cmfb_inner, (cmfb_x, cmfb_y)),
+                                    ("xdda", dda_inner, (dda_x, dda_y))):
+        for net, (metal, x, y) in inner.items():
+            name_net(top, f"{prefix}_{net}", metal, x0 + x, y0 + y)
     return top, pins
 
 

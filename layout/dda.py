@@ -115,7 +115,7 @@ def tails(top, layout, x0, y0):
     for net, y in middle.items():
         track_path(top, "Metal2", y, left if net == "VBNF" else columns[1] - 0.5, columns[-1] - 0.6)
     return {"left": left, "right": right, "top": upper_y + length + 0.82, "sources": sources, "risers": risers, "VBNF": middle["VBNF"],
-            "VSS": (left, y0 - 0.81)}
+            "VSS": (left, y0 - 0.81), "tails": {net: ("Metal2", columns[-1] - 0.6, y) for net, y in middle.items() if net != "VBNF"}}
 
 
 # ----------------------------------------------------------------------
@@ -133,7 +133,7 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
     low, high = -0.28, length + 0.28
     for position in range(2 * count):
         place(cell, segment, position * pitch, 0)
-    ends = {}
+    ends, links = {}, {0: [], 1: []}
     for resistor in (0, 1):
         order = orders[resistor] if orders else list(range(count))
         xs = [(2 * index + resistor) * pitch + width / 2 for index in order]
@@ -144,6 +144,7 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
             outward = 1 if y == high else -1
             via(cell, a, y, "Metal1", metal)
             via(cell, b, y, "Metal1", metal)
+            links[resistor].append((metal, a, y))
             if abs(order[step + 1] - order[step]) > 1:
                 rail = y + 1.3 * outward
                 path(cell, metal, [(a, y), (a, rail), (b, rail), (b, y)], 0.2)
@@ -154,7 +155,7 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
                 path(cell, metal, [(a, y), (b, y)], 0.2)
         ends[resistor] = [(xs[0], low), (xs[-1], low if count % 2 == 0 else high)]
     span = (2 * count - 1) * pitch + width
-    return cell, {"ends": ends, "low": low, "height": high + 1.68, "span": span, "length": length}
+    return cell, {"ends": ends, "links": links, "low": low, "height": high + 1.68, "span": span, "length": length}
 
 
 # ----------------------------------------------------------------------
@@ -199,6 +200,7 @@ def isolated_input(layout):
 def draw(layout):
     top = layout.create_cell("dda")
     pins = {}
+    inner = {}
 
     iso, geometry = isolated_input(layout)
     size_x, size_y = geometry["size"]
@@ -217,6 +219,10 @@ def draw(layout):
     pair, resistor = interleaved(layout, "dda_degeneration", *DEGENERATE, SEGMENT_PITCH,
                                  orders=[outward, [DEGENERATE[2] - 1 - index for index in outward]])
     place(top, pair, resistor_x, resistor_y)
+    for side, name in ((0, "xra"), (1, "xrb")):
+        for link, (metal, x, y) in enumerate(resistor["links"][side], 1):
+            inner[f"{name}_{link}"] = (metal, resistor_x + x, resistor_y + y)
+    inner.update(tail["tails"])
     well_y = resistor_y + resistor["height"] + 0.6
 
     # ----------------------------------------------------------------------
@@ -248,6 +254,7 @@ def draw(layout):
     for net, y in sources.items():
         ends = [x for x, name in taps if name == net]
         track_path(top, "Metal2", y, min(ends), max(ends))
+        inner[net] = ("Metal2", max(ends), y)
 
     # ----------------------------------------------------------------------
     # Drains and gates up to the channel above the wells
@@ -348,6 +355,10 @@ def draw(layout):
     def turned(point):
         return res_x + point[1], res_y - point[0]
 
+    for side, name in ((0, "xrld"), (1, "xrlr")):
+        for link, (metal, x, y) in enumerate(info["links"][side], 1):
+            inner[f"{name}_{link}"] = (metal, *turned((x, y)))
+
     (vdd_a, ld_end), (vdd_b, lr_end) = [[turned(point) for point in pair] for pair in info["ends"].values()]
     for x, y in (vdd_a, vdd_b):
         via(top, x, y, "Metal1", "Metal4")
@@ -392,6 +403,8 @@ def draw(layout):
         ends = [x for x, name in taps if name == net]
         first = 0 if net in ("VCM", "SENP", "SENN") else min(ends)
         track_path(top, "Metal2", y, first, max(ends))
+        if net in ("DO", "DR", "LD", "LR"):
+            inner[net] = ("Metal2", max(ends), y)
 
     # ----------------------------------------------------------------------
     # Ports
@@ -410,10 +423,10 @@ def draw(layout):
     for side, net in (("P", "OUTP"), ("N", "OUTN")):
         x = cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5)
         pins[net] = kit.port(top, "Metal3", net, x - 0.15, cap_top - 0.6, x + 0.15, cap_top)
-    return top, pins
+    return top, pins, inner
 
 
 if __name__ == "__main__":
     layout = kit.new_layout()
-    cell, _ = draw(layout)
+    cell, *_ = draw(layout)
     print(kit.write(cell))

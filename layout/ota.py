@@ -179,6 +179,7 @@ BUSES = ["VBNS", "VBNF", "VBN", "VBNC", "INP", "INN", "VBP", "LOADG"]
 def draw(layout):
     top = layout.create_cell("ota")
     pins = {}
+    inner = {}
     rail = (0.0, 2.0)
     rail_x = 1.0
     bus_x = {net: 2.9 + index * 0.9 for index, net in enumerate(BUSES)}
@@ -209,8 +210,8 @@ def draw(layout):
     loads = Row(top, entries, x_row, load_y, {"VSS": (1.0, 1.6), "OUTPC": (3.2, 1.0), "OUTNC": (5.0, 1.0)})
     vss_y = loads.span("VSS", rail_x)
     via(top, rail_x, vss_y, "Metal2", "Metal3", columns=2, rows=3)
-    loads.span("OUTPC")
-    loads.span("OUTNC")
+    for net in ("OUTPC", "OUTNC"):
+        inner[net] = ("Metal2", loads.left + 0.5, loads.span(net))
     gates_to_bus(loads, "VBN")
 
     strip_y = load_y + nmos_sink.finger + 0.8
@@ -266,7 +267,7 @@ def draw(layout):
                 {"VSS": (1.0, 1.2), "tail1": (2.8, 1.2), "X1N": (4.6, 0.8), "X1P": (6.2, 0.8)})
     vss_y = first.span("VSS", rail_x)
     via(top, rail_x, vss_y, "Metal2", "Metal3", columns=2, rows=2)
-    first.span("tail1")
+    inner["tail1"] = ("Metal2", first.left + 0.5, first.span("tail1"))
     gates = {"VBN": first_y + 11.0, "INP": first_y + 11.6, "INN": first_y + 12.2}
     for entry in first.real():
         first.gate_riser(entry, gates[entry[4]])
@@ -309,7 +310,7 @@ def draw(layout):
     entries += [(pair2_end, "tail2", "tail2", "dummy")]
     pair2_x = kit.snap(centre + 2.5)
     second = Row(top, entries, pair2_x, pmos_y, {"OUTP": (1.4, 1.2), "OUTN": (3.6, 1.2), "tail2": (7.6, 2.0)})
-    second.span("tail2")
+    inner["tail2"] = ("Metal2", second.left + 0.5, second.span("tail2"))
     x1_high = {"X1N": pmos_y + 11.0, "X1P": pmos_y + 11.6}
     for entry in second.real():
         second.gate_riser(entry, x1_high[entry[4]])
@@ -408,6 +409,7 @@ def draw(layout):
         via(top, middle, high, "Metal1", "Metal5")
         plate = cap_x["X1N"] + MILLER + 0.5 if net == "OUTP" else cap_x["X1P"] - 0.5
         box(top, "Metal5", min(middle, plate) - 0.3, high - 0.4, max(middle, plate) + 0.3, high + 0.4)
+        inner["zp" if net == "OUTP" else "zn"] = ("Metal5", middle, high)
         low = res_y - 0.28
         via(top, middle, low, "Metal1", "Metal3")
         riser(top, "Metal3", middle, low, out_y[net], 0.5)
@@ -440,10 +442,10 @@ def draw(layout):
     pins["VSS"] = kit.port(top, "Metal3", "VSS", rail[0], 0.0, rail[1], 0.6)
     supply_y = pmos_y + 6.0
     pins["VDD"] = kit.port(top, "Metal3", "VDD", rail[0], supply_y - 0.5, rail[0] + 0.6, supply_y + 0.5)
-    return top, pins
+    return top, pins, inner
 
 
 if __name__ == "__main__":
     layout = kit.new_layout()
-    cell, _ = draw(layout)
+    cell, *_ = draw(layout)
     print(kit.write(cell))
