@@ -19,7 +19,8 @@ from kit import box, path, via, place  # noqa: E402
 # Places and x offsets in um. CMFB1 sits in the free corner above the
 # OTA's bias buses, and the DDA stands to the OTA's right.
 OTA_AT       = (7.0,    9.0)
-CMFB_AT      = (11.5,   93.0)
+CMFB_X       = 13.5
+CMFB_CLEAR   = 2.1                  # above the OTA's upper X1 shield
 DDA_GAP      = 7.0                  # OTA's right edge to the DDA's pins
 OUTPUT_WIDTH = 1.0
 
@@ -98,7 +99,8 @@ def draw(layout):
     ota_box = ota_cell.dbbox().moved(ota_x, ota_y)
     ota_at = moved(ota_pins, ota_x, ota_y)
 
-    cmfb_x, cmfb_y = CMFB_AT
+    cmfb_x = CMFB_X
+    cmfb_y = kit.snap(ota_at["X1P"].center().y + 0.6 + CMFB_CLEAR - cmfb_cell.dbbox().bottom)
     place(top, cmfb_cell, cmfb_x, cmfb_y)
     cmfb_at = moved(cmfb_pins, cmfb_x, cmfb_y)
 
@@ -132,6 +134,9 @@ def draw(layout):
         if net == "VSS":
             box(top, "Metal3", pin.left, CHANNEL["VSS"][0], pin.right, pin.top)
             via(top, x, CHANNEL["VSS"][0], "Metal2", "Metal3", columns=3, rows=3)
+        elif net.startswith("shield"):
+            line(top, x, CHANNEL["VSS"][0], pin.top, 0.4)
+            land(top, x, CHANNEL["VSS"][0], 0.4)
         elif net == "VBN":
             line(top, x, CHANNEL["VBN"][0], pin.top, 0.4)
             land(top, x, CHANNEL["VBN"][0], 0.4)
@@ -162,7 +167,7 @@ def draw(layout):
         via(top, x, vdd_y, "Metal2", "Metal3", columns=3, rows=3)
 
     # first-stage outputs down to the OTA's X1 tracks
-    drop_x = {"X1N": ota_x + 2.8, "X1P": ota_x + 3.6}
+    drop_x = {net: ota_x + x for net, x in ota.DROP_X.items()}
     for net, x in drop_x.items():
         high = cmfb_at[net].center().y
         low = ota_at[net].center().y
