@@ -183,8 +183,10 @@ def sink_row(top, layout, x0, y0):
             for y1, y2 in ((y0 + 0.07, y0 + 0.6), (above - 0.6, above - 0.07)):
                 box(top, "Metal1", side(width / 2 + 0.42), y1, side(width / 2 - 0.3), y2)
             continue
+        # Every gate line reaches past the upper output track, so that both
+        # output tracks cross the same gate lines.
         gate_y = tracks[SINK_GATE[name]]
-        path(top, "Metal1", [(gate_x, bottom), (gate_x, gate_y + 0.1)], 0.23)
+        path(top, "Metal1", [(gate_x, bottom), (gate_x, tracks["OUTN"] + 0.45)], 0.23)
         via(top, gate_x, gate_y, "Metal1", "Metal2")
 
         # Every drain riser reaches the upper output track, so that both
@@ -205,8 +207,10 @@ BUSES = ["VBNS", "VBNF", "VBN", "VBNC", "VSS", "INP", "INN", "VSS2", "VBP", "LOA
 
 # Tracks of the rows as (offset above the row, width). The order of every
 # row is a palindrome of the differential pairs around the common nets.
-LOAD_TRACKS     = {"OUTPC": (2.1, 1.0), "VSS": (4.1, 1.6), "OUTNC": (6.1, 1.0)}
-CASCODE_TRACKS  = {"OUTPC": (1.2, 1.0), "OUTP": (3.1, 1.2), "OUTN": (5.1, 1.2), "OUTNC": (7.0, 1.0)}
+# The output rows centre theirs between the substrate strip below and the
+# gate strip above.
+LOAD_TRACKS     = {"OUTPC": (1.75, 1.0), "VSS": (3.75, 1.6), "OUTNC": (5.75, 1.0)}
+CASCODE_TRACKS  = {"OUTPC": (1.1, 1.0), "OUTP": (3.0, 1.2), "OUTN": (5.0, 1.2), "OUTNC": (6.9, 1.0)}
 FIRST_TRACKS    = {"X1N": (2.2, 0.8), "tail1": (4.0, 1.2), "X1P": (5.8, 0.8)}
 FIRST_GATES     = {"VBN": 11.0, "VSS": 11.6, "INP": 12.2, "INN": 12.8, "VSS2": 13.4}
 LOADS_TRACKS    = {"X1N": (2.2, 0.8), "VDD": (4.0, 1.2), "X1P": (5.8, 0.8)}
@@ -280,6 +284,15 @@ def draw(layout):
     cascodes.span("OUTPC")
     cascodes.span("OUTNC")
     gates_to_bus(cascodes, "VBNC")
+
+    # A second VBNC bar along the lower edge of the cascodes mirrors the gate
+    # strip at the top, which otherwise couples more to the upper track.
+    first_unit, last_unit = cascodes.real()[0], cascodes.real()[-1]
+    bar_y = cascode_y - 0.3
+    box(top, "Metal1", first_unit[0] + 0.07, bar_y - 0.115, last_unit[0] + last_unit[1].right - 0.07, bar_y + 0.115)
+    via(top, first_unit[0] + 0.3, bar_y, "Metal1", "Metal2")
+    track(top, bar_y, bus_x["VBNC"], first_unit[0] + 0.3, WIRE)
+    taps["VBNC"].append(bar_y)
 
     # Cascode sources meet the load drains unit by unit. Every link runs
     # from the lowest of these tracks to the highest, so that the P and N
