@@ -44,23 +44,33 @@ def draw(layout):
     diode = kit.Mos(layout, "pmosHV", *UNIT)
     x0 = 1.5
     xs = [x0 + index * PITCH for index in range(len(ROW))]
-    below = {net: -1.6 - index * TRACK for index, net in enumerate(["tla", "tlb", "VDD", "LOADG"])}
-    above = {net: unit.gate.top + 0.7 + index * TRACK for index, net in enumerate(["VBN", "X1P", "VREF1", "X1N"])}
+
+    # The two tail nodes share one track, each on its own half of the row,
+    # and VBN runs on both sides of the gate tracks.
+    below = {"tla": -1.6, "tlb": -1.6, "VDD": -2.2, "LOADG": -2.8}
+    above = {net: unit.gate.top + 0.7 + index * TRACK for index, net in enumerate(["VBN", "X1P", "VREF1", "X1N", "VBN2"])}
     taps = []
 
     # ----------------------------------------------------------------------
-    # NMOS row
+    # NMOS row, the right half mirrored
     # ----------------------------------------------------------------------
-    for x in xs:
-        place(top, unit.cell, x, 0)
+    half = len(ROW) // 2
+    for index, x in enumerate(xs):
+        if index < half:
+            place(top, unit.cell, x, 0)
+        else:
+            place(top, unit.cell, x + unit.right, 0, rotation=180, mirror=True)
     row_right = xs[-1] + unit.right
     kit.ptap(top, xs[0] - 0.6, -0.93, row_right - xs[0] + 1.2, 0.5)
     box(top, "Metal1", xs[0] - 0.45, -0.85, row_right + 0.45, -0.51)
 
-    for x, (name, drain, gate, source) in zip(xs, ROW):
-        ends = {unit.strip(0): source, unit.strip(1): drain}
-        for offset, net in ends.items():
-            strip = x + offset
+    for index, (x, (name, drain, gate, source)) in enumerate(zip(xs, ROW)):
+        flipped = index >= half
+
+        def at(offset):
+            return x + (unit.right - offset if flipped else offset)
+
+        for strip, net in ((at(unit.strip(0)), source), (at(unit.strip(1)), drain)):
             if net == "VSS":
                 box(top, "Metal1", strip - 0.08, -0.6, strip + 0.08, 0.1)
             else:
@@ -69,13 +79,16 @@ def draw(layout):
                 via(top, strip, below[net], "Metal2", "Metal3")
                 taps.append((strip, net))
         if gate == "VSS":
-            box(top, "Metal1", x + 0.07, unit.finger - 0.2, x + unit.gate.left + 0.3, unit.gate.top)
+            box(top, "Metal1", at(0.07), unit.finger - 0.2, at(unit.gate.left + 0.3), unit.gate.top)
         else:
-            gx = x + unit.gate.center().x
+            # Every gate riser reaches the top track, so that all tracks
+            # cross the same risers.
+            gx = at(unit.gate.center().x)
             via(top, gx, unit.gate.center().y, "Metal1", "Metal3")
-            riser(top, "Metal3", gx, unit.gate.center().y, above[gate])
-            via(top, gx, above[gate], "Metal2", "Metal3")
-            taps.append((gx, gate))
+            riser(top, "Metal3", gx, unit.gate.center().y, above["VBN2"])
+            for net in ([gate, "VBN2"] if gate == "VBN" else [gate]):
+                via(top, gx, above[net], "Metal2", "Metal3")
+                taps.append((gx, net))
 
     # ----------------------------------------------------------------------
     # Diode load xm3 in its own well
@@ -99,14 +112,16 @@ def draw(layout):
     # ----------------------------------------------------------------------
     # Tracks and ports
     # ----------------------------------------------------------------------
+    ends = {net: [x for x, name in taps if name == net] for net in list(below) + list(above)}
+    reach = max(ends["X1P"] + ends["X1N"])
     for net, y in list(below.items()) + list(above.items()):
-        ends = [x for x, name in taps if name == net]
-        first = 0 if net not in ("tla", "tlb") else min(ends)
-        path(top, "Metal2", [(first, y), (max(ends), y)], WIRE)
-        if net not in ("tla", "tlb"):
-            pins[net] = kit.port(top, "Metal2", net, 0, y - 0.15, 0.6, y + 0.15)
-        else:
-            inner[net] = ("Metal2", max(ends), y)
+        if net in ("tla", "tlb", "VBN2"):
+            path(top, "Metal2", [(min(ends[net]), y), (max(ends[net]), y)], WIRE)
+            if net != "VBN2":
+                inner[net] = ("Metal2", max(ends[net]), y)
+            continue
+        path(top, "Metal2", [(0, y), (reach if net in ("X1P", "X1N") else max(ends[net]), y)], WIRE)
+        pins[net] = kit.port(top, "Metal2", net, 0, y - 0.15, 0.6, y + 0.15)
     via(top, xs[0] - 0.3, -0.68, "Metal1", "Metal2")
     path(top, "Metal2", [(0, -0.68), (xs[0] - 0.3, -0.68)], WIRE)
     pins["VSS"] = kit.port(top, "Metal2", "VSS", 0, -0.83, 0.6, -0.53)

@@ -49,7 +49,9 @@ RIGHT = {
     "VCM":      (3.9,   0.4),
     "SENP":     (4.7,   0.4),
     "SENN":     (5.5,   0.4),
+    "shield VCM": (6.3, 0.4),
 }
+SHIELD_STRAP = 1.2                  # y of the strap that joins the VCM shield to VCM
 OUTPUT_X = {"OUTN": 1.3, "OUTP": 2.9}
 OTA_PORT = {"INP": "SUMP", "INN": "SUMN", "LOADG": "LOADGO"}
 WIRE = 0.3
@@ -187,9 +189,16 @@ def draw(layout):
         if net in CHANNEL:
             line(top, x, CHANNEL[net][0], y + 0.3, width)
             land(top, x, CHANNEL[net][0], width)
+        elif net.startswith("shield"):
+            line(top, x, SHIELD_STRAP, y + 0.3, width)
+            land(top, x, SHIELD_STRAP, width)
         else:
             line(top, x, 0.0, y + 0.3, width)
             pins[net] = kit.port(top, "Metal3", net, x - width / 2, 0.0, x + width / 2, PIN)
+
+    # The VCM shield beside SENN meets VCM near the bottom edge.
+    path(top, "Metal2", [(gap_x + RIGHT["VCM"][0], SHIELD_STRAP), (gap_x + RIGHT["shield VCM"][0], SHIELD_STRAP)], WIRE)
+    land(top, gap_x + RIGHT["VCM"][0], SHIELD_STRAP, RIGHT["VCM"][1])
 
     # ------------------------------------------------------------------
     # Outputs over the DDA's top edge

@@ -53,31 +53,39 @@ def tails(top, layout, x0, y0):
     columns = [x0 + index * PITCH for index in range(10)]
     upper_y = y0 + length + 0.7 + 4 * TRACK + 0.72
     rows = [y0, upper_y]
-    middle = {net: y0 + length + 0.7 + index * TRACK for index, net in enumerate(["VBNF", "TA1", "TA2", "TB1", "TB2"])}
-    sources = {net: upper_y + length + 1.2 + index * TRACK for index, net in enumerate(["SA1", "SA2", "SB1", "SB2"])}
+
+    # The channel between the rows and the source tracks above are
+    # palindromes of the A and B nodes around the common ones.
+    middle = {net: y0 + length + 0.7 + index * TRACK for index, net in enumerate(["TA1", "TA2", "VBNF", "TB2", "TB1"])}
+    sources = {net: upper_y + length + 1.2 + index * TRACK for index, net in enumerate(["SA1", "SA2", "SB2", "SB1"])}
     left, right = columns[0] - 1.1, columns[-1] + width + 1.1
 
-    for x in columns:
+    # The right half is the mirror image of the left, gate lines included.
+    def at(index, offset):
+        x = columns[index]
+        return x + width - offset if index >= 5 else x + offset
+
+    for index, x in enumerate(columns):
         for y in rows:
-            place(top, unit.cell, x + width, y, rotation=90)
+            if index >= 5:
+                place(top, unit.cell, x, y, rotation=90, mirror=True)
+            else:
+                place(top, unit.cell, x + width, y, rotation=90)
 
     # gate lines, one per column through both rows
-    for index, x in enumerate(columns):
-        gate = x - 0.305
+    for index in range(10):
+        gate = at(index, -0.305)
         path(top, "Metal1", [(gate, y0 + unit.gate.left + 0.1), (gate, upper_y + unit.gate.right - 0.1)], 0.23)
         if 0 < index < 9:
             via(top, gate, middle["VBNF"], "Metal1", "Metal2")
 
     # dummies: every terminal to the ring
-    for x in (columns[0], columns[-1]):
+    for index in (0, 9):
         for y in rows:
-            box(top, "Metal1", x - 0.42, y + 0.07, x + 0.3, y + 0.6)
-            box(top, "Metal1", x - 0.42, y + length - 0.6, x + 0.3, y + length - 0.07)
-            box(top, "Metal1", x, y + length - 0.23, x + width, y + length - 0.07)
-    box(top, "Metal1", columns[0] - 0.93, y0 - 0.71, columns[0] - 0.19, upper_y + length + 0.72)
-    for y in rows:
-        box(top, "Metal1", columns[-1] + width - 0.3, y + 0.07, columns[-1] + width + 0.93, y + 0.23)
-        box(top, "Metal1", columns[-1] + width - 0.3, y + length - 0.23, columns[-1] + width + 0.93, y + length - 0.07)
+            box(top, "Metal1", at(index, -0.42), y + 0.07, at(index, 0.3), y + 0.6)
+            box(top, "Metal1", at(index, -0.42), y + length - 0.6, at(index, 0.3), y + length - 0.07)
+            box(top, "Metal1", columns[index], y + length - 0.23, columns[index] + width, y + length - 0.07)
+        box(top, "Metal1", at(index, -0.93), y0 - 0.71, at(index, -0.19), upper_y + length + 0.72)
 
     # substrate ring
     ring = [
@@ -100,22 +108,28 @@ def tails(top, layout, x0, y0):
 
     # tail nodes through the middle channel, sources to the top channel
     risers = []
-    for index, x in enumerate(columns[1:-1]):
-        lower, upper = LOWER[index], UPPER[index]
-        via(top, x + 1.0, y0 + length - 0.15, "Metal1", "Metal3")
-        riser(top, "Metal3", x + 1.0, y0 + length - 0.15, middle[lower])
-        via(top, x + 1.0, middle[lower], "Metal2", "Metal3")
-        via(top, x + 3.0, upper_y + 0.15, "Metal1", "Metal3")
-        riser(top, "Metal3", x + 3.0, upper_y + 0.15, middle[upper])
-        via(top, x + 3.0, middle[upper], "Metal2", "Metal3")
-        via(top, x + 2.0, upper_y + length - 0.15, "Metal1", "Metal3")
-        riser(top, "Metal3", x + 2.0, upper_y + length - 0.15, sources[SOURCE_OF[upper]])
-        via(top, x + 2.0, sources[SOURCE_OF[upper]], "Metal2", "Metal3")
-        risers.append((x + 2.0, SOURCE_OF[upper]))
+    for index in range(1, 9):
+        lower, upper = LOWER[index - 1], UPPER[index - 1]
+        x = at(index, 1.0)
+        via(top, x, y0 + length - 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x, y0 + length - 0.15, middle[lower])
+        via(top, x, middle[lower], "Metal2", "Metal3")
+        x = at(index, 3.0)
+        via(top, x, upper_y + 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x, upper_y + 0.15, middle[upper])
+        via(top, x, middle[upper], "Metal2", "Metal3")
+        x = at(index, 2.0)
+        via(top, x, upper_y + length - 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x, upper_y + length - 0.15, sources[SOURCE_OF[upper]])
+        via(top, x, sources[SOURCE_OF[upper]], "Metal2", "Metal3")
+        risers.append((x, SOURCE_OF[upper]))
     for net, y in middle.items():
-        track_path(top, "Metal2", y, left if net == "VBNF" else columns[1] - 0.5, columns[-1] - 0.6)
+        if net == "VBNF":
+            track_path(top, "Metal2", y, left, at(8, -0.305) + 0.3)
+        else:
+            track_path(top, "Metal2", y, at(1, 1.0) - 0.5, at(8, 1.0) + 0.5)
     return {"left": left, "right": right, "top": upper_y + length + 0.82, "sources": sources, "risers": risers, "VBNF": middle["VBNF"],
-            "VSS": (left, y0 - 0.81), "tails": {net: ("Metal2", columns[-1] - 0.6, y) for net, y in middle.items() if net != "VBNF"}}
+            "VSS": (left, y0 - 0.81), "tails": {net: ("Metal2", at(8, 1.0), y) for net, y in middle.items() if net != "VBNF"}}
 
 
 # ----------------------------------------------------------------------
@@ -264,17 +278,21 @@ def draw(layout):
     track_path(top, "Metal2", rail_y, 0, row_width)
     for index in range(4):
         via(top, index * (size_x + gap) + size_x / 2, rail_y, "Metal1", "Metal2")
-    channel = {net: box_top + 0.6 + index * TRACK for index, net in enumerate(["VCM", "SENP", "SENN", "DO", "DR"])}
+    # SENP and SENN run side by side across the whole row between two VCM
+    # tracks, so each sees the same neighbours over the same length.
+    channel = {net: box_top + 0.6 + index * TRACK for index, net in enumerate(["VCM", "SENP", "SENN", "VCM2", "DO", "DR"])}
     gate_net = {"A1": "SENP", "A2": "VCM", "B2": "VCM", "B1": "SENN"}
     drain_net = {"A1": "DO", "A2": "DR", "B2": "DR", "B1": "DO"}
     taps = []
     for name, node in inputs.items():
         for key, net in (("drain", drain_net[name]), ("gate", gate_net[name])):
             x, y = node[key]
+            nets = [net, "VCM2"] if net == "VCM" else [net]
             via(top, x, y, "Metal1", "Metal3")
-            riser(top, "Metal3", x, y, channel[net])
-            via(top, x, channel[net], "Metal2", "Metal3")
-            taps.append((x, net))
+            riser(top, "Metal3", x, y, channel[nets[-1]])
+            for each in nets:
+                via(top, x, channel[each], "Metal2", "Metal3")
+                taps.append((x, each))
 
     # ----------------------------------------------------------------------
     # PMOS row: xcp, load mirror halves a b b a, xcn
@@ -399,10 +417,11 @@ def draw(layout):
         path(top, "Metal3", [(x, y), (x, jog), (plate_x, jog), (plate_x, cap_top)], WIRE)
         via(top, plate_x, jog, "Metal3", "Metal5")
 
+    sense_end = max(x for x, name in taps if name in ("SENP", "SENN"))
     for net, y in list(channel.items()) + list(upper.items()):
         ends = [x for x, name in taps if name == net]
-        first = 0 if net in ("VCM", "SENP", "SENN") else min(ends)
-        track_path(top, "Metal2", y, first, max(ends))
+        first = 0 if net in ("VCM", "VCM2", "SENP", "SENN") else min(ends)
+        track_path(top, "Metal2", y, first, sense_end if net in ("SENP", "SENN") else max(ends))
         if net in ("DO", "DR", "LD", "LR"):
             inner[net] = ("Metal2", max(ends), y)
 
@@ -412,6 +431,7 @@ def draw(layout):
     edge = 0.0
     for net in ("VCM", "SENP", "SENN"):
         pins[net] = kit.port(top, "Metal2", net, edge, channel[net] - 0.15, edge + 0.6, channel[net] + 0.15)
+    pins["shield VCM"] = kit.db.DBox(edge, channel["VCM2"] - 0.15, edge + 0.6, channel["VCM2"] + 0.15)
     pins["VDD"] = kit.port(top, "Metal2", "VDD", edge, rail_y - 0.15, edge + 0.6, rail_y + 0.15)
     vbnf = tail["VBNF"]
     path(top, "Metal2", [(edge, vbnf), (tail["left"], vbnf)], WIRE)
