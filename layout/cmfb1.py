@@ -115,10 +115,12 @@ def draw(layout):
     ends = {net: [x for x, name in taps if name == net] for net in list(below) + list(above)}
     reach = max(ends["X1P"] + ends["X1N"])
     for net, y in list(below.items()) + list(above.items()):
-        if net in ("tla", "tlb", "VBN2"):
+        if net in ("tla", "tlb"):
             path(top, "Metal2", [(min(ends[net]), y), (max(ends[net]), y)], WIRE)
-            if net != "VBN2":
-                inner[net] = ("Metal2", max(ends[net]), y)
+            inner[net] = ("Metal2", max(ends[net]), y)
+            continue
+        if net == "VBN2":
+            path(top, "Metal2", [(0, y), (max(ends[net]), y)], WIRE)
             continue
         path(top, "Metal2", [(0, y), (reach if net in ("X1P", "X1N") else max(ends[net]), y)], WIRE)
         pins[net] = kit.port(top, "Metal2", net, 0, y - 0.15, 0.6, y + 0.15)

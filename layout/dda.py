@@ -378,21 +378,28 @@ def draw(layout):
             inner[f"{name}_{link}"] = (metal, *turned((x, y)))
 
     (vdd_a, ld_end), (vdd_b, lr_end) = [[turned(point) for point in pair] for pair in info["ends"].values()]
-    for x, y in (vdd_a, vdd_b):
-        via(top, x, y, "Metal1", "Metal4")
-    riser(top, "Metal4", vdd_a[0], vdd_a[1], rail_y)
-    via(top, vdd_a[0], tie_rail, "Metal1", "Metal4")
-    via(top, vdd_a[0], rail_y, "Metal2", "Metal4")
-    x, y = ld_end
-    via(top, x, y, "Metal1", "Metal4")
-    path(top, "Metal4", [(x, y), (x + 1.2, y), (x + 1.2, upper["LD"])], WIRE)
-    via(top, x + 1.2, upper["LD"], "Metal2", "Metal4")
-    taps.append((x + 1.2, "LD"))
-    x, y = lr_end
-    via(top, x, y, "Metal1", "Metal4")
-    riser(top, "Metal4", x, y, upper["LR"])
-    via(top, x, upper["LR"], "Metal2", "Metal4")
-    taps.append((x, "LR"))
+    # The resistor ends leave sideways on Metal2 and drop on Metal4 outside
+    # the capacitors, VDD on the left and LD and LR on the right. A Metal4
+    # line under a bottom plate coupled that output alone to VDD.
+    drop = {"VDD": kit.snap(centre - MIM_SIDE - 2.6), "LD": kit.snap(centre + MIM_SIDE + 3.4),
+            "LR": kit.snap(centre + MIM_SIDE + 4.2)}
+    for net, (x, y) in (("VDD", vdd_a), ("VDD", vdd_b), ("LD", ld_end), ("LR", lr_end)):
+        via(top, x, y, "Metal1", "Metal2")
+        path(top, "Metal2", [(x, y), (drop[net], y)], WIRE)
+        via(top, drop[net], y, "Metal2", "Metal4")
+    riser(top, "Metal4", drop["VDD"], max(vdd_a[1], vdd_b[1]), rail_y)
+    box(top, "Metal1", drop["VDD"] - 0.2, tie_rail - 0.15, row_x + 0.5, tie_rail + 0.15)
+    via(top, drop["VDD"], tie_rail, "Metal1", "Metal4")
+    via(top, drop["VDD"], rail_y, "Metal2", "Metal4")
+
+    # a VDD line along the N capacitor that mirrors the drop along the P one
+    mirror_x = kit.snap(2 * centre - drop["VDD"])
+    riser(top, "Metal4", mirror_x, max(vdd_a[1], vdd_b[1]), rail_y)
+    via(top, mirror_x, rail_y, "Metal2", "Metal4")
+    for net, (x, y) in (("LD", ld_end), ("LR", lr_end)):
+        riser(top, "Metal4", drop[net], y, upper[net])
+        via(top, drop[net], upper[net], "Metal2", "Metal4")
+        taps.append((drop[net], net))
 
     # ----------------------------------------------------------------------
     # Compensation capacitors over the PMOS row and load resistors
