@@ -19,7 +19,7 @@ mode_value   = $(if $(filter fast 1,$(MODE)),1,$(if $(filter slow 0,$(MODE)),0,$
 corner_name  = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
 at_values    = --at mode=$(mode_value)$(if $(VDD), --at vdd=$(VDD))$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: all tran mc headroom gatestress ddasweep model spectrum datasheet layout rules picture check test signoff clean
+.PHONY: all tran mc headroom gatestress ddasweep model spectrum datasheet layout symmetry rules picture check test signoff clean
 
 all: check
 
@@ -128,9 +128,17 @@ datasheet:
 CORE_GDS := build/gds/core.gds
 KLAYOUT  := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE)
 
+CORE_OWN := build/extracted/core_own.spice
+
 layout:
 	$(KLAYOUT) layout/core.py
-	$(KLAYOUT) layout/extract.py $(CORE_GDS) core -o build/extracted/core_own.spice
+	$(KLAYOUT) layout/extract.py $(CORE_GDS) core -o $(CORE_OWN)
+
+# Coupling of every differential pair of nets in the core's extraction. The
+# full table goes to build/symmetry.txt and the misses and the largest
+# asymmetry are printed.
+symmetry:
+	$(PYTHON) layout/symmetry.py $(CORE_OWN) --table build/symmetry.txt
 
 rules:
 	@status=0; for rule in lub widespace; do \
@@ -153,7 +161,7 @@ signoff:
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-check: test model layout rules signoff
+check: test model layout symmetry rules signoff
 
 clean:
 	rm -rf build
