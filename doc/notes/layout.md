@@ -4,6 +4,8 @@
 
 The dda and cmfb1 cells are drawn by short klayout.db scripts, layout/dda.py and layout/cmfb1.py, on top of layout/kit.py. Every device is a kit PCell placed by coordinates, and every wire is an explicit box or path. There is no router. A gate contact strip is added to each MOS PCell, since the kit's nmosHV and pmosHV draw none. Horizontal tracks run on Metal2, vertical risers on Metal3, and the few long risers that cross a resistor block or the capacitors on Metal4. Each script writes build/gds/CELL.gds and returns the cell with a map of its ports, which are Metal2 or Metal3 boxes at the cell's edge, labelled in the cell itself. The ota cell is drawn the same way by layout/ota.py, and layout/core.py calls the three scripts and wires their cells into the core.
 
+Each block has one vertical axis. The two halves of every matched group are mirror images about it, units included, and the tracks of a row are stacked as a palindrome of each differential pair around the common nets, so each half of a pair sees the same neighbours. Where a half cannot be given the same neighbour, a supply line of its own is drawn beside it as a shield, and risers and gate lines are drawn long enough to cross both tracks of a pair. The core's extraction is checked for this balance (section 11).
+
 Run standalone, the scripts build the GDS files as follows.
 
 | Command | Output |
@@ -27,21 +29,23 @@ The dda cell is built in five bands, from the bottom up.
 | PMOS row | xcp, the load mirror as four 2-finger halves in the order xld xlr xlr xld, and xcn, in one n-well with an ntap1 strip along its lower edge |
 | Load resistors | xrld and xrlr as five rppd segments each (w=1u l=38u), alternating, with the two cap_cmim capacitors above them and above the PMOS row |
 
-The lower row of the tail array holds the units from each tail node to VSS and the upper row those from the sources to the tail nodes. Each tail takes two columns in each row, placed mirror-symmetrically about the centre, so all four tails share one centroid. The dummies have gate, source and drain on VSS and are dropped by LVS as shorted devices, so the schematic needs none.
+The lower row of the tail array holds the units from each tail node to VSS and the upper row those from the sources to the tail nodes. Each tail takes two columns in each row, placed mirror-symmetrically about the centre, so all four tails share one centroid. The right five columns are mirror images of the left five, with their gate lines on the outer side. The dummies have gate, source and drain on VSS and are dropped by LVS as shorted devices, so the schematic needs none. The channel between the rows holds the tail nodes in the order TA1 TA2 VBNF TB2 TB1, and the source tracks above the array run in the order SA1 SA2 SB2 SB1.
 
-The input order xa1 xa2 xb2 xb1 puts the DO devices on the outside and the DR devices inside, so both drain nodes share a centroid and each pair sits side by side. The four wells are placed from one cell without rotation or mirroring. Each box is the smallest that the rules allow around the device and its bulk tie. The NMOS diffusion is 0.62 um from the inner edge of the n-well ring (NW.d1), which also gives 1.27 um of nBuLay enclosure against the 1.24 um of nmosi.b. The bulk tie is a P+ strip beside the source, strapped to it on Metal1. The ring contacts of every box go to VDD on a Metal2 rail.
+The input order xa1 xa2 xb2 xb1 puts the DO devices on the outside and the DR devices inside, so both drain nodes share a centroid and each pair sits side by side. The four wells are placed from one cell without rotation or mirroring. They are the one group that is not mirrored, because identical, equally oriented wells keep the well capacitance on the four source nodes equal, which the 2f tone needs. Each box is the smallest that the rules allow around the device and its bulk tie. The NMOS diffusion is 0.62 um from the inner edge of the n-well ring (NW.d1), which also gives 1.27 um of nBuLay enclosure against the 1.24 um of nmosi.b. The bulk tie is a P+ strip beside the source, strapped to it on Metal1. The ring contacts of every box go to VDD on a Metal2 rail.
 
-The degeneration resistors are interleaved segment by segment. Each resistor starts at the outer end of the block below its own outside well, runs inwards to the middle, skips to the far end and comes back to the middle. One end then lies below the outside well and the other near the inner wells, so no source node runs the length of the block. The links of xra are on Metal2 and those of xrb on Metal3. The load resistors are interleaved in the same way, with VDD at the left end and LD and LR at the right end.
+The degeneration resistors are interleaved segment by segment. Each resistor starts at the outer end of the block below its own outside well, runs inwards to the middle, skips to the far end and comes back to the middle. One end then lies below the outside well and the other near the inner wells, so no source node runs the length of the block. The links of xra are on Metal2 and those of xrb on Metal3. The load resistors are interleaved in the same way, with VDD at the left end and LD and LR at the right end. Their ends leave sideways on Metal2 and drop on Metal4 outside the capacitors, VDD on the left and LD and LR on the right, and a VDD line on the right mirrors the VDD drop.
+
+The channel above the wells holds VCM, SENP, SENN, a second VCM track, DO and DR, from the bottom up. SENP and SENN run across the whole row between the two VCM tracks, which the gate risers of xa2 and xb2 join.
 
 The two compensation capacitors sit side by side over the load resistors and the PMOS row, with their top plates joined on TopMetal1 and taken to DR between them. OUTP and OUTN reach the bottom plates on Metal3 and leave the cell at its top edge.
 
 ## 3. CMFB1 floor plan
 
-The cmfb1 cell is one row of eight NMOS devices (w=8u l=1u) in the order dummy, xm0a, xm1a, xm2a, xm2b, xm1b, xm0b, dummy, all in the same orientation. The tails sit at the ends and the two sense pairs in the middle, mirrored about the centre. A substrate tie runs along the lower edge and holds the dummies. The diode xm3 has its own n-well with an ntap1 strip at the right. The gate tracks run above the row and the drain and source tracks below it.
+The cmfb1 cell is one row of eight NMOS devices (w=8u l=1u) in the order dummy, xm0a, xm1a, xm2a, xm2b, xm1b, xm0b, dummy, with the right four the mirror images of the left four. The tails sit at the ends and the two sense pairs in the middle. A substrate tie runs along the lower edge and holds the dummies. The diode xm3 has its own n-well with an ntap1 strip at the right. The gate tracks run above the row in the order VBN, X1P, VREF1, X1N, VBN, and every gate riser reaches the top track. Below the row, tla and tlb share one track, each on its own half, above the VDD and LOADG tracks.
 
 ## 4. Verification
 
-The figures below come from `signoff run CONFIG --only drc,lvs,pex -v` on the cells as drawn at commit 4a9c883, with a configuration of kind analog that lists the one cell. These runs are not part of CI, which checks the core (signoff/core.toml).
+The figures below come from `signoff run CONFIG --only drc,lvs,pex -v` on the cells as drawn at commit 4a9c883, with a configuration of kind analog that lists the one cell. These runs are not part of CI, which checks the core (signoff/core.toml). They were not repeated on the mirrored cells of section 11, which were checked only inside the core (section 10).
 
 | Check | dda | cmfb1 |
 |---|---|---|
@@ -90,7 +94,9 @@ The DDA's schematic keeps its four isolbox instances, with w and l set to the dr
 
 Magic extracts the isolated wells but no isolbox device, so a cell whose schematic holds isolbox instances names its own netlist as `extracted` in its [[cell]] entry. That netlist is written by layout/extract.py. The script flattens the cell with klayout.db, runs Magic in batch with the kit's start file, keeps every parasitic capacitor (cthresh 0), and adds one isolbox line for each isolbox PCell in the layout. The w and l of each line are read from the PCell's parameters, and its three terminals are found in the layout itself.
 
-Before Magic reads the flattened copy, every text on metal in the top cell is given a unique name and probe texts are placed on each isolbox. The kit's Magic rules take a text on the Substrate label layer (40/25) as a label of the p-well under it, so one such text is placed on every diffusion inside the ring. A text on NWell labels the ring. The .ext file then shows which net each probe and each label landed on. The substrate terminal is Magic's substrate node. Pin boxes on metal are dropped first, because Magic reads them as metal. MOS lines get pre_layout=0, since the kit's models otherwise add their own estimate of the wiring, and a net that reaches only capacitors (the body of each rppd segment) gets 1e15 ohm to ground so that ngspice has a DC path.
+Before Magic reads the flattened copy, every text on metal in the top cell is given a unique name and probe texts are placed on each isolbox. The kit's Magic rules take a text on the Substrate label layer (40/25) as a label of the p-well under it, so one such text is placed on every diffusion inside the ring. A text on NWell labels the ring. The .ext file then shows which net each probe and each label landed on. The substrate terminal is Magic's substrate node. Pin boxes on metal are dropped first, because Magic reads them as metal. MOS lines get pre_layout=0, since the kit's models otherwise add their own estimate of the wiring.
+
+Magic gives the body of every rppd segment a node of its own, which reaches no device. Left as it is, the coupling between interleaved segments ends on floating nodes and is lost to the simulation. The script reads each resistor's body and ends from the .ext file and moves the body's capacitance onto the ends, half to each. The coupling of an interleaved segment is spread evenly along it, and a uniform line's pi model puts half of it at each end, which is also how the kit's rppd model splits the body's own area and perimeter capacitance. The body's capacitance to the resistor's bulk net (VSS) is dropped, because that model already places it on the bulk terminal. No body node is left in the netlist, and two capacitors between the same nets are merged into one. A net that still reaches only capacitors gets 1e15 ohm to ground so that ngspice has a DC path, and the script fails if a resistor body is wired to a device or a label.
 
 The netlist of the DDA is built with the command below.
 
@@ -111,7 +117,7 @@ The port order is taken from the .subckt line of cells/CELL.spice, or of the fil
 | An isolbox ring or p-well on no device and no labelled net | connected to no device or labelled net |
 | A substrate that reaches no labelled net | the substrate is tied to no labelled net |
 
-tests/test_extract.py builds one nmosHV in a 5 um isolbox with a substrate tie, checks the isolbox line and its nets, and checks that a ring left unwired, a missing GDS and an unlabelled port each make the script fail.
+tests/test_extract.py builds one nmosHV in a 5 um isolbox with a substrate tie, checks the isolbox line and its nets, and checks that a ring left unwired, a missing GDS and an unlabelled port each make the script fail. It also folds a hand-written set of body capacitors with a known answer, and extracts two interleaved rppd segments to check that no body node is left and that the ends carry at least the coupling between the two bodies.
 
 The wells of the DDA are numbered from left to right, so xiso0 to xiso3 hold xa1, xa2, xb2 and xb1, and the lines read `xiso0 xiso0_well VDD VSS isolbox w=13.34u l=12.65u`. Signoff's pex passes with this netlist as the DDA's `extracted`, and the comparison there covers the isolbox terminals. It gives 517.5 fF of wiring, the same figure as signoff's own Magic run of the cell without isolbox devices. The wiring capacitance on the well nodes is given below, apart from the isolbox junctions that the model adds.
 
@@ -130,23 +136,25 @@ The deck reports a match when it is run on a copy of dda.gds without the sub! an
 
 ## 8. OTA floor plan
 
-The ota cell is built in rows of units, from the bottom up, with its supply rails and bias buses along the left edge. Every transistor of cells/ota.spice is drawn as equal units that LVS merges back into one device, so the schematic keeps its sizes. The rows are listed below.
+The ota cell is built in rows of units, from the bottom up, with its supply rails and bias buses along the left edge. Every transistor of cells/ota.spice is drawn as equal units that LVS merges back into one device, so the schematic keeps its sizes. Every row is centred on the axis at x = 62.8 um, and the units right of the axis are mirror images of those left of it. The rows and their tracks are listed below, each track list from the bottom up.
 
-| Row | Contents |
-|---|---|
-| Output loads | xm8 and xm9 as eight 8-finger units (w=64u) in the order P N N P P N N P, with a dummy at each end |
-| Cascodes | xm8c and xm9c in the same order, each unit directly above the load unit that it stacks on |
-| Sinks | xm10 to xm13 as 16 single-finger units (w=4u l=10u) turned on their side, with a dummy at each end. The N half repeats the P half mirrored, so each P-side sink shares its centroid with its N-side twin |
-| First stage | The input pair as four 2-finger units in the order xm1 xm2 xm2 xm1, between the two 6-finger halves of xm0, with a dummy at each end |
-| PMOS row | The first-stage loads as 12 single-finger units (w=8u) in mirror-symmetric order in a VDD well, and xm6 and xm7 as eight 4-finger units (w=40u l=0.5u) in the order A B B A A B B A in a well of their own on tail2 |
-| Second-stage tail | xm5 as four 16-finger units (w=128u), with a dummy at each end |
-| Compensation | xcc1 and xcc2 side by side above the rows, with xrz1 and xrz2 between them |
+| Row | Contents | Tracks |
+|---|---|---|
+| Output loads | xm8 and xm9 as eight 8-finger units (w=64u) in the order P N N P P N N P, with a dummy at each end | OUTPC, VSS, OUTNC |
+| Cascodes | xm8c and xm9c in the same order, each unit directly above the load unit that it stacks on, with a second VBNC bar along the lower edge | OUTPC, OUTP, OUTN, OUTNC |
+| Sinks | xm10 to xm13 as 16 single-finger units (w=4u l=10u) turned on their side around a dummy on the axis, with a dummy at each end | OUTP, VBNF, VBNS, VBNF, OUTN |
+| First stage | The input pair as four 2-finger units in the order xm1 xm2 xm2 xm1, between the two 6-finger halves of xm0, with a dummy at each end | X1N, tail1, X1P, then VBN, VSS, INP, INN, VSS above the row |
+| PMOS row | The first-stage loads as 12 single-finger units (w=8u) in a VDD well on the axis, between two halves of xm6 and xm7, each four 4-finger units (w=40u l=0.5u) in the order A B B A in a well of its own on tail2 | loads X1N, VDD, X1P; pair OUTP, tail2, OUTN; then VBP, LOADG, VDD, X1N, X1P, VDD above the row |
+| Second-stage tail | xm5 as four 16-finger units (w=128u), with a dummy at each end | tail2, VDD |
+| Compensation | xcc1 and xcc2 side by side above the rows, with xrz1 and xrz2 between them | |
 
-The units of each row share one orientation, and the first-stage loads and the second-stage pair are both upright. The dummies have gate, source and drain on the rail or node of their neighbours (VSS, VDD or tail2) and are dropped by LVS as shorted devices.
+The sink row holds 19 columns. Its left half, from the outside in, is xm12 xm13 xm13 xm10 xm12 xm11 xm11 xm12, and the right half is its mirror image with P and N exchanged. xm10 and xm11 then share one centroid on the axis, as do xm12 and xm13. A device of three or five units cannot be both mirrored and common-centroid about an axis that falls between two columns, so a dummy takes the centre column. The first-stage loads are ordered xm3a xm4a xm4a xm3a xm4b xm3b on the left and mirrored with P and N exchanged on the right, which gives xm3a and xm4a one centroid. xm3b and xm4b have two units each, which one mirrored row cannot make common-centroid, so their centroids lie one unit pitch apart on either side of the axis.
 
-Each row carries its source and drain tracks on Metal2 across the fingers, and each strip reaches its track through a via column. A row with one gate net joins the gate strips on Metal1. The other rows take a Metal3 riser from each unit up to Metal2 gate tracks above the row. The load and cascode units are linked unit by unit on Metal3, and tail2 joins the pair's track to the tail's through twenty 0.6 um Metal3 links. X1P and X1N rise on Metal4 in the 3.76 um gap between the two wells of the PMOS row and reach the top plates through a TopMetal1 tab below each capacitor. OUTP and OUTN rise on 1 um Metal4 lines at the right edge and reach the resistors and their ports on 0.8 um Metal3.
+The dummies have gate, source and drain on the rail or node of their neighbours (VSS, VDD or tail2) and are dropped by LVS as shorted devices. The tail sources of the first stage and the sources of the loads and of the second-stage pair are carried down on Metal1 to the substrate or n-well strip below their row, which keeps those supplies out of the palindromes.
 
-VSS is a 2 um Metal3 rail at the lower left, fed by a ptap1 strip under each NMOS row and by the source tracks. VDD is a 2 um Metal3 rail above it on the same x. The source and supply tracks of the high-current rows are 1.6 um to 2 um wide. Each well has an ntap1 strip, and the wells reach 0.62 um past it, because the PCell's own well does not meet NW.e1 under thick oxide.
+Each row carries its source and drain tracks on Metal2 across the fingers, and each strip reaches its track through a via column. A row with one gate net joins the gate strips on Metal1. The other rows take a Metal3 riser from each unit up to Metal2 gate tracks above the row. The load and cascode units are linked unit by unit on Metal3, and tail2 joins each pair half's track to the tail's through 0.6 um Metal3 links. Every such link, and every gate line of the sinks, runs past both tracks of the pair that it crosses. The left pair half's outputs reach the right half's on Metal5 over the loads. X1P and X1N rise on Metal4 0.8 um either side of the axis and reach the top plates through a TopMetal1 tab below each capacitor. OUTP and OUTN rise on 1 um Metal4 lines at the right edge and reach the resistors and their ports on 0.8 um Metal3.
+
+VSS is a 2 um Metal3 rail at the lower left, fed by a ptap1 strip under each NMOS row and by the source tracks. VDD is a 2 um Metal3 rail above it on the same x. The bias buses run in the order VBNS VBNF VBN VBNC VSS INP INN VSS VBP LOADG, with a VSS line on either side of the input buses. The first-stage outputs leave on the left between two VDD tracks. The source and supply tracks of the high-current rows are 1.6 um to 2 um wide. Each well has an ntap1 strip, and the wells reach 0.62 um past it, because the PCell's own well does not meet NW.e1 under thick oxide.
 
 The ports are placed as follows.
 
@@ -160,20 +168,20 @@ The ports are placed as follows.
 
 ## 9. Core floor plan
 
-The core cell places the three sub-cells and wires them as cells/core.spice states. The OTA sits above a channel of four Metal2 tracks, VSS and VDD at 2 um and VBN and VBNF at 0.4 um. The DDA is placed to its right with the bottoms aligned, and CMFB1 is placed in the free corner above the OTA's left buses. The sub-cells' own port labels are removed inside the core, so that only the core's names reach LVS. The OTA's LOADG label would otherwise sit on the core's LOADGO net.
+The core cell places the three sub-cells and wires them as cells/core.spice states. The OTA sits above a channel of four Metal2 tracks, VSS and VDD at 2 um and VBN and VBNF at 0.4 um. The DDA is placed to its right with the bottoms aligned, and CMFB1 is placed above the OTA's left buses, 2.1 um above the upper VDD track of the first-stage outputs. The sub-cells' own port labels are removed inside the core, so that only the core's names reach LVS. The OTA's LOADG label would otherwise sit on the core's LOADGO net. Each inner net of the sub-cells gets a text in the core with the name that the flattened schematic gives it (x1p, x1n, xota_tail1, xdda_SA1 and so on), and each link between two segments of the DDA's resistors is named after its resistor and its number counted from the first end (xdda_xra_1 to xdda_xra_29 from SA1), so that the extraction names every net that the symmetry check needs.
 
 The nets between the sub-cells and the ports are routed as follows.
 
 | Net | Route |
 |---|---|
-| X1P, X1N | From CMFB1's left edge down two Metal3 drops of 16 um and 18 um onto the OTA's X1 tracks |
+| X1P, X1N | From CMFB1's left edge down two Metal3 drops, 4.5 um and 5.3 um from the OTA's left edge and clear of its VDD rail, onto the OTA's X1 tracks |
 | OUTP, OUTN | On 1 um Metal3 from the OTA's right edge up the gap and over the DDA's top edge to its output pins. OUTN takes the inner line and crosses above OUTP, because the OTA has OUTN above OUTP while the DDA has it to the right |
-| SENP, SENN, VCM | From the DDA's left edge down the gap to the bottom edge |
+| SENP, SENN, VCM | From the DDA's left edge down the gap to the bottom edge, in the order VCM, SENP, SENN, with a VCM line beside SENN that meets VCM on Metal2 1.2 um above the bottom edge |
 | VBN, VBNF | OTA bus, channel track, and a Metal3 line to CMFB1 or the DDA |
 | LOADG, VREF1 | From CMFB1 down the left column to the bottom edge |
 | LOADGO, SUMP, SUMN, VBNC, VBNS, VBP | The OTA's own buses (LOADG, INP, INN, VBNC, VBNS, VBP), straight down to the bottom edge |
 | VDD | Channel track, a 1.6 um Metal3 line in the left column, and a 1.5 um Metal2 stub with 3 x 3 vias onto the OTA's rail |
-| VSS | Channel track, the OTA's 2 um rail straight down, and Metal3 lines to CMFB1 and the DDA |
+| VSS | Channel track, the OTA's 2 um rail straight down, the two lines beside the OTA's input buses down to the channel track, and Metal3 lines to CMFB1 and the DDA |
 
 Every port leaves on a Metal3 line at the bottom edge, except OUTP (Metal2) and OUTN (Metal3), which leave at the top edge. The top cell ties SENP and SENN to the outputs and LOADGO to LOADG.
 
@@ -211,3 +219,68 @@ The problems below were found by signoff's DRC and LVS while the OTA and the cor
 | LVS of ota refused | cells/ota.spice still held its six cparasitic wire loads, which no layout can draw | The wire loads were removed from cells/ota.spice |
 
 The core's LVS waits for the isolbox support of section 6.
+
+The figures of this section are those of the core before it was mirrored. Section 11 gives those of the present core.
+
+## 11. Symmetry of the core
+
+### 11.1 Check of the extraction
+
+layout/symmetry.py reads an extracted netlist and compares, for every differential pair of nets, each side's capacitance to every other net. Where the other net is itself one half of a pair, the P side's coupling to it is compared with the N side's coupling to its mirror, so C(SUMP, OUTP) is held against C(SUMN, OUTN). Every other net is common, and C(P, X) is held against C(N, X). A comparison fails where the two sides differ by more than 10 % of the smaller and by more than 1 fF. The script fails, and writes no verdict, on a missing file, a line that it cannot read and a pair net that the netlist does not hold. It prints the full table, each failure and the largest remaining asymmetry. `make symmetry` runs it on build/extracted/core_own.spice after `make layout`, writes the table to build/symmetry.txt, and is part of `make check`. It runs on any extracted netlist with `python3 layout/symmetry.py NETLIST --pairs FILE`, where FILE lists one pair a line, P half first.
+
+The pairs held in the core are listed below, P half first.
+
+| Pair | Nets |
+|---|---|
+| Summing nodes | SUMP, SUMN |
+| First-stage outputs | x1n, x1p (x1n is the drain on the SUMP side) |
+| Outputs | OUTP, OUTN |
+| DDA sense gates | SENP, SENN |
+| Miller nodes | xota_zp, xota_zn |
+| Cascode nodes | xota_OUTPC, xota_OUTNC |
+| CMFB1 tails | xcm1_tlb, xcm1_tla |
+| DDA sources | xdda_SA1, xdda_SB1 and xdda_SA2, xdda_SB2 |
+| DDA tail nodes | xdda_TA1, xdda_TB1 and xdda_TA2, xdda_TB2 |
+| Degeneration links | xdda_xra_N, xdda_xrb_N for N from 1 to 29 |
+
+tests/test_symmetry.py runs the script on a small hand-written netlist in tests/cases whose pairs are balanced, and on copies with a 5 fF imbalance on either side, with one on the mirror of a pair net, with imbalances that exceed one limit only, without one pair net, with three kinds of garbled line and without the file.
+
+### 11.2 Results
+
+On the core as drawn before this section (commit 3c53bbf), extracted with the fold of section 7 and the inner nets named, 20 of 552 comparisons failed. The largest were OUTP and OUTN to VBNF (1.65 fF against 14.84 fF, from adjacent sink tracks), SUMP and SUMN to VBN (12.04 fF against 0.39 fF, from adjacent gate tracks), SENP and SENN to VCM (9.46 fF against 1.31 fF) and to DO (0.48 fF against 6.08 fF), and xota_OUTPC and xota_OUTNC to VSS (21.68 fF against 14.99 fF).
+
+The present core (commit a30fd04, `make layout` and `make symmetry`) passes all 555 comparisons of its 40 pairs. The largest remaining asymmetry is OUTP and OUTN to VSS, 22.18 fF against 23.96 fF (8.0 %). The largest difference of each pair is given below, with the pair's total coupling to other nets.
+
+| Pair | Total, P / N (fF) | Largest difference, net | P side (fF) | N side (fF) |
+|---|---|---|---|---|
+| SUMP / SUMN | 26.27 / 26.41 | x1n / x1p | 1.443 | 1.625 |
+| x1n / x1p | 78.62 / 78.91 | VBN | 3.151 | 3.705 |
+| OUTP / OUTN | 107.57 / 109.07 | VSS | 22.180 | 23.956 |
+| SENP / SENN | 26.58 / 26.48 | xdda_DO | 0.522 | 1.167 |
+| xota_zp / xota_zn | 10.25 / 10.34 | VDD | 0.147 | 0.000 |
+| xota_OUTPC / xota_OUTNC | 72.94 / 72.02 | VSS | 25.269 | 24.256 |
+| xcm1_tlb / xcm1_tla | 3.36 / 3.36 | VDD | 1.414 | 1.393 |
+| xdda_SA1 / xdda_SB1 | 17.90 / 21.18 | VSS | 3.789 | 3.243 |
+| xdda_SA2 / xdda_SB2 | 15.81 / 16.06 | xdda_xra_14 / xdda_xrb_14 | 0.006 | 0.100 |
+| xdda_TA1 / xdda_TB1 | 9.87 / 9.85 | VSS | 1.535 | 1.580 |
+| xdda_TA2 / xdda_TB2 | 14.25 / 14.30 | VSS | 1.114 | 1.142 |
+| Degeneration links | 2.0 to 5.3 | largest xdda_xra_15 / xdda_xrb_15 to xdda_xra_29 / xdda_xrb_29 | 0.225 | 0.082 |
+
+The totals of SA1 and SB1 differ by 3.3 fF, although no single coupling differs by more than 0.55 fF, because the four wells are translated copies rather than mirror images (section 2).
+
+### 11.3 Area and wiring
+
+The area and the wiring capacitance of the core before and after are given below. Both extractions of the old core are with the fold of section 7, so the comparison shows the cost of the symmetric drawing alone. The fold itself changed Magic's 1624.2 fF to 1487.2 fF on the old core, since it drops the bodies' capacitance to VSS that the resistor model already holds and keeps the coupling between segments that was lost before.
+
+| Figure | Before (commit 3c53bbf) | After (commit a30fd04) |
+|---|---|---|
+| Area | 21921 um2 | 23135 um2 |
+| Wiring capacitance | 1487.2 fF | 1680.9 fF |
+| SUMP, SUMN | 40.3 fF, 33.3 fF | 42.2 fF, 42.4 fF |
+| x1n, x1p | 78.3 fF, 77.0 fF | 106.5 fF, 106.8 fF |
+| OUTP, OUTN | 127.1 fF, 135.3 fF | 134.7 fF, 136.2 fF |
+| SENP, SENN | 30.6 fF, 31.9 fF | 42.1 fF, 42.0 fF |
+| xdda_SA1, SB1, SA2, SB2 | 18.5, 20.6, 18.3, 18.0 fF | 18.4, 21.6, 18.0, 18.3 fF |
+
+The first-stage outputs carry 28 fF more each, from their VDD shields and from the loads, which now lie under the X1 risers on the axis. SENP and SENN carry 11 fF more, because both now run across the whole row.
+
