@@ -284,3 +284,41 @@ The area and the wiring capacitance of the core before and after are given below
 
 The first-stage outputs carry 28 fF more each, from their VDD shields and from the loads, which now lie under the X1 risers on the axis. SENP and SENN carry 11 fF more, because both now run across the whole row.
 
+### 11.4 Effect on the whole circuit
+
+The extraction feeds every transistor row of signoff/lardiff.toml. The stability and tone benches were run on it with `signoff sim signoff/lardiff.toml BENCH --corner CORNER --at mode=M --out build/RUN`, at the corners where those rows bind. The README's results (run model-fit-2) give the old figures, and the tone bench was also run at ss_hot in slow mode on the old core, once with the old extraction and once with the fold, to separate the two changes. The results are given below.
+
+| Bench, corner, mode | Figure | model-fit-2 | Old core, old extraction | Old core, fold | Present core |
+|---|---|---|---|---|---|
+| stb, ss_hot_bcs, fast | pm_dm (deg) | 76.67 | | | 75.99 |
+| stb, ss_hot_bcs, fast | pm_cm (deg) | 66.8 | | | 67.57 |
+| stb, ss_hot_bcs, fast | pm_cm1 (deg) | 93.98 | | | 93.60 |
+| stb, ss_hot_bcs, slow | pm_cm (deg) | 59.27 | | | 59.45 |
+| stb, ss_hot_bcs, slow | pm_cm1 (deg) | 86.09 | | | 85.23 |
+| stb, ss_hot_bcs, slow | pm_cm_mismatch, least of 20 (deg) | 57.73 | | | 57.93 |
+| stb, ff_cold, slow | pm_dm (deg) | 63.87 | | | 63.28 |
+| tone, ss_hot, slow | hd3 (dBc) | -85.04 | -85.04 | -85.02 | -84.98 |
+| tone, ss_hot, slow | hd3 at vicm = 1.2 V (dBc) | -83.25 | -83.25 | -83.23 | -83.21 |
+| tone, ss_hot, slow | voc_f (mV) | | 0.0836 | 0.0894 | 0.0726 |
+| tone, ss_hot, slow | voc_2f (mV) | | 0.432 | 0.534 | 0.536 |
+| tone, ss_hot_bcs, slow | voc_2f (mV) | 0.4601 | | | 0.586 |
+| tone, ss_hot_bcs, fast | voc_2f (mV) | 0.477 | | | 0.601 |
+| tone, ss_hot_bcs, fast | voc_2f at vicm = 1.2 V (mV) | 0.4831 | | | 0.607 |
+
+No phase margin moved by more than 1 deg and no HD3 by more than 1 dB. The Voc tone at 2f rose by 24 % to 27 %, and the whole rise comes with the fold, on the old core as on the present one. It is the coupling between the interleaved degeneration segments, which now reaches the moving source nodes instead of ending on floating body nodes, so the old figures were low. The tone at f fell by 13 % on the old extraction and by 19 % on the same fold, which is the effect of the symmetric drawing. Every figure still meets its limit (1 mV for the Voc tone at 2f). The stability bench takes 22 s a corner without its mismatch samples and 3.2 min with them, and the tone bench 1.6 min a corner.
+
+### 11.5 Drawing problems met
+
+The problems below were found by signoff's DRC and pex checks, by the own extraction and by the symmetry check while the core was mirrored.
+
+| Problem | Cause | Fix |
+|---|---|---|
+| VDD and VSS one net in the own extraction | CMFB1 kept its fixed place while the OTA grew taller, and landed on the OTA's first-stage output route | CMFB1 is placed 2.1 um above the upper VDD track of that route |
+| A floating sink gate in pex, and M2.d | The rightmost sink, mirrored, has its gate contact on its right, beyond the end of the gate tracks | The gate tracks reach 2.6 um past the last column |
+| A floating tail gate in the DDA, and M2.d | The same for the mirrored tail column next to the right dummy | The VBNF track reaches past that gate line |
+| Second-stage output tracks on the loads' tracks | The pair halves' OUTP and OUTN tracks on Metal2 ran across the loads' X1 tracks at the same height | The halves meet on Metal5 over the loads |
+| OUTP and OUTN to VBNS, 2.9 fF against 1.6 fF | The sinks' gate lines crossed only the lower output track | Every gate line reaches past the upper output track |
+| xota_OUTPC and xota_OUTNC to VBNC, 10.9 fF against 12.5 fF | The cascodes' gate strip along the top couples more to the upper track, wherever the tracks are placed | A second VBNC bar along the lower edge of the cascodes |
+| OUTP and OUTN to VDD, 3.7 fF against 1.6 fF in the DDA | The VDD riser and the stubs of the load resistors' VDD end ran on Metal4 under the P capacitor's bottom plate | The ends leave on Metal2 and drop on Metal4 outside the capacitors, with a VDD line along the N capacitor that mirrors the drop |
+| x1n and x1p to VBN, 0.9 fF against 2.5 fF | In CMFB1, X1P ran beside VBN and X1N beside VREF1 only | A second VBN track above X1N, as long as the first |
+
