@@ -282,6 +282,8 @@ The area and the wiring capacitance of the core before and after are given below
 | SENP, SENN | 30.6 fF, 31.9 fF | 42.1 fF, 42.0 fF |
 | xdda_SA1, SB1, SA2, SB2 | 18.5, 20.6, 18.3, 18.0 fF | 18.4, 21.6, 18.0, 18.3 fF |
 
+`signoff run signoff/core.toml` on the present core (commit a30fd04) finds the kit's DRC decks clean, matches the own extraction in pex (core.wiring_fF 1680.9, core.area_um2 23135), meets core_gain with 1.9959 V/V at ss_hot_bcs in slow mode, catches the planted fault layout_tie by LU.b, and leaves only the tool's LVS row open (section 6). `make rules` finds no LU.b or wide-line spacing violation.
+
 The first-stage outputs carry 28 fF more each, from their VDD shields and from the loads, which now lie under the X1 risers on the axis. SENP and SENN carry 11 fF more, because both now run across the whole row.
 
 ### 11.4 Effect on the whole circuit
