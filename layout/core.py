@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import klayout.db as db  # noqa: E402
 import kit  # noqa: E402
 import cmfb1  # noqa: E402
 import dda  # noqa: E402
@@ -18,7 +19,8 @@ from kit import box, path, via, place  # noqa: E402
 # Places and x offsets in um. CMFB1 sits in the free corner above the
 # OTA's bias buses, and the DDA stands to the OTA's right.
 OTA_AT       = (7.0,    9.0)
-CMFB_AT      = (11.5,   93.0)
+CMFB_X       = 13.5
+CMFB_CLEAR   = 2.1                  # above the OTA's upper X1 shield
 DDA_GAP      = 7.0                  # OTA's right edge to the DDA's pins
 OUTPUT_WIDTH = 1.0
 
@@ -47,7 +49,9 @@ RIGHT = {
     "VCM":      (3.9,   0.4),
     "SENP":     (4.7,   0.4),
     "SENN":     (5.5,   0.4),
+    "shield VCM": (6.3, 0.4),
 }
+SHIELD_STRAP = 1.2                  # y of the strap that joins the VCM shield to VCM
 OUTPUT_X = {"OUTN": 1.3, "OUTP": 2.9}
 OTA_PORT = {"INP": "SUMP", "INN": "SUMN", "LOADG": "LOADGO"}
 WIRE = 0.3
@@ -69,6 +73,11 @@ def land(cell, x, y, width, bottom="Metal2", top="Metal3"):
     via(cell, x, y, bottom, top, columns=columns, rows=2 if columns == 2 else 1)
 
 
+def name_net(cell, name, metal, x, y):
+    text = db.DText(name, db.DTrans(kit.snap(x), kit.snap(y)))
+    cell.shapes(kit.layer(cell.layout(), metal, kit.LABEL_TYPE)).insert(text)
+
+
 def strip_labels(layout, cells):
     """Drop the sub-cells' own port labels, so only the core's names reach LVS."""
     for index in layout.layer_indexes():
@@ -82,9 +91,9 @@ def strip_labels(layout, cells):
 # ----------------------------------------------------------------------
 def draw(layout):
     top = layout.create_cell("core")
-    ota_cell, ota_pins = ota.draw(layout)
-    cmfb_cell, cmfb_pins = cmfb1.draw(layout)
-    dda_cell, dda_pins = dda.draw(layout)
+    ota_cell, ota_pins, ota_inner = ota.draw(layout)
+    cmfb_cell, cmfb_pins, cmfb_inner = cmfb1.draw(layout)
+    dda_cell, dda_pins, dda_inner = dda.draw(layout)
     strip_labels(layout, [ota_cell, cmfb_cell, dda_cell])
 
     ota_x, ota_y = OTA_AT
@@ -92,7 +101,8 @@ def draw(layout):
     ota_box = ota_cell.dbbox().moved(ota_x, ota_y)
     ota_at = moved(ota_pins, ota_x, ota_y)
 
-    cmfb_x, cmfb_y = CMFB_AT
+    cmfb_x = CMFB_X
+    cmfb_y = kit.snap(ota_at["X1P"].center().y + 0.6 + CMFB_CLEAR - cmfb_cell.dbbox().bottom)
     place(top, cmfb_cell, cmfb_x, cmfb_y)
     cmfb_at = moved(cmfb_pins, cmfb_x, cmfb_y)
 
@@ -126,6 +136,9 @@ def draw(layout):
         if net == "VSS":
             box(top, "Metal3", pin.left, CHANNEL["VSS"][0], pin.right, pin.top)
             via(top, x, CHANNEL["VSS"][0], "Metal2", "Metal3", columns=3, rows=3)
+        elif net.startswith("shield"):
+            line(top, x, CHANNEL["VSS"][0], pin.top, 0.4)
+            land(top, x, CHANNEL["VSS"][0], 0.4)
         elif net == "VBN":
             line(top, x, CHANNEL["VBN"][0], pin.top, 0.4)
             land(top, x, CHANNEL["VBN"][0], 0.4)
@@ -156,7 +169,7 @@ def draw(layout):
         via(top, x, vdd_y, "Metal2", "Metal3", columns=3, rows=3)
 
     # first-stage outputs down to the OTA's X1 tracks
-    drop_x = {"X1N": ota_x + 2.8, "X1P": ota_x + 3.6}
+    drop_x = {net: ota_x + x for net, x in ota.DROP_X.items()}
     for net, x in drop_x.items():
         high = cmfb_at[net].center().y
         low = ota_at[net].center().y
@@ -176,9 +189,16 @@ def draw(layout):
         if net in CHANNEL:
             line(top, x, CHANNEL[net][0], y + 0.3, width)
             land(top, x, CHANNEL[net][0], width)
+        elif net.startswith("shield"):
+            line(top, x, SHIELD_STRAP, y + 0.3, width)
+            land(top, x, SHIELD_STRAP, width)
         else:
             line(top, x, 0.0, y + 0.3, width)
             pins[net] = kit.port(top, "Metal3", net, x - width / 2, 0.0, x + width / 2, PIN)
+
+    # The VCM shield beside SENN meets VCM near the bottom edge.
+    path(top, "Metal2", [(gap_x + RIGHT["VCM"][0], SHIELD_STRAP), (gap_x + RIGHT["shield VCM"][0], SHIELD_STRAP)], WIRE)
+    land(top, gap_x + RIGHT["VCM"][0], SHIELD_STRAP, RIGHT["VCM"][1])
 
     # ------------------------------------------------------------------
     # Outputs over the DDA's top edge
@@ -203,6 +223,19 @@ def draw(layout):
     via(top, x, level["OUTP"], "Metal2", "Metal3", columns=2, rows=2)
     line(top, x, level["OUTP"], top_edge, OUTPUT_WIDTH, "Metal2")
     pins["OUTP"] = kit.port(top, "Metal2", "OUTP", x - half, top_edge - PIN, x + half, top_edge)
+
+    # ------------------------------------------------------------------
+    # Inner nets
+    # ------------------------------------------------------------------
+    # Each gets the name that the flattened schematic gives it, so that the
+    # extraction and the symmetry check name it.
+    for net in ("X1P", "X1N"):
+        centre = ota_at[net].center()
+        name_net(top, net.lower(), "Metal2", centre.x, centre.y)
+    for prefix, inner, (x0, y0) in (("xota", ota_inner, (ota_x, ota_y)), ("xcm1", cmfb_inner, (cmfb_x, cmfb_y)),
+                                    ("xdda", dda_inner, (dda_x, dda_y))):
+        for net, (metal, x, y) in inner.items():
+            name_net(top, f"{prefix}_{net}", metal, x0 + x, y0 + y)
     return top, pins
 
 

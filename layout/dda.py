@@ -53,31 +53,39 @@ def tails(top, layout, x0, y0):
     columns = [x0 + index * PITCH for index in range(10)]
     upper_y = y0 + length + 0.7 + 4 * TRACK + 0.72
     rows = [y0, upper_y]
-    middle = {net: y0 + length + 0.7 + index * TRACK for index, net in enumerate(["VBNF", "TA1", "TA2", "TB1", "TB2"])}
-    sources = {net: upper_y + length + 1.2 + index * TRACK for index, net in enumerate(["SA1", "SA2", "SB1", "SB2"])}
+
+    # The channel between the rows and the source tracks above are
+    # palindromes of the A and B nodes around the common ones.
+    middle = {net: y0 + length + 0.7 + index * TRACK for index, net in enumerate(["TA1", "TA2", "VBNF", "TB2", "TB1"])}
+    sources = {net: upper_y + length + 1.2 + index * TRACK for index, net in enumerate(["SA1", "SA2", "SB2", "SB1"])}
     left, right = columns[0] - 1.1, columns[-1] + width + 1.1
 
-    for x in columns:
+    # The right half is the mirror image of the left, gate lines included.
+    def at(index, offset):
+        x = columns[index]
+        return x + width - offset if index >= 5 else x + offset
+
+    for index, x in enumerate(columns):
         for y in rows:
-            place(top, unit.cell, x + width, y, rotation=90)
+            if index >= 5:
+                place(top, unit.cell, x, y, rotation=90, mirror=True)
+            else:
+                place(top, unit.cell, x + width, y, rotation=90)
 
     # gate lines, one per column through both rows
-    for index, x in enumerate(columns):
-        gate = x - 0.305
+    for index in range(10):
+        gate = at(index, -0.305)
         path(top, "Metal1", [(gate, y0 + unit.gate.left + 0.1), (gate, upper_y + unit.gate.right - 0.1)], 0.23)
         if 0 < index < 9:
             via(top, gate, middle["VBNF"], "Metal1", "Metal2")
 
     # dummies: every terminal to the ring
-    for x in (columns[0], columns[-1]):
+    for index in (0, 9):
         for y in rows:
-            box(top, "Metal1", x - 0.42, y + 0.07, x + 0.3, y + 0.6)
-            box(top, "Metal1", x - 0.42, y + length - 0.6, x + 0.3, y + length - 0.07)
-            box(top, "Metal1", x, y + length - 0.23, x + width, y + length - 0.07)
-    box(top, "Metal1", columns[0] - 0.93, y0 - 0.71, columns[0] - 0.19, upper_y + length + 0.72)
-    for y in rows:
-        box(top, "Metal1", columns[-1] + width - 0.3, y + 0.07, columns[-1] + width + 0.93, y + 0.23)
-        box(top, "Metal1", columns[-1] + width - 0.3, y + length - 0.23, columns[-1] + width + 0.93, y + length - 0.07)
+            box(top, "Metal1", at(index, -0.42), y + 0.07, at(index, 0.3), y + 0.6)
+            box(top, "Metal1", at(index, -0.42), y + length - 0.6, at(index, 0.3), y + length - 0.07)
+            box(top, "Metal1", columns[index], y + length - 0.23, columns[index] + width, y + length - 0.07)
+        box(top, "Metal1", at(index, -0.93), y0 - 0.71, at(index, -0.19), upper_y + length + 0.72)
 
     # substrate ring
     ring = [
@@ -100,22 +108,28 @@ def tails(top, layout, x0, y0):
 
     # tail nodes through the middle channel, sources to the top channel
     risers = []
-    for index, x in enumerate(columns[1:-1]):
-        lower, upper = LOWER[index], UPPER[index]
-        via(top, x + 1.0, y0 + length - 0.15, "Metal1", "Metal3")
-        riser(top, "Metal3", x + 1.0, y0 + length - 0.15, middle[lower])
-        via(top, x + 1.0, middle[lower], "Metal2", "Metal3")
-        via(top, x + 3.0, upper_y + 0.15, "Metal1", "Metal3")
-        riser(top, "Metal3", x + 3.0, upper_y + 0.15, middle[upper])
-        via(top, x + 3.0, middle[upper], "Metal2", "Metal3")
-        via(top, x + 2.0, upper_y + length - 0.15, "Metal1", "Metal3")
-        riser(top, "Metal3", x + 2.0, upper_y + length - 0.15, sources[SOURCE_OF[upper]])
-        via(top, x + 2.0, sources[SOURCE_OF[upper]], "Metal2", "Metal3")
-        risers.append((x + 2.0, SOURCE_OF[upper]))
+    for index in range(1, 9):
+        lower, upper = LOWER[index - 1], UPPER[index - 1]
+        x = at(index, 1.0)
+        via(top, x, y0 + length - 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x, y0 + length - 0.15, middle[lower])
+        via(top, x, middle[lower], "Metal2", "Metal3")
+        x = at(index, 3.0)
+        via(top, x, upper_y + 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x, upper_y + 0.15, middle[upper])
+        via(top, x, middle[upper], "Metal2", "Metal3")
+        x = at(index, 2.0)
+        via(top, x, upper_y + length - 0.15, "Metal1", "Metal3")
+        riser(top, "Metal3", x, upper_y + length - 0.15, sources[SOURCE_OF[upper]])
+        via(top, x, sources[SOURCE_OF[upper]], "Metal2", "Metal3")
+        risers.append((x, SOURCE_OF[upper]))
     for net, y in middle.items():
-        track_path(top, "Metal2", y, left if net == "VBNF" else columns[1] - 0.5, columns[-1] - 0.6)
+        if net == "VBNF":
+            track_path(top, "Metal2", y, left, at(8, -0.305) + 0.3)
+        else:
+            track_path(top, "Metal2", y, at(1, 1.0) - 0.5, at(8, 1.0) + 0.5)
     return {"left": left, "right": right, "top": upper_y + length + 0.82, "sources": sources, "risers": risers, "VBNF": middle["VBNF"],
-            "VSS": (left, y0 - 0.81)}
+            "VSS": (left, y0 - 0.81), "tails": {net: ("Metal2", at(8, 1.0), y) for net, y in middle.items() if net != "VBNF"}}
 
 
 # ----------------------------------------------------------------------
@@ -133,7 +147,7 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
     low, high = -0.28, length + 0.28
     for position in range(2 * count):
         place(cell, segment, position * pitch, 0)
-    ends = {}
+    ends, links = {}, {0: [], 1: []}
     for resistor in (0, 1):
         order = orders[resistor] if orders else list(range(count))
         xs = [(2 * index + resistor) * pitch + width / 2 for index in order]
@@ -144,6 +158,7 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
             outward = 1 if y == high else -1
             via(cell, a, y, "Metal1", metal)
             via(cell, b, y, "Metal1", metal)
+            links[resistor].append((metal, a, y))
             if abs(order[step + 1] - order[step]) > 1:
                 rail = y + 1.3 * outward
                 path(cell, metal, [(a, y), (a, rail), (b, rail), (b, y)], 0.2)
@@ -154,7 +169,7 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
                 path(cell, metal, [(a, y), (b, y)], 0.2)
         ends[resistor] = [(xs[0], low), (xs[-1], low if count % 2 == 0 else high)]
     span = (2 * count - 1) * pitch + width
-    return cell, {"ends": ends, "low": low, "height": high + 1.68, "span": span, "length": length}
+    return cell, {"ends": ends, "links": links, "low": low, "height": high + 1.68, "span": span, "length": length}
 
 
 # ----------------------------------------------------------------------
@@ -199,6 +214,7 @@ def isolated_input(layout):
 def draw(layout):
     top = layout.create_cell("dda")
     pins = {}
+    inner = {}
 
     iso, geometry = isolated_input(layout)
     size_x, size_y = geometry["size"]
@@ -217,6 +233,10 @@ def draw(layout):
     pair, resistor = interleaved(layout, "dda_degeneration", *DEGENERATE, SEGMENT_PITCH,
                                  orders=[outward, [DEGENERATE[2] - 1 - index for index in outward]])
     place(top, pair, resistor_x, resistor_y)
+    for side, name in ((0, "xra"), (1, "xrb")):
+        for link, (metal, x, y) in enumerate(resistor["links"][side], 1):
+            inner[f"{name}_{link}"] = (metal, resistor_x + x, resistor_y + y)
+    inner.update(tail["tails"])
     well_y = resistor_y + resistor["height"] + 0.6
 
     # ----------------------------------------------------------------------
@@ -248,6 +268,7 @@ def draw(layout):
     for net, y in sources.items():
         ends = [x for x, name in taps if name == net]
         track_path(top, "Metal2", y, min(ends), max(ends))
+        inner[net] = ("Metal2", max(ends), y)
 
     # ----------------------------------------------------------------------
     # Drains and gates up to the channel above the wells
@@ -257,17 +278,21 @@ def draw(layout):
     track_path(top, "Metal2", rail_y, 0, row_width)
     for index in range(4):
         via(top, index * (size_x + gap) + size_x / 2, rail_y, "Metal1", "Metal2")
-    channel = {net: box_top + 0.6 + index * TRACK for index, net in enumerate(["VCM", "SENP", "SENN", "DO", "DR"])}
+    # SENP and SENN run side by side across the whole row between two VCM
+    # tracks, so each sees the same neighbours over the same length.
+    channel = {net: box_top + 0.6 + index * TRACK for index, net in enumerate(["VCM", "SENP", "SENN", "VCM2", "DO", "DR"])}
     gate_net = {"A1": "SENP", "A2": "VCM", "B2": "VCM", "B1": "SENN"}
     drain_net = {"A1": "DO", "A2": "DR", "B2": "DR", "B1": "DO"}
     taps = []
     for name, node in inputs.items():
         for key, net in (("drain", drain_net[name]), ("gate", gate_net[name])):
             x, y = node[key]
+            nets = [net, "VCM2"] if net == "VCM" else [net]
             via(top, x, y, "Metal1", "Metal3")
-            riser(top, "Metal3", x, y, channel[net])
-            via(top, x, channel[net], "Metal2", "Metal3")
-            taps.append((x, net))
+            riser(top, "Metal3", x, y, channel[nets[-1]])
+            for each in nets:
+                via(top, x, channel[each], "Metal2", "Metal3")
+                taps.append((x, each))
 
     # ----------------------------------------------------------------------
     # PMOS row: xcp, load mirror halves a b b a, xcn
@@ -348,22 +373,33 @@ def draw(layout):
     def turned(point):
         return res_x + point[1], res_y - point[0]
 
+    for side, name in ((0, "xrld"), (1, "xrlr")):
+        for link, (metal, x, y) in enumerate(info["links"][side], 1):
+            inner[f"{name}_{link}"] = (metal, *turned((x, y)))
+
     (vdd_a, ld_end), (vdd_b, lr_end) = [[turned(point) for point in pair] for pair in info["ends"].values()]
-    for x, y in (vdd_a, vdd_b):
-        via(top, x, y, "Metal1", "Metal4")
-    riser(top, "Metal4", vdd_a[0], vdd_a[1], rail_y)
-    via(top, vdd_a[0], tie_rail, "Metal1", "Metal4")
-    via(top, vdd_a[0], rail_y, "Metal2", "Metal4")
-    x, y = ld_end
-    via(top, x, y, "Metal1", "Metal4")
-    path(top, "Metal4", [(x, y), (x + 1.2, y), (x + 1.2, upper["LD"])], WIRE)
-    via(top, x + 1.2, upper["LD"], "Metal2", "Metal4")
-    taps.append((x + 1.2, "LD"))
-    x, y = lr_end
-    via(top, x, y, "Metal1", "Metal4")
-    riser(top, "Metal4", x, y, upper["LR"])
-    via(top, x, upper["LR"], "Metal2", "Metal4")
-    taps.append((x, "LR"))
+    # The resistor ends leave sideways on Metal2 and drop on Metal4 outside
+    # the capacitors, VDD on the left and LD and LR on the right. A Metal4
+    # line under a bottom plate coupled that output alone to VDD.
+    drop = {"VDD": kit.snap(centre - MIM_SIDE - 2.6), "LD": kit.snap(centre + MIM_SIDE + 3.4),
+            "LR": kit.snap(centre + MIM_SIDE + 4.2)}
+    for net, (x, y) in (("VDD", vdd_a), ("VDD", vdd_b), ("LD", ld_end), ("LR", lr_end)):
+        via(top, x, y, "Metal1", "Metal2")
+        path(top, "Metal2", [(x, y), (drop[net], y)], WIRE)
+        via(top, drop[net], y, "Metal2", "Metal4")
+    riser(top, "Metal4", drop["VDD"], max(vdd_a[1], vdd_b[1]), rail_y)
+    box(top, "Metal1", drop["VDD"] - 0.2, tie_rail - 0.15, row_x + 0.5, tie_rail + 0.15)
+    via(top, drop["VDD"], tie_rail, "Metal1", "Metal4")
+    via(top, drop["VDD"], rail_y, "Metal2", "Metal4")
+
+    # a VDD line along the N capacitor that mirrors the drop along the P one
+    mirror_x = kit.snap(2 * centre - drop["VDD"])
+    riser(top, "Metal4", mirror_x, max(vdd_a[1], vdd_b[1]), rail_y)
+    via(top, mirror_x, rail_y, "Metal2", "Metal4")
+    for net, (x, y) in (("LD", ld_end), ("LR", lr_end)):
+        riser(top, "Metal4", drop[net], y, upper[net])
+        via(top, drop[net], upper[net], "Metal2", "Metal4")
+        taps.append((drop[net], net))
 
     # ----------------------------------------------------------------------
     # Compensation capacitors over the PMOS row and load resistors
@@ -388,10 +424,13 @@ def draw(layout):
         path(top, "Metal3", [(x, y), (x, jog), (plate_x, jog), (plate_x, cap_top)], WIRE)
         via(top, plate_x, jog, "Metal3", "Metal5")
 
+    sense_end = max(x for x, name in taps if name in ("SENP", "SENN"))
     for net, y in list(channel.items()) + list(upper.items()):
         ends = [x for x, name in taps if name == net]
-        first = 0 if net in ("VCM", "SENP", "SENN") else min(ends)
-        track_path(top, "Metal2", y, first, max(ends))
+        first = 0 if net in ("VCM", "VCM2", "SENP", "SENN") else min(ends)
+        track_path(top, "Metal2", y, first, sense_end if net in ("SENP", "SENN") else max(ends))
+        if net in ("DO", "DR", "LD", "LR"):
+            inner[net] = ("Metal2", max(ends), y)
 
     # ----------------------------------------------------------------------
     # Ports
@@ -399,6 +438,7 @@ def draw(layout):
     edge = 0.0
     for net in ("VCM", "SENP", "SENN"):
         pins[net] = kit.port(top, "Metal2", net, edge, channel[net] - 0.15, edge + 0.6, channel[net] + 0.15)
+    pins["shield VCM"] = kit.db.DBox(edge, channel["VCM2"] - 0.15, edge + 0.6, channel["VCM2"] + 0.15)
     pins["VDD"] = kit.port(top, "Metal2", "VDD", edge, rail_y - 0.15, edge + 0.6, rail_y + 0.15)
     vbnf = tail["VBNF"]
     path(top, "Metal2", [(edge, vbnf), (tail["left"], vbnf)], WIRE)
@@ -410,10 +450,10 @@ def draw(layout):
     for side, net in (("P", "OUTP"), ("N", "OUTN")):
         x = cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5)
         pins[net] = kit.port(top, "Metal3", net, x - 0.15, cap_top - 0.6, x + 0.15, cap_top)
-    return top, pins
+    return top, pins, inner
 
 
 if __name__ == "__main__":
     layout = kit.new_layout()
-    cell, _ = draw(layout)
+    cell, *_ = draw(layout)
     print(kit.write(cell))
