@@ -54,11 +54,13 @@ headroom:
 # ----------------------------------------------------------------------
 # Gate voltages of every device
 # ----------------------------------------------------------------------
-# Device names are read from the cells, so the schematic netlists are run.
+# Both operating points, the supply ramp and both MODE edges, with the
+# core extracted. MODE gives the mode that the run starts in.
 gatestress:
 	rm -rf build/gatestress
-	$(SIGNOFF) sim $(CONFIG) gatestress --schematic --corner $(corner_name) $(at_values) --out build/gatestress \
+	$(SIGNOFF) sim $(CONFIG) gatestress --corner $(corner_name) $(at_values) --out build/gatestress \
 	  | grep -v '^row '
+	for log in build/gatestress/spec/gatestress/*/post.log; do echo "== $$log"; head -n 25 $$log; done
 
 # ----------------------------------------------------------------------
 # Open DDA against the Taylor series

@@ -26,15 +26,30 @@ rcm    vcms   vcm   1k
 * ----------------------------------------------------------------------
 * MODE
 * ----------------------------------------------------------------------
-* A 1.2 V logic driver behind 100 ohm and 2 pF of pin. With VDDD at 0
-* the driver is unpowered, so it is left as a 1 Gohm leak to VDDD, drawn
-* as a resistor because a junction diode there stopped the operating point
-* at ff, -40 C.
+* A 1.2 V logic driver behind 100 ohm and 2 pF of pin.
 * toggle=1 flips MODE at ttoggle with a 10 ns edge.
+.if (vddd > 0)
 vmode  modes  0     dc {mode*vddd} pwl(0 {vstart*mode*vddd} {ramp} {mode*vddd} {ttoggle} {mode*vddd} {ttoggle+10n} {(toggle ? 1-mode : mode)*vddd})
 rmode  modes  mode  {vddd > 0 ? 100 : 1e12}
 cmode  mode   0     2p
 rleak  mode   vddd  1e9
+
+.else
+* With VDDD at 0 the driver is unpowered and only its output drains are
+* left: the NMOS drain's junction to VSS and the PMOS drain's junction to
+* its n-well on VDDD, each 0.4 um long over the width of a small output
+* stage. 30 fF from VDD, the wire's share beside the supply rail, kicks
+* MODE on the ramp. Nothing else holds MODE, so only the cell's own
+* pull-down keeps it low.
+* The kick must leave the NMOS junction under 3 n Vt of reverse bias
+* (78 mV at 27 C). ngspice stalled for good where the kit's darea model
+* crossed it slowly, at MODE = 78.2 mV with 50 fF.
+rmode  modes  mode  100
+cmode  mode   0     2p
+xjn    0      modes dantenna  w=2u l=0.4u
+xjp    modes  vddd  dpantenna w=3u l=0.4u
+ckick  vdd    mode  30f
+.endif
 
 * ----------------------------------------------------------------------
 * Inputs and load

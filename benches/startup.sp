@@ -21,7 +21,7 @@ xdut   vdd 0 vddd inp inn outp outn vcm iref mode lardiff
 * sample outside any of them sets the settling time, so a part that never
 * settles, or powers up in the wrong mode, reports the whole 100 us window.
 .control
-save i(vdd) v(outp) v(outn) v(vcm)
+save i(vdd) v(outp) v(outn) v(vcm) v(mode)
 tran 20n 110u
 let vod = v(outp) - v(outn)
 meas tran vod_final avg vod from=100u to=110u
@@ -45,5 +45,12 @@ meas tran idd avg i(vdd) from=100u to=110u
 let idd_ua = -idd*1e6
 print settle_us
 print idd_ua
+
+* MODE's level, where the ramp left it and at its highest
+meas tran mode_end avg v(mode) from=100u to=110u
+let mode_mv = mode_end*1000
+let mode_peak_mv = vecmax(v(mode))*1000
+print mode_mv
+print mode_peak_mv
 .endc
 .end

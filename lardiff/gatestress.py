@@ -1,5 +1,5 @@
 # ======================================================================
-# gatestress.py  Gate-to-terminal voltages of every MOS device
+# gatestress.py  Largest gate voltages of every MOS over a transient
 # ======================================================================
 
 import argparse
@@ -57,6 +57,8 @@ class Stress:
     device: Device
     volts:  float
     pairs:  tuple
+    time:   float
+    point:  int
 
 
 # ----------------------------------------------------------------------
@@ -229,60 +231,130 @@ def devices(netlist):
 
 
 # ----------------------------------------------------------------------
-# Operating point
+# Record
 # ----------------------------------------------------------------------
 
-def read_operating_point(path):
-    """Node voltages of the operating-point plot in an ngspice raw file."""
+@dataclass(frozen=True)
+class Record:
+    """Node voltages at the operating points, in file order, then over the transient."""
+    time:     np.ndarray
+    voltages: dict
+    points:   int
+
+    def when(self, index):
+        """Return (time, operating point number) of a sample, one of them None."""
+        if index < self.points:
+            return None, index + 1
+        return float(self.time[index - self.points]), None
+
+
+def _node_voltages(plot, path, length):
+    voltages = {}
+    for name in plot.get_trace_names():
+        match = re.fullmatch(r"v\((.+)\)", name.lower())
+        if match:
+            voltages[match.group(1)] = _wave(plot, name, path, length)
+    if not voltages:
+        raise RawFileError(f"{path}: no node voltage in plot {plot.get_plot_name()}")
+    return voltages
+
+
+def _wave(plot, name, path, length):
+    values = np.asarray(plot.get_wave(name))
+    if np.iscomplexobj(values) or values.shape != (length,) or not np.all(np.isfinite(values)):
+        raise RawFileError(f"{path}: vector {name} of plot {plot.get_plot_name()} "
+                           f"is not {length} finite real values")
+    return values.astype(float)
+
+
+def read_record(path, points=None):
+    """Operating points and one transient of an ngspice raw file.
+
+    points, when given, is the number of operating-point plots that the
+    file must hold.
+    """
     path = Path(path)
     if not path.is_file():
         raise RawFileError(f"{path}: no such raw file")
+
+    # Every trace is read in one pass. spicelib reads the whole data block
+    # again for each trace asked for singly, which took all memory on a
+    # record of every node.
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        plots = [plot for plot in raw.plots
-                 if plot.get_plot_name().lower().startswith("operating point")]
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        plots = list(raw.plots)
+        kinds = [plot.get_plot_name().lower() for plot in plots]
     except Exception as error:
         detail = " ".join(str(error).split()) or type(error).__name__
         raise RawFileError(f"{path}: garbled raw file ({detail})") from error
-    if len(plots) != 1:
-        raise RawFileError(f"{path}: {len(plots)} operating-point plots in raw file, expected one")
 
+    operating = [plot for plot, kind in zip(plots, kinds) if kind.startswith("operating point")]
+    transient = [plot for plot, kind in zip(plots, kinds) if kind.startswith("transient")]
+    others = [kind for kind in kinds if not kind.startswith(("operating point", "transient"))]
+    if others:
+        raise RawFileError(f"{path}: unexpected plot {others[0]!r} in raw file")
+    if len(transient) != 1:
+        raise RawFileError(f"{path}: {len(transient)} transient plots in raw file, expected one")
+    if points is not None and len(operating) != points:
+        raise RawFileError(f"{path}: {len(operating)} operating-point plots in raw file, expected {points}")
+
+    plot = transient[0]
+    names = plot.get_trace_names()
+    if not names or names[0].lower() != "time":
+        raise RawFileError(f"{path}: transient plot has no time scale")
+    try:
+        time = _wave(plot, names[0], path, len(plot.get_wave(names[0])))
+    except Exception as error:
+        if isinstance(error, RawFileError):
+            raise
+        raise RawFileError(f"{path}: garbled time scale ({error})") from error
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise RawFileError(f"{path}: time scale of {len(time)} points is not a rising sequence")
+
+    swept = _node_voltages(plot, path, len(time))
+    fixed = [_node_voltages(point, path, 1) for point in operating]
     voltages = {}
-    for name in plots[0].get_trace_names():
-        match = re.fullmatch(r"v\((.+)\)", name.lower())
-        if not match:
-            continue
-        wave = np.asarray(plots[0].get_wave(name))
-        if wave.shape != (1,) or np.iscomplexobj(wave) or not np.isfinite(wave[0]):
-            raise RawFileError(f"{path}: vector {name} is not one finite real value")
-        voltages[match.group(1)] = float(wave[0])
-    if not voltages:
-        raise RawFileError(f"{path}: no node voltage in the operating-point plot")
-    return voltages
+    for net, wave in swept.items():
+        if any(net not in point for point in fixed):
+            raise RawFileError(f"{path}: node {net} is missing from an operating-point plot")
+        voltages[net] = np.concatenate([point[net] for point in fixed] + [wave])
+    return Record(time, voltages, len(fixed))
 
 
 # ----------------------------------------------------------------------
 # Stress
 # ----------------------------------------------------------------------
 
-def stresses(device_list, voltages):
-    """Largest of |Vgs|, |Vgd| and |Vgb| of each device, largest first."""
-    def volts(net, device):
+def stresses(device_list, record):
+    """Largest of |Vgs|, |Vgd| and |Vgb| of each device over the record, largest first.
+
+    A device's time is that of the first sample at which its gate voltage
+    came within TIE_V of its largest, the operating points before the
+    transient, so that a stress held from the end of the ramp on is dated
+    at the ramp and not by the solver's last microvolts.
+    """
+    ground = np.zeros(record.points + len(record.time))
+
+    def wave(net, device):
         if net == "0":
-            return 0.0
-        if net not in voltages:
-            raise RawFileError(f"net {net} of {device.path} is missing from the operating point")
-        return voltages[net]
+            return ground
+        if net not in record.voltages:
+            raise RawFileError(f"net {net} of {device.path} is missing from the record")
+        return record.voltages[net]
 
     result = []
     for device in device_list:
-        gate = volts(device.gate, device)
-        across = {"gs": abs(gate - volts(device.source, device)),
-                  "gd": abs(gate - volts(device.drain, device)),
-                  "gb": abs(gate - volts(device.bulk, device))}
-        largest = max(across.values())
-        pairs = tuple(pair for pair in PAIRS if across[pair] >= largest - TIE_V)
-        result.append(Stress(device, largest, pairs))
+        gate = wave(device.gate, device)
+        across = {"gs": np.abs(gate - wave(device.source, device)),
+                  "gd": np.abs(gate - wave(device.drain, device)),
+                  "gb": np.abs(gate - wave(device.bulk, device))}
+        peaks = {pair: float(across[pair].max()) for pair in PAIRS}
+        largest = max(peaks.values())
+        pairs = tuple(pair for pair in PAIRS if peaks[pair] >= largest - TIE_V)
+
+        envelope = np.maximum.reduce([across[pair] for pair in PAIRS])
+        time, point = record.when(int(np.argmax(envelope >= largest - TIE_V)))
+        result.append(Stress(device, largest, pairs, time, point))
     return sorted(result, key=lambda stress: (-stress.volts, stress.device.path))
 
 
@@ -291,11 +363,12 @@ def report_lines(stress_list, rating=RATING_V):
     below = [stress.volts for stress in stress_list if stress.volts < rating - TIE_V]
 
     width = max(len(stress.device.path) for stress in stress_list)
-    lines = [f"{'device':<{width}}  {'cell':<8}  {'model':<12}  {'pair':<8}  volts"]
+    lines = [f"{'device':<{width}}  {'cell':<8}  {'model':<12}  {'pair':<8}  {'volts':>6}  {'at_us':>9}"]
     for stress in stress_list:
         device = stress.device
+        when = f"op{stress.point}" if stress.time is None else f"{stress.time * 1e6:.4f}"
         lines.append(f"{device.path:<{width}}  {device.cell:<8}  {device.model:<12}  "
-                     f"{','.join(stress.pairs):<8}  {stress.volts:.4f}")
+                     f"{','.join(stress.pairs):<8}  {stress.volts:6.4f}  {when:>9}")
 
     lines += [f"gate_over_count = {len(over)}",
               f"gate_max_v = {stress_list[0].volts:.6g}",
@@ -311,17 +384,20 @@ def report_lines(stress_list, rating=RATING_V):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="lardiff.gatestress",
-        description="Print the largest gate-to-terminal voltage of every MOS device at an operating point.")
-    parser.add_argument("rawfile", help="ngspice raw file holding the operating point and every node")
+        description="Print the largest gate-to-terminal voltage of every MOS device over "
+                    "operating points and a transient.")
+    parser.add_argument("rawfile", help="ngspice raw file of every node, operating points and one transient")
     parser.add_argument("deck", help="the simulated deck, title line first")
     parser.add_argument("netlists", nargs="*", help="netlists that the deck does not include")
+    parser.add_argument("--points", type=int, default=None,
+                        help="number of operating-point plots that the raw file must hold")
     parser.add_argument("--rating", type=float, default=RATING_V,
                         help=f"gate voltage rating in V (default {RATING_V})")
     args = parser.parse_args(argv)
 
     try:
         device_list = devices(read_netlist(args.deck, *args.netlists))
-        lines = report_lines(stresses(device_list, read_operating_point(args.rawfile)), args.rating)
+        lines = report_lines(stresses(device_list, read_record(args.rawfile, args.points)), args.rating)
     except LardiffError as error:
         print(f"{parser.prog}: error: {error}", file=sys.stderr)
         return 1
