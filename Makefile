@@ -55,12 +55,16 @@ headroom:
 # Gate voltages of every device
 # ----------------------------------------------------------------------
 # Both operating points, the supply ramp and both MODE edges, with the
-# core extracted. MODE gives the mode that the run starts in.
+# core extracted. MODE gives the mode that the run starts in. The head of
+# each device table is printed even when a row is missed, and the target
+# then fails.
 gatestress:
 	rm -rf build/gatestress
+	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) gatestress --corner $(corner_name) $(at_values) --out build/gatestress \
-	  | grep -v '^row '
-	for log in build/gatestress/spec/gatestress/*/post.log; do echo "== $$log"; head -n 25 $$log; done
+	  | grep -v '^row ' || status=1; \
+	for log in build/gatestress/spec/gatestress/*/post.log; do echo "== $$log"; head -n 25 $$log; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Open DDA against the Taylor series
