@@ -19,9 +19,10 @@ RATING_V   = 3.3
 GROUNDS    = ("0", "gnd")
 PAIRS      = ("gs", "gd", "gb")
 
-# Pairs within this of a device's largest are listed beside it. A gate
-# counts as over the rating only by more than this, so that a rail-to-rail
-# gate at exactly 3.3 V is not counted for the solver's last microvolts.
+# Pairs within this of a device's largest are listed beside it, and the
+# largest is dated where it first came this close. A gate counts as over
+# the rating only by more than this, so that a rail-to-rail gate at exactly
+# 3.3 V is not counted for the solver's last microvolts.
 TIE_V = 1e-3
 
 
@@ -57,8 +58,8 @@ class Stress:
     device: Device
     volts:  float
     pairs:  tuple
-    time:   float
-    point:  int
+    time:   float | None
+    point:  int | None
 
 
 # ----------------------------------------------------------------------
@@ -302,12 +303,7 @@ def read_record(path, points=None):
     names = plot.get_trace_names()
     if not names or names[0].lower() != "time":
         raise RawFileError(f"{path}: transient plot has no time scale")
-    try:
-        time = _wave(plot, names[0], path, len(plot.get_wave(names[0])))
-    except Exception as error:
-        if isinstance(error, RawFileError):
-            raise
-        raise RawFileError(f"{path}: garbled time scale ({error})") from error
+    time = _wave(plot, names[0], path, len(plot.get_wave(names[0])))
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise RawFileError(f"{path}: time scale of {len(time)} points is not a rising sequence")
 
@@ -328,10 +324,10 @@ def read_record(path, points=None):
 def stresses(device_list, record):
     """Largest of |Vgs|, |Vgd| and |Vgb| of each device over the record, largest first.
 
-    A device's time is that of the first sample at which its gate voltage
-    came within TIE_V of its largest, the operating points before the
-    transient, so that a stress held from the end of the ramp on is dated
-    at the ramp and not by the solver's last microvolts.
+    A device's largest is dated at the first sample that came within TIE_V
+    of it, with the operating points taken before the transient, so that a
+    stress held from the end of the ramp on is dated at the ramp and not by
+    the solver's last microvolts.
     """
     ground = np.zeros(record.points + len(record.time))
 
