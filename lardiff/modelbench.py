@@ -28,9 +28,31 @@ TONE_AMP      = 0.2
 TONE_SETTLE   = 10
 TONE_PERIODS  = 200
 TONE_POINTS   = 500     # per period
+
+# Tones on both, one period settled and two analysed. The transistors'
+# figures at 200 points a period were those at 1000 within 0.05 dB, and
+# those of two periods those of three within 0.01 dB, but the model's own
+# floor was near -105 dBc at 200 points.
+TONES         = (50e3, 100e3, 200e3)
+SHORT_SETTLE  = 1
+SHORT_PERIODS = 2
+SHORT_POINTS  = 200     # per period, transistors
+MODEL_POINTS  = 1000    # per period, model
+
+# DDA's sense gates driven at the rated swing, open on the schematic
+# (ddatone.sp) and closed on the extracted core
+DDA_TONES     = ((50e3, "ddatone_50k.txt"), (200e3, "ddatone_200k.txt"))
+DDA_PERIODS   = 2
+DDA_SWING     = 0.8     # V peak, differential
 DDA_VOD_MAX   = 0.8     # fit over the rated swing
+
 STATIC_STEPS  = 21
 STATIC_VID    = 0.42    # largest input differential of the static sweep, V
+PAIR_HEADER   = ("vid_v", "id_a")
+STAGE_HEADER  = ("vx_v", "vo_v", "io_a", "ix_a")
+SCHEMATIC_CORE = ("core", "ota", "cmfb1", "dda")
+TONE_HEADER   = ("time", "vod_v", "idr_a")
+SENSE_HEADER  = ("time", "sense_v", "voc_v")
 SIM_MINUTES   = 20
 NO_POLE       = 1e15    # Hz, stands for a pole or zero that the fit left out
 
@@ -54,6 +76,7 @@ LOOP_DECK = """lardiff model bench, {title}
 .param amp={amp} f0={f0}
 {corner_params}
 .csparam vicm={{vicm}}
+.csparam amp={{amp}}
 .include {root}/cells/lardiff.spice
 
 xdut   vdd 0 vddd inp inn outp outn vcm iref mode yp yn sump sumn csp csn senp senn loadg loadg lardiff_loops
@@ -68,14 +91,20 @@ idmn   0     outn  dc 0 ac 0
 vsp    sump  csp   dc 0
 vsn    sumn  csn   dc 0
 
-* output common-mode loop opened at the DDA sense gates
-vcmp   outp  senp  dc 0 ac 0
-vcmn   outn  senn  dc 0 ac 0
+* output common-mode loop opened at the DDA sense gates, where a
+* differential tone can also be added
+vcmp   outp  senp  dc 0 ac 0 sin(0 0 {f0} 0 0 180)
+vcmn   outn  senn  dc 0 ac 0 sin(0 0 {f0} 0 0 0)
 
 .control
 set num_threads=1
 set numdgt=12
+{commands}
+.endc
+.end
+"""
 
+LOOP_COMMANDS = """
 * closed loop, source to Vod
 alter vip acmag=0.5
 alter vin acmag=0.5
@@ -113,8 +142,6 @@ wrdata {prefix}ports.txt {{$vplot}}.vo {{$vplot}}.vi {{$vplot}}.io {{$vplot}}.ii
 alter idmp acmag=0
 alter idmn acmag=0
 {extra}
-.endc
-.end
 """
 
 TRANSISTOR_EXTRA = """
@@ -139,15 +166,48 @@ wrdata static.txt vodc vidc
 """
 
 MODEL_EXTRA = """
+* static transfer, as on the transistors
+let low = vicm - {span}
+let high = vicm + {span}
+dc vip $&low $&high {static_step}
+let vodc = v(outp) - v(outn)
+let vidc = v(csp) - v(csn)
+wrdata model_static.txt vodc vidc
+
 * long tone, with tolerances that keep the numerical floor under the tones
 option reltol=1e-6 vntol=1e-9
 tran {step} {stop} 0 {step}
 linearize v(outp) v(outn) v(inp) v(inn)
 write model_tone.raw v(outp) v(outn) v(inp) v(inn)
+{tones}
+"""
+
+# The harness's input sources are retuned between the runs, with their
+# common mode, amplitude and phases as the harness writes them.
+TONE_COMMANDS = """
+* tone at {label}
+alter @vip[sin] = [ $&vicm $&amp {f0:.8g} 0 0 0 ]
+alter @vin[sin] = [ $&vicm $&amp {f0:.8g} 0 0 180 ]
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+linearize v(outp) v(outn) v(inp) v(inn)
+write {prefix}tone_{label}.raw v(outp) v(outn) v(inp) v(inn)
 """
 
 # The model takes no bias, so the bias block is left empty and its lines
 # are held only by the header's shunt resistance.
+# The sense gates alone swing, with the outputs quiet and the output
+# common-mode loop closed, so the extracted DDA's own charge is seen.
+SENSE_COMMANDS = """
+* sense gates at {label}
+alter @vcmp[sin] = [ 0 {amplitude:.6g} {f0:.8g} 0 0 180 ]
+alter @vcmn[sin] = [ 0 {amplitude:.6g} {f0:.8g} 0 0 0 ]
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+linearize v(outp) v(outn) v(senp) v(senn)
+let sense_v = v(senp) - v(senn)
+let voc_v = (v(outp) + v(outn)) / 2
+wrdata sense_{label}.txt sense_v voc_v
+"""
+
 MODEL_BLOCKS = """* core replaced by the fitted model
 {core}
 nota   SUMP  SUMN  OUTP  OUTN  VCM  lardiff_fit
@@ -160,6 +220,11 @@ nota   SUMP  SUMN  OUTP  OUTN  VCM  lardiff_fit
 """
 
 DDA_CORNER = "* corner of the command bench\n.include {header}\n"
+
+# The extracted core's inner nodes have no names, so the pair sweep takes
+# the schematic core beside the corner's other cells. The extraction holds
+# capacitance only, so its operating point is the same.
+PAIR_NETLIST = "* cells of the command bench, schematic core\n.include {netlist}\n{core}\n"
 
 
 # ----------------------------------------------------------------------
@@ -221,6 +286,22 @@ def read_static(path, steps):
     return table[:, 1], table[:, 3]
 
 
+def read_named(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not path.is_file():
+        raise ModelFitError(f"{path}: not written")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or tuple(lines[0].split()) != tuple(names):
+        raise ModelFitError(f"{path}: the first line should name the columns {' '.join(names)}")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise ModelFitError(f"{path}: unreadable ({error})") from error
+    if table.shape[1] != len(names) or len(table) < 2:
+        raise ModelFitError(f"{path}: expected rows of {len(names)} columns, got {table.shape}")
+    return [table[:, column] for column in range(len(names))]
+
+
 def loop_figures(folder, prefix):
     """Closed-loop bandwidth, phase margin and the core's port vectors."""
     freq, (closed,) = read_columns(folder / f"{prefix}closed.txt", 1)
@@ -269,13 +350,38 @@ def without_blocks(netlist, target, names=("core", "bias")):
 # Fit
 # ----------------------------------------------------------------------
 
+def loop_deck(title, header, netlist, amp, commands):
+    return LOOP_DECK.format(title=title, header=header, netlist=netlist, root=ROOT,
+                            corner_params=corner_params(header), amp=amp, f0=TONE_F0,
+                            commands=commands)
+
+
+def tone_commands(prefix, points):
+    return "".join(TONE_COMMANDS.format(label=tone_label(f0), f0=f0, prefix=prefix,
+                                        step=1 / (f0 * points),
+                                        stop=(SHORT_SETTLE + SHORT_PERIODS) / f0)
+                   for f0 in TONES)
+
+
+def tone_label(f0):
+    return f"{f0 / 1e3:g}k"
+
+
+def tone_figures(folder, prefix):
+    """Harmonic figures of each short tone, by frequency."""
+    figures = {}
+    for f0 in TONES:
+        record = read_tone(folder / f"{prefix}tone_{tone_label(f0)}.raw")
+        figures[f0] = harmonics.measure(record.time, record.outp, record.outn, record.inp, record.inn,
+                                        f0, SHORT_PERIODS)
+    return figures
+
+
 def transistor_runs(folder, header, netlist):
     extra = TRANSISTOR_EXTRA.format(span=f"{STATIC_VID:.6g}",
                                     step=f"{2 * STATIC_VID / (STATIC_STEPS - 1):.6g}")
-    deck = LOOP_DECK.format(title="transistors", header=header, netlist=netlist, root=ROOT,
-                            corner_params=corner_params(header),
-                            amp=0, f0=TONE_F0, prefix="", extra=extra)
-    (folder / "transistors.sp").write_text(deck)
+    commands = LOOP_COMMANDS.format(prefix="", extra=extra)
+    (folder / "transistors.sp").write_text(loop_deck("transistors", header, netlist, 0, commands))
     spiceinit(folder, with_model=False)
     ngspice(folder, "transistors.sp")
 
@@ -295,37 +401,124 @@ def transistor_runs(folder, header, netlist):
 
     freq, (tcm,) = read_columns(folder / "cm.txt", 1)
     _, fcm = modelfit.phase_margin(freq, tcm)
+    integrator, pole = modelfit.integrator_pole(freq, tcm)
     vod, vid = read_static(folder / "static.txt", STATIC_STEPS)
     static = modelfit.static_cubic(vod, vid)
     return {"bw": bandwidth, "pm_dm": margin, "loop": loop, "rout": rout, "cout": cout,
-            "cin": cin, "cr": cr, "fcm": fcm, "static": static}
+            "cin": cin, "cr": cr, "fcm": fcm, "cm_integrator": integrator, "cm_pole": pole,
+            "static": static}
+
+
+def sense_commands():
+    commands = ["", "* inputs at rest", f"alter @vip[sin] = [ $&vicm 0 {TONE_F0:.8g} 0 0 0 ]",
+                f"alter @vin[sin] = [ $&vicm 0 {TONE_F0:.8g} 0 0 180 ]", "set wr_singlescale",
+                "set wr_vecnames"]
+    commands += [SENSE_COMMANDS.format(label=tone_label(f0), f0=f0, amplitude=DDA_SWING / 2,
+                                       step=1 / (f0 * SHORT_POINTS),
+                                       stop=(SHORT_SETTLE + DDA_PERIODS) / f0)
+                 for f0, _ in DDA_TONES]
+    return "\n".join(commands)
+
+
+def transistor_tones(folder, header, netlist):
+    commands = tone_commands("", SHORT_POINTS) + sense_commands()
+    (folder / "transistor_tones.sp").write_text(
+        loop_deck("transistor tones", header, netlist, TONE_AMP, commands))
+    spiceinit(folder, with_model=False)
+    ngspice(folder, "transistor_tones.sp")
+    return tone_figures(folder, "")
+
+
+def sense_charge(folder, transistors, gcm):
+    """Charge of the extracted DDA, from Voc under the sense-gate tones.
+
+    Each Voc phasor is referred back to a control current through the
+    measured output common-mode loop, I = -G Voc (1 + T)/T.
+    """
+    freq, (tcm,) = read_columns(folder / "cm.txt", 1)
+    tones = []
+    for f0, _ in DDA_TONES:
+        path = folder / f"sense_{tone_label(f0)}.txt"
+        time, sense, voc = read_named(path, SENSE_HEADER)
+        try:
+            tones.append(modelfit.tone_phasors(time, sense, voc, f0, DDA_PERIODS))
+        except ModelFitError as error:
+            raise ModelFitError(f"{path}: {error}") from None
+    referred = [modelfit.loop_referred(tone, freq, tcm, gcm) for tone in tones]
+    return modelfit.charge_fit(referred)
+
+
+def block_folder(folder, name, header):
+    block = folder / name
+    block.mkdir(exist_ok=True)
+    (block / "corner.spice").write_text(DDA_CORNER.format(header=header))
+    for link in ("cells", "benches"):
+        if not (block / link).exists():
+            (block / link).symlink_to(ROOT / link)
+    spiceinit(block, with_model=False)
+    return block
+
+
+def pair_run(folder, header, netlist):
+    pair = block_folder(folder, "pair", header)
+    present = subcircuits(netlist)
+    without_blocks(netlist, pair / "cells_without_core.spice",
+                   names=[name for name in SCHEMATIC_CORE if name in present or name == "core"])
+    core = "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in SCHEMATIC_CORE)
+    (pair / "netlist.spice").write_text(
+        PAIR_NETLIST.format(netlist=pair / "cells_without_core.spice", core=core))
+    for deck in ("pairsweep.sp", "pairsweep_copies.cir"):
+        shutil.copy(ROOT / "benches" / "blocks" / deck, pair / deck)
+    ngspice(pair, "pairsweep.sp")
+    vid, current = read_named(pair / "pairsweep.txt", PAIR_HEADER)
+    vx, vod, output, first = read_named(pair / "stagesweep.txt", STAGE_HEADER)
+    fit = modelfit.pair_tanh(vid, current)
+    return fit, modelfit.stage_cubic(vx, vod, output), modelfit.first_stage_gain(vx, vod, first, fit.gm)
+
+
+def subcircuits(netlist):
+    return {line.lower().split()[1] for line in netlist.read_text().splitlines()
+            if line.lower().split()[:1] == [".subckt"] and len(line.split()) > 1}
 
 
 def dda_run(folder, header):
-    dda = folder / "dda"
-    dda.mkdir(exist_ok=True)
-    (dda / "corner.spice").write_text(DDA_CORNER.format(header=header))
-    link = dda / "cells"
-    if not link.exists():
-        link.symlink_to(ROOT / "cells")
-    shutil.copy(ROOT / "benches" / "blocks" / "ddasweep.sp", dda / "ddasweep.sp")
-    spiceinit(dda, with_model=False)
-    ngspice(dda, "ddasweep.sp")
+    dda = block_folder(folder, "dda", header)
+    for deck in ("ddasweep.sp", "ddatone.sp"):
+        shutil.copy(ROOT / "benches" / "blocks" / deck, dda / deck)
+        ngspice(dda, deck)
     sweep = ddafit.read_sweep(dda / "ddasweep.txt")
-    return ddafit.fit(*sweep, vod_max=DDA_VOD_MAX)
+    static = ddafit.fit(*sweep, vod_max=DDA_VOD_MAX)
+
+    tones = []
+    for f0, name in DDA_TONES:
+        time, vod, current = read_named(dda / name, TONE_HEADER)
+        try:
+            tones.append(modelfit.tone_phasors(time, vod, current, f0, DDA_PERIODS))
+        except ModelFitError as error:
+            raise ModelFitError(f"{dda / name}: {error}") from None
+    return static, tones, modelfit.charge_fit(tones)
 
 
-def model_parameters(transistors, dda):
+def static_2f(dda, amplitude):
+    """In-phase current at 2f that the DC sweep's even terms give for V cos(w t)."""
+    v2 = amplitude ** 2
+    return dda.b2 * v2 / 2 + dda.b4 * v2 ** 2 / 2 + dda.b6 * v2 ** 3 * 15 / 32
+
+
+def model_parameters(transistors, pair, stage, a1, dda, charge):
     # The DDA fit refuses a negative G, so its terms keep their signs.
     loop = transistors["loop"]
     return {
         "a0": loop.a0, "fp1": loop.fp1, "fp2": min(loop.fp2, NO_POLE),
-        "tz": 1 / (2 * math.pi * loop.fz), "c3": transistors["static"]["c3"],
+        "tz": 1 / (2 * math.pi * loop.fz), "vs": pair.vs,
+        "cmil": modelfit.miller_capacitance(pair.gm, loop.a0, loop.fp1), "a1": a1,
+        "r30": stage.r30, "r21": stage.r21, "r12": stage.r12, "r03": stage.r03,
         "cin": transistors["cin"], "cr": transistors["cr"],
         "rout": transistors["rout"], "cout": transistors["cout"],
-        "fcm": transistors["fcm"], "gcm": dda.g,
+        "fcm": transistors["cm_integrator"], "fpcm": min(transistors["cm_pole"], NO_POLE), "gcm": dda.g,
         "a2": dda.a2, "a4": dda.a4, "a6": dda.a6,
         "b2": dda.b2, "b4": dda.b4, "b6": dda.b6,
+        "q2": charge.q2, "q4": charge.q4,
     }
 
 
@@ -342,10 +535,11 @@ def model_runs(folder, header, netlist, parameters):
 
     step = 1 / (TONE_F0 * TONE_POINTS)
     stop = (TONE_SETTLE + TONE_PERIODS) / TONE_F0
-    extra = MODEL_EXTRA.format(step=f"{step:.6g}", stop=f"{stop:.6g}")
-    deck = LOOP_DECK.format(title="behavioural core", header=header, netlist=blocks, root=ROOT,
-                            corner_params=corner_params(header),
-                            amp=TONE_AMP, f0=TONE_F0, prefix="model_", extra=extra)
+    extra = MODEL_EXTRA.format(step=f"{step:.6g}", stop=f"{stop:.6g}", span=f"{STATIC_VID:.6g}",
+                               static_step=f"{2 * STATIC_VID / (STATIC_STEPS - 1):.6g}",
+                               tones=tone_commands("model_", MODEL_POINTS))
+    deck = loop_deck("behavioural core", header, blocks, TONE_AMP,
+                     LOOP_COMMANDS.format(prefix="model_", extra=extra))
     deck = deck.replace(f".include {blocks}\n",
                         f".include {blocks}\n.include {folder / 'model_core.spice'}\n")
     (folder / "model.sp").write_text(deck)
@@ -357,36 +551,70 @@ def model_runs(folder, header, netlist, parameters):
     tones = harmonics.spectrum(record.time, record.outp - record.outn, TONE_F0, TONE_PERIODS)
     common = harmonics.measure(record.time, record.outp, record.outn, record.inp, record.inn,
                                TONE_F0, TONE_PERIODS)
-    return bandwidth, margin, tones, common
+    vod, vid = read_static(folder / "model_static.txt", STATIC_STEPS)
+    static = modelfit.static_cubic(vod, vid)
+    return bandwidth, margin, tones, common, tone_figures(folder, "model_"), static
 
 
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
 
+def comparison(model, transistors):
+    """Per-tone HD3 and Voc at 2f of both, and the model's largest errors."""
+    figures = {}
+    for f0 in TONES:
+        label = tone_label(f0)
+        figures[f"hd3_{label}_dbc"] = model[f0].hd3_dbc
+        figures[f"hd3_{label}_transistors_dbc"] = transistors[f0].hd3_dbc
+    for f0 in TONES:
+        label = tone_label(f0)
+        figures[f"voc_2f_{label}_mv"] = model[f0].voc_2f_mv
+        figures[f"voc_2f_{label}_transistors_mv"] = transistors[f0].voc_2f_mv
+    figures["hd3_err_db"] = modelfit.largest_difference(
+        {f0: tone.hd3_dbc for f0, tone in model.items()},
+        {f0: tone.hd3_dbc for f0, tone in transistors.items()})
+    figures["voc2f_err_pct"] = modelfit.largest_error_pct(
+        {f0: tone.voc_2f_mv for f0, tone in model.items()},
+        {f0: tone.voc_2f_mv for f0, tone in transistors.items()})
+    return figures
+
+
 def bench(folder, header, netlist):
     transistors = transistor_runs(folder, header, netlist)
-    dda = dda_run(folder, header)
-    parameters = model_parameters(transistors, dda)
+    pair, stage, a1 = pair_run(folder, header, netlist)
+    dda, dda_tones, open_charge = dda_run(folder, header)
+    measured = transistor_tones(folder, header, netlist)
+    charge = sense_charge(folder, transistors, dda.g)
+    parameters = model_parameters(transistors, pair, stage, a1, dda, charge)
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} {value:.10g}\n" for name, value in parameters.items()))
-    bw_model, pm_dm, tones, common = model_runs(folder, header, netlist, parameters)
+    bw_model, pm_dm, tones, common, modelled, static = model_runs(folder, header, netlist, parameters)
 
     loop = transistors["loop"]
-    return {
+    figures = {
         "a0": loop.a0, "fp1_khz": loop.fp1 / 1e3, "fp2_mhz": min(loop.fp2, NO_POLE) / 1e6,
         "fz_mhz": min(loop.fz, NO_POLE) / 1e6, "rout_ohm": transistors["rout"],
         "cout_ff": transistors["cout"] * 1e15, "cin_ff": transistors["cin"] * 1e15,
         "cr_ff": transistors["cr"] * 1e15,
-        "c3": transistors["static"]["c3"],
-        "fcm_mhz": transistors["fcm"] / 1e6, "gcm_us": dda.g * 1e6,
+        "gm_pair_us": pair.gm * 1e6, "vs_mv": pair.vs * 1e3, "cmil_ff": parameters["cmil"] * 1e15,
+        "a1": a1, "gm_stage_us": 1e6 / stage.resistance, "r30": stage.r30, "r21": stage.r21, "r12": stage.r12,
+        "r03": stage.r03, "c3_transistors": transistors["static"]["c3"], "c3_model": static["c3"],
+        "fcm_mhz": transistors["fcm"] / 1e6, "fpcm_mhz": min(transistors["cm_pole"], NO_POLE) / 1e6,
+        "gcm_us": dda.g * 1e6,
         "a2": dda.a2, "b2_na": dda.b2 * 1e9,
+        "q2_fc": charge.q2 * 1e15, "q4_fc": charge.q4 * 1e15, "q_spread_pct": charge.spread_pct,
+        "q2_open_fc": open_charge.q2 * 1e15, "q4_open_fc": open_charge.q4 * 1e15,
+        "dda_2f_static_na": charge.static_2f * 1e9, "dda_2f_open_na": open_charge.static_2f * 1e9,
+        "dda_2f_sweep_na": static_2f(dda, np.mean([tone.amplitude for tone in dda_tones])) * 1e9,
         "bw_transistors_mhz": transistors["bw"] / 1e6, "bw_model_mhz": bw_model / 1e6,
         "bw_err_pct": modelfit.error_pct(bw_model, transistors["bw"]),
         "pm_dm_transistors_deg": transistors["pm_dm"], "pm_dm_deg": pm_dm,
         "gain": common.gain, "hd2_dbc": tones.hd2_dbc, "hd3_dbc": tones.hd3_dbc,
         "sfdr_db": tones.sfdr_db, "voc_2f_mv": common.voc_2f_mv,
     }
+    figures.update(comparison(modelled, measured))
+    return figures
 
 
 def environment():
@@ -402,9 +630,10 @@ def environment():
 # Summary of a sign-off run
 # ----------------------------------------------------------------------
 
-SUMMARY = ("a0", "fp1_khz", "fp2_mhz", "fz_mhz", "rout_ohm", "cout_ff", "cin_ff", "cr_ff", "c3",
-           "fcm_mhz", "gcm_us", "a2", "b2_na", "bw_transistors_mhz", "bw_model_mhz", "bw_err_pct",
-           "pm_dm_transistors_deg", "pm_dm_deg", "hd3_dbc", "sfdr_db")
+SUMMARY = ("a0", "fp1_khz", "fp2_mhz", "fz_mhz", "rout_ohm", "cout_ff", "cin_ff", "cr_ff",
+           "vs_mv", "cmil_ff", "r30", "r03", "fcm_mhz", "gcm_us", "a2", "b2_na", "q2_fc", "q4_fc",
+           "bw_transistors_mhz", "bw_model_mhz", "bw_err_pct", "pm_dm_transistors_deg", "pm_dm_deg",
+           "hd3_dbc", "sfdr_db", "hd3_err_db", "voc2f_err_pct")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 

@@ -17,6 +17,22 @@ MID_BAND       = 10.0    # gain-bandwidth product taken this far below
 FIT_BAND       = 3.0     # zero and second pole fitted within this factor
 INDEPENDENCE   = 1e-9    # smallest determinant against its terms
 
+# input pair sweep
+PAIR_SPAN        = 0.04    # V, largest |Vid| of the fit
+PAIR_DEGREE      = 7
+MIN_PAIR_POINTS  = 21
+
+# second stage sweep
+STAGE_SWING      = 0.8     # V, largest |Vod| of the fit
+STAGE_DEGREE     = 3
+MIN_STAGE_LEVELS = 5       # of each swept voltage
+LEVEL_DIGITS     = 9       # voltages this close are one level
+
+# tone records of the open DDA
+GRID_ROUNDING    = 1e-6    # relative, step error that still counts as one grid
+MIN_CHARGE_TONES = 2
+MIN_TONE_RATIO   = 1.5     # between the highest and the lowest drive frequency
+
 
 @dataclass(frozen=True)
 class OpenLoop:
@@ -203,6 +219,301 @@ def static_cubic(vod, vid):
 
 
 # ----------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PairFit:
+    gm:            float    # A/V, slope at Vid = 0
+    k3:            float    # 1/V^2, i = gm (vid - k3 vid^3 + ...)
+    vs:            float    # V, range of the tanh with the same slope and cubic
+    residual_max:  float    # A
+    points:        int
+
+
+def pair_tanh(vid, current, span=PAIR_SPAN):
+    """Slope and cubic of the pair's differential current over +-span.
+
+    The model takes vs tanh(vid/vs) with vs = 1/sqrt(3 k3), which has the
+    fitted cubic and saturates as a pair does.
+    """
+    vid = np.asarray(vid, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vid.ndim != 1 or vid.shape != current.shape:
+        raise ModelFitError("a pair sweep needs one current for every input voltage")
+    if not (np.all(np.isfinite(vid)) and np.all(np.isfinite(current))):
+        raise ModelFitError("pair sweep holds non-finite values")
+    reach = span * (1 - GRID_ROUNDING)
+    if len(vid) == 0 or not (vid.min() <= -reach and vid.max() >= reach):
+        raise ModelFitError(f"pair sweep does not reach +-{span * 1e3:g} mV")
+
+    keep = np.abs(vid) <= span * (1 + GRID_ROUNDING)
+    if np.count_nonzero(keep) < MIN_PAIR_POINTS:
+        raise ModelFitError(f"{np.count_nonzero(keep)} pair sweep points within +-{span * 1e3:g} mV, "
+                            f"at least {MIN_PAIR_POINTS} are needed")
+    scaled = vid[keep] / span
+    basis = np.column_stack([scaled ** power for power in range(PAIR_DEGREE + 1)])
+    coefficients, *_ = np.linalg.lstsq(basis, current[keep], rcond=None)
+    residual = current[keep] - basis @ coefficients
+
+    gm = coefficients[1] / span
+    cubic = coefficients[3] / span ** 3
+    if not gm > 0:
+        raise ModelFitError(f"pair slope {gm * 1e6:.4g} uS is not positive, but the positive input "
+                            "must raise the current")
+    k3 = -cubic / gm
+    if not k3 > 0:
+        raise ModelFitError(f"pair cubic k3 = {k3:.4g} /V^2 is not positive, so the pair does not "
+                            "compress and has no tanh")
+    return PairFit(gm=float(gm), k3=float(k3), vs=float(1 / math.sqrt(3 * k3)),
+                   residual_max=float(np.max(np.abs(residual))), points=int(np.count_nonzero(keep)))
+
+
+# ----------------------------------------------------------------------
+# Second stage
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class StageFit:
+    resistance:    float    # V/A, dVx/dIo at the origin, 1/gm2
+    r30:           float    # V/A^3
+    r21:           float    # V/(A^2 V)
+    r12:           float    # V/(A V^2)
+    r03:           float    # V/V^3
+    residual_max:  float    # V
+    points:        int
+
+    def error(self, current, swing):
+        """Third-order part of the input that the stage needs, V."""
+        i = np.asarray(current, dtype=float)
+        v = np.asarray(swing, dtype=float)
+        return i * i * (self.r30 * i + self.r21 * v) + v * v * (self.r12 * i + self.r03 * v)
+
+
+def _levels(values):
+    return len(np.unique(np.round(values, LEVEL_DIGITS)))
+
+
+def stage_cubic(vx, vod, current, swing=STAGE_SWING):
+    """Input of the second stage as a cubic of its current and output swing.
+
+    vx is the swept input (X1P - X1N), vod the held output (OUTP - OUTN)
+    and current the differential current delivered to the outputs. The
+    input is fitted as a full polynomial of degree 3 in current and vod,
+    and the terms of degree 3 are kept. Above the dominant pole they
+    appear unscaled at the OTA's output.
+    """
+    vx, vod, current = (np.asarray(values, dtype=float) for values in (vx, vod, current))
+    if vx.ndim != 1 or not (vx.shape == vod.shape == current.shape):
+        raise ModelFitError("a stage sweep needs vx, vod and a current at every point")
+    if not (np.all(np.isfinite(vx)) and np.all(np.isfinite(vod)) and np.all(np.isfinite(current))):
+        raise ModelFitError("stage sweep holds non-finite values")
+    reach = swing * (1 - GRID_ROUNDING)
+    if len(vod) == 0 or not (vod.min() <= -reach and vod.max() >= reach):
+        raise ModelFitError(f"stage sweep does not reach +-{swing:g} V of output swing")
+    keep = np.abs(vod) <= swing * (1 + GRID_ROUNDING)
+    vx, vod, current = vx[keep], vod[keep], current[keep]
+    for name, values in (("vx", vx), ("vod", vod)):
+        if _levels(values) < MIN_STAGE_LEVELS:
+            raise ModelFitError(f"stage sweep has {_levels(values)} levels of {name}, "
+                                f"at least {MIN_STAGE_LEVELS} are needed")
+
+    scale = float(np.max(np.abs(current)))
+    if not scale > 0:
+        raise ModelFitError("stage sweep carries no current")
+    i, v = current / scale, vod / swing
+    powers = [(a, total - a) for total in range(STAGE_DEGREE + 1) for a in range(total, -1, -1)]
+    basis = np.column_stack([i ** a * v ** b for a, b in powers])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, vx, rcond=None)
+    if rank < len(powers):
+        raise ModelFitError("the stage sweep cannot separate current from swing")
+    residual = vx - basis @ coefficients
+    terms = {power: value / (scale ** power[0] * swing ** power[1])
+             for power, value in zip(powers, coefficients)}
+
+    if not terms[(1, 0)] > 0:
+        raise ModelFitError(f"stage input {terms[(1, 0)]:.4g} V/A per current is not positive, but "
+                            "a larger current needs a larger input")
+    return StageFit(resistance=float(terms[(1, 0)]), r30=float(terms[(3, 0)]),
+                    r21=float(terms[(2, 1)]), r12=float(terms[(1, 2)]), r03=float(terms[(0, 3)]),
+                    residual_max=float(np.max(np.abs(residual))), points=len(vx))
+
+
+def first_stage_gain(vx, vod, current, gm):
+    """DC gain gm/gx of the first stage, from its output current against vx.
+
+    current is the one that the held first-stage outputs take from the
+    stage, which falls as vx rises, so gx is minus its slope at the origin.
+    """
+    vx, vod, current = (np.asarray(values, dtype=float) for values in (vx, vod, current))
+    if vx.ndim != 1 or not (vx.shape == vod.shape == current.shape) or len(vx) < 10:
+        raise ModelFitError("a first-stage sweep needs vx, vod and a current at 10 points or more")
+    if not (np.all(np.isfinite(vx)) and np.all(np.isfinite(vod)) and np.all(np.isfinite(current))):
+        raise ModelFitError("first-stage sweep holds non-finite values")
+    if not gm > 0:
+        raise ModelFitError(f"input pair's gm {gm!r} is not positive")
+    vx_scale = float(np.max(np.abs(vx)))
+    vod_scale = float(np.max(np.abs(vod)))
+    if not (vx_scale > 0 and vod_scale > 0):
+        raise ModelFitError("first-stage sweep does not move vx and vod")
+    x, v = vx / vx_scale, vod / vod_scale
+    powers = [(a, total - a) for total in range(STAGE_DEGREE + 1) for a in range(total, -1, -1)]
+    basis = np.column_stack([x ** a * v ** b for a, b in powers])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, current, rcond=None)
+    if rank < len(powers):
+        raise ModelFitError("the first-stage sweep cannot separate vx from vod")
+    conductance = -coefficients[powers.index((1, 0))] / vx_scale
+    if not conductance > 0:
+        raise ModelFitError(f"first-stage output conductance {conductance * 1e6:.4g} uS is not positive, "
+                            "but a higher X1 must take less current from the loads")
+    return gm / conductance
+
+
+def miller_capacitance(gm, a0, fp1):
+    """Compensation capacitance of the gain-bandwidth product gm/(2 pi C)."""
+    if not (gm > 0 and a0 > 0 and fp1 > 0):
+        raise ModelFitError(f"gm {gm!r}, a0 {a0!r} and fp1 {fp1!r} must be positive")
+    return gm / (2 * math.pi * a0 * fp1)
+
+
+# ----------------------------------------------------------------------
+# Charge of the open DDA
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class TonePhasors:
+    f0:         float      # Hz
+    amplitude:  float      # V, peak of the drive at f0
+    current:    tuple      # A, phasors at 2 f0 and 4 f0 against a cosine drive
+
+
+@dataclass(frozen=True)
+class ChargeFit:
+    q2:          float     # C/V^2
+    q4:          float     # C/V^4
+    static_2f:   float     # A, mean in-phase current at 2 f0
+    charge_2f:   tuple     # A, quadrature current at 2 f0 at each drive frequency
+    spread_pct:  float     # spread of the 2 f0 charge between the drive frequencies
+
+
+def tone_phasors(time, drive, current, f0, periods):
+    """Phasors of the current at 2 f0 and 4 f0, with the drive's phase taken out.
+
+    The record must be on a uniform grid (ngspice's linearize) with a whole
+    number of steps a period, and its last periods are used. A drive
+    V cos(w t + p) gives each harmonic h with the phase h p removed.
+    """
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or drive.shape != time.shape or current.shape != time.shape:
+        raise ModelFitError("a tone record needs time, drive and current of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(drive)) and np.all(np.isfinite(current))):
+        raise ModelFitError("tone record holds non-finite values")
+    if not (f0 > 0 and periods >= 1):
+        raise ModelFitError(f"tone of {f0!r} Hz over {periods!r} periods")
+    if len(time) < 3:
+        raise ModelFitError("tone record is too short")
+    steps = np.diff(time)
+    step = float(np.mean(steps))
+    if not (step > 0 and np.all(np.abs(steps - step) <= GRID_ROUNDING * step + 1e-21)):
+        raise ModelFitError("tone record is not on a uniform grid")
+    points = 1 / (f0 * step)
+    per_period = int(round(points))
+    if abs(points - per_period) > GRID_ROUNDING * points or per_period < 16:
+        raise ModelFitError(f"tone record has {points:.6g} steps a period of {f0:g} Hz, "
+                            "not a whole number of at least 16")
+    count = periods * per_period
+    if len(time) < count + 1:
+        raise ModelFitError(f"tone record holds {(len(time) - 1) / per_period:.3g} periods, "
+                            f"{periods} are needed")
+
+    window = slice(len(time) - 1 - count, len(time) - 1)
+    drive_bins = np.fft.rfft(drive[window]) * (2 / count)
+    current_bins = np.fft.rfft(current[window]) * (2 / count)
+    fundamental = drive_bins[periods]
+    amplitude = abs(fundamental)
+    others = np.abs(np.delete(drive_bins, periods))
+    if not (amplitude > 0 and amplitude > others.max()):
+        raise ModelFitError(f"the drive's largest tone is not at {f0:g} Hz")
+    phase = np.angle(fundamental)
+    phasors = tuple(complex(current_bins[h * periods] * np.exp(-1j * h * phase)) for h in (2, 4))
+    return TonePhasors(f0=float(f0), amplitude=float(amplitude), current=phasors)
+
+
+def loop_referred(tone, freq, loop_gain, g):
+    """Control currents that give a tone's Voc phasors through a closed loop.
+
+    The phasors of the tone are Voc at 2 f0 and 4 f0, and the loop gain T
+    is that of the output common-mode loop, so I = -G Voc (1 + T)/T.
+    """
+    freq, loop_gain = _frequency_response(freq, loop_gain)
+    if not g > 0:
+        raise ModelFitError(f"DDA transconductance {g!r} is not positive")
+    currents = []
+    for harmonic, voltage in zip((2, 4), tone.current):
+        f = harmonic * tone.f0
+        if not freq[0] <= f <= freq[-1]:
+            raise ModelFitError(f"{f:.4g} Hz is outside the loop gain's band")
+        t = _at(freq, loop_gain, f)
+        currents.append(-g * voltage * (1 + t) / t)
+    return TonePhasors(f0=tone.f0, amplitude=tone.amplitude, current=tuple(currents))
+
+
+def charge_fit(tones):
+    """q2 and q4 of the current d/dt(q2 Vod^2 + q4 Vod^4) from tones at two frequencies.
+
+    For Vod = V cos(w t) the charge gives j 2w (q2 V^2/2 + q4 V^4/2) at 2f
+    and j 4w q4 V^4/8 at 4f, in quadrature with the static even terms. q4
+    comes from the 4f currents and q2 from the 2f currents that remain.
+    """
+    tones = list(tones)
+    if len(tones) < MIN_CHARGE_TONES:
+        raise ModelFitError(f"{len(tones)} drive tone(s), at least {MIN_CHARGE_TONES} are needed")
+    frequencies = np.array([tone.f0 for tone in tones])
+    if not frequencies.max() >= MIN_TONE_RATIO * frequencies.min():
+        raise ModelFitError(f"drive tones from {frequencies.min():g} to {frequencies.max():g} Hz "
+                            f"are not a factor {MIN_TONE_RATIO:g} apart")
+    w = 2 * math.pi * frequencies
+    v = np.array([tone.amplitude for tone in tones])
+    second = np.array([tone.current[0] for tone in tones])
+    fourth = np.array([tone.current[1] for tone in tones])
+
+    q4 = float(np.sum(fourth.imag * w * v ** 4 / 2) / np.sum((w * v ** 4 / 2) ** 2))
+    remaining = second.imag - w * q4 * v ** 4
+    q2 = float(np.sum(remaining * w * v ** 2) / np.sum((w * v ** 2) ** 2))
+
+    per_tone = second.imag / w
+    spread = 100 * (per_tone.max() - per_tone.min()) / abs(np.mean(per_tone)) if np.any(per_tone) else 0.0
+    return ChargeFit(q2=q2, q4=q4, static_2f=float(np.mean(second.real)),
+                     charge_2f=tuple(float(value) for value in second.imag), spread_pct=float(spread))
+
+
+# ----------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------
+
+def _paired(model, transistors):
+    if not model or set(model) != set(transistors):
+        raise ModelFitError(f"model tones {sorted(model)} and transistor tones {sorted(transistors)} "
+                            "are not the same")
+    for name, values in (("model", model), ("transistors", transistors)):
+        if not all(math.isfinite(value) for value in values.values()):
+            raise ModelFitError(f"a figure of the {name} is not finite")
+    return sorted(model)
+
+
+def largest_difference(model, transistors):
+    """Largest absolute difference over tones, as {tone: value} of each."""
+    return max(abs(model[tone] - transistors[tone]) for tone in _paired(model, transistors))
+
+
+def largest_error_pct(model, transistors):
+    """Largest relative difference over tones against the transistors, in %."""
+    return max(error_pct(model[tone], transistors[tone]) for tone in _paired(model, transistors))
+
+
+# ----------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------
 
@@ -226,6 +537,21 @@ def phase_margin(freq, loop_gain):
                             f"{freq[0]:.4g} Hz, so its sign is wrong")
     at_crossover = np.interp(math.log(crossover), np.log(freq), phase)
     return 180 + math.degrees(at_crossover), crossover
+
+
+def integrator_pole(freq, loop_gain):
+    """Unity-gain frequency of an integrator and its second pole, both in Hz.
+
+    They give the loop gain's crossover and phase margin. A margin of 90
+    deg or more leaves the pole out (infinite).
+    """
+    margin, crossover = phase_margin(freq, loop_gain)
+    if not 0 < margin < 180:
+        raise ModelFitError(f"phase margin {margin:.1f} deg leaves no stable loop to fit")
+    if margin >= 90:
+        return crossover, math.inf
+    pole = crossover / math.tan(math.radians(90 - margin))
+    return crossover * math.sqrt(1 + (crossover / pole) ** 2), pole
 
 
 def error_pct(model, reference):
