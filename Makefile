@@ -89,7 +89,7 @@ $(MODEL_OSDI): model/lardiff_ota.va
 spectrum: model
 	rm -rf build/spectrum
 	$(SIGNOFF) sim $(CONFIG) model --corner $(corner_name) $(at_values) --out build/spectrum > build/spectrum.log
-	grep -hE '^(hd2_dbc|hd3_dbc|sfdr_db|bw_err_pct) = ' build/spectrum/spec/model/*/command.log
+	grep -hE '^(hd2_dbc|hd3_dbc|sfdr_db|bw_err_pct|hd3_err_db|voc2f_err_pct) = ' build/spectrum/spec/model/*/command.log
 	$(PYTHON) -m lardiff.plots build/spectrum --out build/spectrum --run spectrum \
 	  --plot model_spectrum --corner $(corner_name)
 

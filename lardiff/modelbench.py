@@ -562,21 +562,21 @@ def model_runs(folder, header, netlist, parameters):
 
 def comparison(model, transistors):
     """Per-tone HD3 and Voc at 2f of both, and the model's largest errors."""
+    hd3_err = modelfit.largest_difference({f0: tone.hd3_dbc for f0, tone in model.items()},
+                                          {f0: tone.hd3_dbc for f0, tone in transistors.items()})
+    voc2f_err = modelfit.largest_error_pct({f0: tone.voc_2f_mv for f0, tone in model.items()},
+                                           {f0: tone.voc_2f_mv for f0, tone in transistors.items()})
     figures = {}
-    for f0 in TONES:
+    for f0 in sorted(model):
         label = tone_label(f0)
         figures[f"hd3_{label}_dbc"] = model[f0].hd3_dbc
         figures[f"hd3_{label}_transistors_dbc"] = transistors[f0].hd3_dbc
-    for f0 in TONES:
+    for f0 in sorted(model):
         label = tone_label(f0)
         figures[f"voc_2f_{label}_mv"] = model[f0].voc_2f_mv
         figures[f"voc_2f_{label}_transistors_mv"] = transistors[f0].voc_2f_mv
-    figures["hd3_err_db"] = modelfit.largest_difference(
-        {f0: tone.hd3_dbc for f0, tone in model.items()},
-        {f0: tone.hd3_dbc for f0, tone in transistors.items()})
-    figures["voc2f_err_pct"] = modelfit.largest_error_pct(
-        {f0: tone.voc_2f_mv for f0, tone in model.items()},
-        {f0: tone.voc_2f_mv for f0, tone in transistors.items()})
+    figures["hd3_err_db"] = hd3_err
+    figures["voc2f_err_pct"] = voc2f_err
     return figures
 
 

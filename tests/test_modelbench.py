@@ -9,13 +9,18 @@ import pytest
 
 from conftest import CASES
 from lardiff.errors import ModelFitError
-from lardiff.modelbench import (FAILURE, SUMMARY, corner_params, read_columns, read_static, summary,
-                                 without_blocks)
+from lardiff.harmonics import ToneFigures
+from lardiff.modelbench import (FAILURE, SHORT_PERIODS, SHORT_POINTS, SHORT_SETTLE, SUMMARY, TONES,
+                                 comparison, corner_params, read_columns, read_named, read_static,
+                                 sense_commands, subcircuits, summary, tone_commands, without_blocks)
 from lardiff.modelfit import bandwidth
 
-# tests/cases/modelbench_wrdata.sp wrote both files with ngspice-45
+# tests/cases/modelbench_wrdata.sp wrote both files, and modelbench_named.sp
+# the named one, with ngspice-45
 AC_FILE      = CASES / "modelbench_ac.txt"
 STATIC_FILE  = CASES / "modelbench_static.txt"
+NAMED_FILE   = CASES / "modelbench_named.txt"
+NAMED        = ("vin_v", "upper_v", "lower_v")
 CELLS        = CASES / "modelbench_cells.spice"
 
 POLE          = 1 / (2 * math.pi * 1e3 * 159.154943091895e-12)
@@ -124,6 +129,114 @@ def test_static_garbled_line_fails(tmp_path):
 def test_static_missing_file_fails(tmp_path):
     with pytest.raises(ModelFitError, match="not written"):
         read_static(tmp_path / "static.txt", STATIC_STEPS)
+
+
+# ----------------------------------------------------------------------
+# Named columns
+# ----------------------------------------------------------------------
+
+def test_named_columns_read_in_order():
+    vin, upper, lower = read_named(NAMED_FILE, NAMED)
+    np.testing.assert_allclose(vin, np.linspace(-0.3, 0.3, 7), atol=1e-15)
+    np.testing.assert_allclose(upper, 0.75 * vin, atol=1e-15)
+    np.testing.assert_allclose(lower, 0.5 * vin, atol=1e-15)
+
+
+@pytest.mark.parametrize("names", [
+    ("vin_v", "lower_v", "upper_v"),
+    ("vin_v", "upper_v"),
+    ("vin_v", "upper_v", "lower_v", "extra_v"),
+], ids=["swapped", "one_short", "one_extra"])
+def test_other_column_names_fail(names):
+    with pytest.raises(ModelFitError, match="should name the columns"):
+        read_named(NAMED_FILE, names)
+
+
+def test_named_file_without_header_fails(tmp_path):
+    path = write_lines(tmp_path / "sweep.txt", lines_of(NAMED_FILE)[1:])
+    with pytest.raises(ModelFitError, match="should name the columns"):
+        read_named(path, NAMED)
+
+
+@pytest.mark.parametrize("line", [
+    "-1.000000000000e-01 -7.500000000000e-02 -5.0000x0000000e-02",
+    "-1.000000000000e-01 -7.500000000000e-02",
+], ids=["not_numeric", "truncated"])
+def test_garbled_named_line_fails(tmp_path, line):
+    lines = lines_of(NAMED_FILE)
+    lines[3] = line
+    with pytest.raises(ModelFitError, match="unreadable"):
+        read_named(write_lines(tmp_path / "sweep.txt", lines), NAMED)
+
+
+def test_named_file_with_one_row_fails(tmp_path):
+    path = write_lines(tmp_path / "sweep.txt", lines_of(NAMED_FILE)[:2])
+    with pytest.raises(ModelFitError, match="expected rows of 3 columns"):
+        read_named(path, NAMED)
+
+
+def test_missing_named_file_fails(tmp_path):
+    with pytest.raises(ModelFitError, match="not written"):
+        read_named(tmp_path / "sweep.txt", NAMED)
+
+
+# ----------------------------------------------------------------------
+# Tones and comparison
+# ----------------------------------------------------------------------
+
+def test_tone_runs_hold_whole_periods():
+    text = tone_commands("model_", 1000)
+    for f0 in TONES:
+        step = 1 / (f0 * 1000)
+        stop = (SHORT_SETTLE + SHORT_PERIODS) / f0
+        assert f"alter @vip[sin] = [ $&vicm $&amp {f0:.8g} 0 0 0 ]" in text
+        assert f"alter @vin[sin] = [ $&vicm $&amp {f0:.8g} 0 0 180 ]" in text
+        assert f"tran {step:.6g} {stop:.6g} 0 {step:.6g}" in text
+        assert f"write model_tone_{f0 / 1e3:g}k.raw" in text
+
+
+def test_sense_runs_rest_the_inputs_and_drive_the_gates_apart():
+    text = sense_commands()
+    assert "alter @vip[sin] = [ $&vicm 0 " in text
+    assert "alter @vin[sin] = [ $&vicm 0 " in text
+    for f0 in (50e3, 200e3):
+        assert f"alter @vcmp[sin] = [ 0 0.4 {f0:.8g} 0 0 180 ]" in text
+        assert f"alter @vcmn[sin] = [ 0 0.4 {f0:.8g} 0 0 0 ]" in text
+        assert f"tran {1 / (f0 * SHORT_POINTS):.6g} " in text
+
+
+def tones(hd3, voc):
+    return {f0: ToneFigures(gain=2.0, hd3_dbc=h, voc_f_mv=0.1, voc_2f_mv=v)
+            for f0, h, v in zip(TONES, hd3, voc)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_comparison_picks_the_largest_errors(order):
+    sets = [tones((-93.7, -84.4, -61.7), (0.225, 0.381, 0.726)),
+            tones((-92.9, -85.0, -62.1), (0.245, 0.432, 0.893))]
+    model, transistors = sets[order[0]], sets[order[1]]
+    figures = comparison(model, transistors)
+    assert figures["hd3_50k_dbc"] == model[50e3].hd3_dbc
+    assert figures["hd3_200k_transistors_dbc"] == transistors[200e3].hd3_dbc
+    assert figures["voc_2f_100k_transistors_mv"] == transistors[100e3].voc_2f_mv
+    assert figures["hd3_err_db"] == pytest.approx(0.8, abs=1e-9)
+    worst = max(abs(model[f0].voc_2f_mv - transistors[f0].voc_2f_mv) / transistors[f0].voc_2f_mv
+                for f0 in TONES)
+    assert figures["voc2f_err_pct"] == pytest.approx(100 * worst, rel=1e-12)
+    assert worst == pytest.approx(0.167 / (0.726, 0.893)[order[1]], rel=1e-9)
+
+
+def test_comparison_with_a_tone_missing_fails():
+    model = tones((-93.7, -84.4, -61.7), (0.225, 0.381, 0.726))
+    transistors = tones((-92.9, -85.0, -62.1), (0.245, 0.432, 0.893))
+    del transistors[100e3]
+    with pytest.raises(ModelFitError, match="not the same"):
+        comparison(model, transistors)
+
+
+def test_subcircuits_listed(tmp_path):
+    assert {"core", "bias", "fbnet", "corebias"} <= subcircuits(CELLS)
+    assert "ota" not in subcircuits(CELLS)
 
 
 # ----------------------------------------------------------------------

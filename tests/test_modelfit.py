@@ -8,8 +8,11 @@ import numpy as np
 import pytest
 
 from lardiff.errors import ModelFitError
-from lardiff.modelfit import (OpenLoop, bandwidth, error_pct, input_port, open_loop, parallel_rc,
-                              phase_margin, pole_zero, shunt, static_cubic, thevenin)
+from lardiff.modelfit import (OpenLoop, TonePhasors, bandwidth, charge_fit, error_pct, first_stage_gain,
+                              input_port, integrator_pole, largest_difference, largest_error_pct,
+                              loop_referred, miller_capacitance, open_loop, pair_tanh, parallel_rc,
+                              phase_margin, pole_zero, shunt, stage_cubic, static_cubic, thevenin,
+                              tone_phasors)
 
 # Sweep of the model bench, ac dec 40 1k 1g
 FREQ = np.logspace(3, 9, 241)
@@ -477,3 +480,373 @@ def test_error_is_symmetric(model):
 def test_unusable_reference_fails(reference):
     with pytest.raises(ModelFitError, match="not positive"):
         error_pct(10e6, reference)
+
+
+# ----------------------------------------------------------------------
+# Input pair
+# ----------------------------------------------------------------------
+# A weak-inversion pair at 85 C: I = Itail tanh(vid/vs)
+
+ITAIL    = 4.3e-6
+VS       = 0.094
+PAIR_VID = np.linspace(-0.05, 0.05, 101)
+
+
+def pair_current(vid=PAIR_VID, vs=VS, offset=0.0):
+    return offset + ITAIL * np.tanh(np.asarray(vid) / vs)
+
+
+@pytest.mark.parametrize("vs", [0.052, 0.094, 0.25])
+def test_pair_tanh_recovered(vs):
+    fit = pair_tanh(PAIR_VID, pair_current(vs=vs))
+    assert fit.vs == pytest.approx(vs, rel=2e-3)
+    assert fit.gm == pytest.approx(ITAIL / vs, rel=1e-4)
+    assert fit.k3 == pytest.approx(1 / (3 * vs ** 2), rel=4e-3)
+
+
+def test_pair_standing_current_ignored():
+    fit = pair_tanh(PAIR_VID, pair_current(offset=0.3e-6))
+    assert fit.vs == pytest.approx(VS, rel=2e-3)
+
+
+def test_pair_square_law_cubic():
+    # strong inversion, I = K v sqrt(4 Vov^2 - v^2)/2 with k3 = 1/(8 Vov^2)
+    overdrive = 0.2
+    current = 1e-4 * PAIR_VID * np.sqrt(4 * overdrive ** 2 - PAIR_VID ** 2) / 2
+    assert pair_tanh(PAIR_VID, current).k3 == pytest.approx(1 / (8 * overdrive ** 2), rel=1e-3)
+
+
+def test_pair_with_swapped_sign_fails():
+    with pytest.raises(ModelFitError, match="slope .* not positive"):
+        pair_tanh(PAIR_VID, -pair_current())
+
+
+def test_pair_with_swapped_columns_fails():
+    with pytest.raises(ModelFitError, match="does not reach"):
+        pair_tanh(pair_current(), PAIR_VID)
+
+
+def test_expanding_pair_fails():
+    with pytest.raises(ModelFitError, match="does not compress"):
+        pair_tanh(PAIR_VID, 1e-5 * (PAIR_VID + 20 * PAIR_VID ** 3))
+
+
+def test_short_pair_sweep_fails():
+    short = PAIR_VID[np.abs(PAIR_VID) <= 0.02]
+    with pytest.raises(ModelFitError, match="does not reach"):
+        pair_tanh(short, pair_current(short))
+
+
+def test_sparse_pair_sweep_fails():
+    vid = np.linspace(-0.05, 0.05, 11)
+    with pytest.raises(ModelFitError, match="at least"):
+        pair_tanh(vid, pair_current(vid))
+
+
+@pytest.mark.parametrize("damage", ["nan", "length"])
+def test_garbled_pair_sweep_fails(damage):
+    current = pair_current()
+    if damage == "nan":
+        current[40] = math.nan
+    else:
+        current = current[:-1]
+    with pytest.raises(ModelFitError):
+        pair_tanh(PAIR_VID, current)
+
+
+# ----------------------------------------------------------------------
+# Second stage
+# ----------------------------------------------------------------------
+# vx = R i + 0.006 v + r30 i^3 + r21 i^2 v + r12 i v^2 + r03 v^3 on a grid
+# of current and swing, as the stage sweep gives after the fact
+
+R_STAGE = 5570.0
+R30     = 4.2e12
+R21     = 4.5e6
+R12     = 16.0
+R03     = 1.1e-3
+
+
+def stage_grid(swing=0.8):
+    current, vod = np.meshgrid(np.linspace(-7e-6, 7e-6, 21), np.linspace(-swing, swing, 9))
+    current, vod = current.ravel(), vod.ravel()
+    vx = (R_STAGE * current + 0.006 * vod + R30 * current ** 3 + R21 * current ** 2 * vod
+          + R12 * current * vod ** 2 + R03 * vod ** 3)
+    return vx, vod, current
+
+
+def test_stage_cubic_recovered():
+    fit = stage_cubic(*stage_grid())
+    assert fit.resistance == pytest.approx(R_STAGE, rel=1e-9)
+    for name, value in (("r30", R30), ("r21", R21), ("r12", R12), ("r03", R03)):
+        assert getattr(fit, name) == pytest.approx(value, rel=1e-6), name
+
+
+def test_stage_error_is_the_cubic_part():
+    fit = stage_cubic(*stage_grid())
+    assert fit.error(5e-6, 0.4) == pytest.approx(
+        R30 * 1.25e-16 + R21 * 2.5e-11 * 0.4 + R12 * 5e-6 * 0.16 + R03 * 0.064, rel=1e-6)
+
+
+def test_stage_swing_beyond_the_rated_one_left_out():
+    vx, vod, current = stage_grid(swing=1.2)
+    vx = vx + 0.05 * np.clip(np.abs(vod) - 0.8, 0, None) ** 2
+    assert stage_cubic(vx, vod, current).r03 == pytest.approx(R03, rel=1e-6)
+
+
+def test_stage_with_swapped_current_sign_fails():
+    vx, vod, current = stage_grid()
+    with pytest.raises(ModelFitError, match="not positive"):
+        stage_cubic(vx, vod, -current)
+
+
+def test_stage_with_swapped_voltages_fails():
+    vx, vod, current = stage_grid()
+    with pytest.raises(ModelFitError, match="does not reach"):
+        stage_cubic(vod, vx, current)
+
+
+def test_stage_sweep_at_one_swing_fails():
+    vx, vod, current = stage_grid()
+    keep = np.abs(vod) < 0.1
+    with pytest.raises(ModelFitError):
+        stage_cubic(vx[keep], vod[keep], current[keep])
+
+
+def test_stage_sweep_with_nan_fails():
+    vx, vod, current = stage_grid()
+    current[7] = math.nan
+    with pytest.raises(ModelFitError, match="non-finite"):
+        stage_cubic(vx, vod, current)
+
+
+# first stage, ix = -gx vx + swing terms
+def test_first_stage_gain_recovered():
+    vx, vod = (values.ravel() for values in np.meshgrid(np.linspace(-0.04, 0.04, 21),
+                                                        np.linspace(-0.8, 0.8, 9)))
+    current = -0.393e-6 * vx + 2e-9 * vod + 1e-7 * vx ** 3 - 3e-10 * vx * vod ** 2
+    assert first_stage_gain(vx, vod, current, 45.5e-6) == pytest.approx(45.5e-6 / 0.393e-6, rel=1e-9)
+
+
+def test_first_stage_with_swapped_sign_fails():
+    vx, vod = (values.ravel() for values in np.meshgrid(np.linspace(-0.04, 0.04, 21),
+                                                        np.linspace(-0.8, 0.8, 9)))
+    with pytest.raises(ModelFitError, match="not positive"):
+        first_stage_gain(vx, vod, 0.393e-6 * vx, 45.5e-6)
+
+
+def test_miller_capacitance_from_gain_bandwidth():
+    # 45.5 uS over 2 pi 6.41 MHz
+    assert miller_capacitance(45.5e-6, 18600.0, 344.8) == pytest.approx(
+        45.5e-6 / (2 * math.pi * 18600.0 * 344.8), rel=1e-12)
+    with pytest.raises(ModelFitError):
+        miller_capacitance(45.5e-6, -18600.0, 344.8)
+
+
+# ----------------------------------------------------------------------
+# Charge of the open DDA
+# ----------------------------------------------------------------------
+# I = b2 v^2 + b4 v^4 + d/dt (q2 v^2 + q4 v^4) under v = V cos(w t + p)
+
+B2, B4 = -2.8e-9, 0.4e-9
+Q2, Q4 = 6.9e-15, 0.37e-15
+SWING  = 0.8
+
+
+def charge_record(f0, phase=0.7, q2=Q2, q4=Q4, periods=3, points=1000, noise=0.0):
+    time = np.arange(periods * points + 1) / (f0 * points)
+    w = 2 * math.pi * f0
+    v = SWING * np.cos(w * time + phase)
+    dv = -SWING * w * np.sin(w * time + phase)
+    current = 4e-6 + B2 * v ** 2 + B4 * v ** 4 + (2 * q2 * v + 4 * q4 * v ** 3) * dv
+    current = current + noise * np.sin(5 * w * time)
+    return time, v, current
+
+
+def phasors(f0, **options):
+    return tone_phasors(*charge_record(f0, **options), f0, 2)
+
+
+def test_tone_phasors_known_harmonics():
+    f0 = 50e3
+    tone = phasors(f0)
+    w = 2 * math.pi * f0
+    second = B2 * SWING ** 2 / 2 + B4 * SWING ** 4 / 2 + 2j * w * (Q2 * SWING ** 2 / 2 + Q4 * SWING ** 4 / 2)
+    fourth = B4 * SWING ** 4 / 8 + 4j * w * Q4 * SWING ** 4 / 8
+    assert tone.amplitude == pytest.approx(SWING, rel=1e-9)
+    assert tone.current[0] == pytest.approx(second, rel=1e-9)
+    assert tone.current[1] == pytest.approx(fourth, rel=1e-9)
+
+
+@pytest.mark.parametrize("phase", [0.0, 2.4, -1.9])
+def test_tone_phasors_take_out_the_drive_phase(phase):
+    reference = phasors(200e3, phase=0.0)
+    tone = phasors(200e3, phase=phase)
+    assert tone.current[0] == pytest.approx(reference.current[0], rel=1e-9)
+    assert tone.current[1] == pytest.approx(reference.current[1], rel=1e-9)
+
+
+def test_charge_recovered_from_two_tones():
+    fit = charge_fit([phasors(50e3), phasors(200e3)])
+    assert fit.q2 == pytest.approx(Q2, rel=1e-6)
+    assert fit.q4 == pytest.approx(Q4, rel=1e-6)
+    assert fit.static_2f == pytest.approx(B2 * SWING ** 2 / 2 + B4 * SWING ** 4 / 2, rel=1e-6)
+    assert fit.spread_pct == pytest.approx(0.0, abs=1e-6)
+
+
+def test_charge_of_opposite_sign_recovered():
+    fit = charge_fit([phasors(50e3, q2=-Q2), phasors(200e3, q2=-Q2)])
+    assert fit.q2 == pytest.approx(-Q2, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(50e3, 200e3), (200e3, 50e3)])
+def test_charge_spread_between_tones(order):
+    # a charge 10 % larger at one tone shows as a spread, whatever the order
+    tones = [phasors(order[0]), phasors(order[1], q2=1.1 * Q2, q4=1.1 * Q4)]
+    assert charge_fit(tones).spread_pct == pytest.approx(10.0, rel=0.1)
+
+
+def test_charge_from_one_tone_fails():
+    with pytest.raises(ModelFitError, match="at least 2"):
+        charge_fit([phasors(100e3)])
+
+
+def test_charge_from_close_tones_fails():
+    with pytest.raises(ModelFitError, match="not a factor"):
+        charge_fit([phasors(100e3), phasors(120e3)])
+
+
+def test_record_short_of_periods_fails():
+    with pytest.raises(ModelFitError, match="periods"):
+        tone_phasors(*charge_record(50e3, periods=1), 50e3, 2)
+
+
+def test_record_off_the_grid_fails():
+    time, v, current = charge_record(50e3)
+    time = time.copy()
+    time[100] += 0.3 * (time[1] - time[0])
+    with pytest.raises(ModelFitError, match="uniform grid"):
+        tone_phasors(time, v, current, 50e3, 2)
+
+
+def test_record_of_another_tone_fails():
+    with pytest.raises(ModelFitError):
+        tone_phasors(*charge_record(100e3), 50e3, 2)
+
+
+def test_record_with_swapped_columns_fails():
+    time, v, current = charge_record(50e3)
+    with pytest.raises(ModelFitError, match="largest tone"):
+        tone_phasors(time, current, v, 50e3, 2)
+
+
+def test_unsettled_steps_per_period_fail():
+    time, v, current = charge_record(50e3, points=1000)
+    with pytest.raises(ModelFitError, match="whole number"):
+        tone_phasors(time, v, current, 51e3, 2)
+
+
+# ----------------------------------------------------------------------
+# Closed common-mode loop
+# ----------------------------------------------------------------------
+
+FCM  = 0.72e6
+FPCM = 1.23e6
+
+
+def integrator(freq=FREQ, fcm=FCM, fpcm=FPCM):
+    return fcm / (1j * freq * (1 + 1j * freq / fpcm))
+
+
+def test_integrator_and_pole_recovered():
+    fcm, fpcm = integrator_pole(FREQ, integrator())
+    assert fcm == pytest.approx(FCM, rel=2e-3)
+    assert fpcm == pytest.approx(FPCM, rel=5e-3)
+
+
+def test_integrator_alone_leaves_the_pole_out():
+    fcm, fpcm = integrator_pole(FREQ, 0.8e6 / (1j * FREQ) * (1 + 1j * FREQ / 5e6))
+    assert fpcm == math.inf
+
+
+def test_referred_current_inverts_the_closed_loop():
+    loop_gain = integrator()
+    current = (-1.1e-9 + 6.0e-9j, -0.06e-9 + 0.17e-9j)
+    voltages = []
+    for harmonic, value in zip((2, 4), current):
+        t = integrator(np.array([harmonic * 200e3]))[0]
+        voltages.append(-value / 8.8e-6 * t / (1 + t))
+    tone = TonePhasors(f0=200e3, amplitude=0.8, current=tuple(voltages))
+    referred = loop_referred(tone, FREQ, loop_gain, 8.8e-6)
+    assert referred.current[0] == pytest.approx(current[0], rel=1e-3)
+    assert referred.current[1] == pytest.approx(current[1], rel=1e-3)
+
+
+def test_referred_current_outside_the_band_fails():
+    tone = TonePhasors(f0=300e6, amplitude=0.8, current=(1e-4, 1e-6))
+    with pytest.raises(ModelFitError, match="outside"):
+        loop_referred(tone, FREQ, integrator(), 8.8e-6)
+
+
+def test_referred_current_with_bad_transconductance_fails():
+    tone = TonePhasors(f0=200e3, amplitude=0.8, current=(1e-4, 1e-6))
+    with pytest.raises(ModelFitError, match="not positive"):
+        loop_referred(tone, FREQ, integrator(), 0.0)
+
+
+# ----------------------------------------------------------------------
+# Largest error over the tones
+# ----------------------------------------------------------------------
+
+TRANSISTOR_HD3 = {50e3: -92.9, 100e3: -85.0, 200e3: -62.1}
+TRANSISTOR_VOC = {50e3: 0.244, 100e3: 0.432, 200e3: 0.893}
+
+
+@pytest.mark.parametrize("worst", [50e3, 100e3, 200e3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_hd3_difference_found(worst, sign):
+    model = {f0: value + 0.5 for f0, value in TRANSISTOR_HD3.items()}
+    model[worst] = TRANSISTOR_HD3[worst] + sign * 2.5
+    assert largest_difference(model, TRANSISTOR_HD3) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_largest_difference_does_not_depend_on_order():
+    model = {f0: value - 1.0 for f0, value in TRANSISTOR_HD3.items()}
+    model[100e3] = -88.0
+    assert largest_difference(model, TRANSISTOR_HD3) == pytest.approx(3.0, abs=1e-9)
+    assert largest_difference(TRANSISTOR_HD3, model) == pytest.approx(3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst", [50e3, 200e3])
+@pytest.mark.parametrize("factor", [0.8, 1.2])
+def test_largest_voc_error_found(worst, factor):
+    model = {f0: 1.05 * value for f0, value in TRANSISTOR_VOC.items()}
+    model[worst] = factor * TRANSISTOR_VOC[worst]
+    assert largest_error_pct(model, TRANSISTOR_VOC) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_voc_error_is_against_the_transistors():
+    # 0.3 against 0.4 is 25 % of the transistors' 0.4, not 33 % of 0.3
+    assert largest_error_pct({1: 0.3}, {1: 0.4}) == pytest.approx(25.0, rel=1e-12)
+    assert largest_error_pct({1: 0.4}, {1: 0.3}) == pytest.approx(100 / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("model", [
+    {50e3: -92.0, 100e3: -85.0},
+    {50e3: -92.0, 100e3: -85.0, 200e3: -62.0, 400e3: -40.0},
+    {},
+], ids=["tone_missing", "tone_extra", "empty"])
+def test_unpaired_tones_fail(model):
+    with pytest.raises(ModelFitError, match="not the same"):
+        largest_difference(model, TRANSISTOR_HD3)
+
+
+def test_non_finite_figure_fails():
+    model = {**TRANSISTOR_HD3, 100e3: math.nan}
+    with pytest.raises(ModelFitError, match="not finite"):
+        largest_difference(model, TRANSISTOR_HD3)
+
+
+def test_voc_against_zero_fails():
+    with pytest.raises(ModelFitError, match="not positive"):
+        largest_error_pct({1: 0.3}, {1: 0.0})

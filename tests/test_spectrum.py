@@ -98,6 +98,20 @@ def test_last_periods_are_analysed():
     assert result.sfdr_db == pytest.approx(-SPUR_DBC, abs=0.01)
 
 
+@pytest.mark.parametrize("f0", [50e3, 200e3])
+def test_short_tones_agree_over_two_and_three_periods(f0):
+    # The model bench settles one period of each short tone and analyses
+    # two; a settled record gives the figures of three, with the first
+    # period's transient left outside both windows.
+    time = np.arange(4 * 200 + 1) / (200 * f0)
+    w = 2 * math.pi * f0 * time
+    wave = AMPLITUDE * (np.sin(w + 0.3) + 10 ** (HD3_DBC / 20) * np.sin(3 * w - 2.4))
+    wave += np.where(time < 1 / f0, 0.05 * np.sin(7 * w), 0.0)
+    two, three = (spectrum(time, wave, f0, periods) for periods in (2, 3))
+    assert two.hd3_dbc == pytest.approx(HD3_DBC, abs=0.01)
+    assert three.hd3_dbc == pytest.approx(HD3_DBC, abs=0.01)
+
+
 # ----------------------------------------------------------------------
 # Records without figures
 # ----------------------------------------------------------------------

@@ -75,6 +75,8 @@ option numdgt=12
 dc vdiff -50m 50m 1m
 let vid_v = v(vd)
 let id_a = i(ex1p) - i(ex1n)
+let pair_points = length(id_a)
+echo "pair_points = $&pair_points"
 setscale vid_v
 wrdata pairsweep.txt id_a
 
@@ -87,6 +89,8 @@ let vx_v = v(vx)
 let vo_v = v(vo)
 let io_a = i(eop) - i(eon)
 let ix_a = i(ex1p) - i(ex1n)
+let stage_points = length(io_a)
+echo "stage_points = $&stage_points"
 setscale vx_v
 wrdata stagesweep.txt vo_v io_a ix_a
 .endc
