@@ -48,13 +48,15 @@ DDA_VOD_MAX   = 0.8     # fit over the rated swing
 
 STATIC_STEPS  = 21
 STATIC_VID    = 0.42    # largest input differential of the static sweep, V
-PAIR_HEADER   = ("vid_v", "id_a")
-STAGE_HEADER  = ("vx_v", "vo_v", "io_a", "ix_a")
-SCHEMATIC_CORE = ("core", "ota", "cmfb1", "dda")
-TONE_HEADER   = ("time", "vod_v", "idr_a")
-SENSE_HEADER  = ("time", "sense_v", "voc_v")
 SIM_MINUTES   = 20
 NO_POLE       = 1e15    # Hz, stands for a pole or zero that the fit left out
+
+# files of the block decks
+PAIR_HEADER   = ("vid_v", "id_a")
+STAGE_HEADER  = ("vx_v", "vo_v", "io_a", "ix_a")
+TONE_HEADER   = ("time", "vod_v", "idr_a")
+SENSE_HEADER  = ("time", "sense_v", "voc_v")
+SCHEMATIC     = ("core", "ota", "cmfb1", "dda")
 
 
 # ----------------------------------------------------------------------
@@ -193,8 +195,6 @@ linearize v(outp) v(outn) v(inp) v(inn)
 write {prefix}tone_{label}.raw v(outp) v(outn) v(inp) v(inn)
 """
 
-# The model takes no bias, so the bias block is left empty and its lines
-# are held only by the header's shunt resistance.
 # The sense gates alone swing, with the outputs quiet and the output
 # common-mode loop closed, so the extracted DDA's own charge is seen.
 SENSE_COMMANDS = """
@@ -208,6 +208,8 @@ let voc_v = (v(outp) + v(outn)) / 2
 wrdata sense_{label}.txt sense_v voc_v
 """
 
+# The model takes no bias, so the bias block is left empty and its lines
+# are held only by the header's shunt resistance.
 MODEL_BLOCKS = """* core replaced by the fitted model
 {core}
 nota   SUMP  SUMN  OUTP  OUTN  VCM  lardiff_fit
@@ -219,7 +221,7 @@ nota   SUMP  SUMN  OUTP  OUTN  VCM  lardiff_fit
 .ends bias
 """
 
-DDA_CORNER = "* corner of the command bench\n.include {header}\n"
+BLOCK_CORNER = "* corner of the command bench\n.include {header}\n"
 
 # The extracted core's inner nodes have no names, so the pair sweep takes
 # the schematic core beside the corner's other cells. The extraction holds
@@ -429,7 +431,7 @@ def transistor_tones(folder, header, netlist):
     return tone_figures(folder, "")
 
 
-def sense_charge(folder, transistors, gcm):
+def sense_charge(folder, gcm):
     """Charge of the extracted DDA, from Voc under the sense-gate tones.
 
     Each Voc phasor is referred back to a control current through the
@@ -451,7 +453,7 @@ def sense_charge(folder, transistors, gcm):
 def block_folder(folder, name, header):
     block = folder / name
     block.mkdir(exist_ok=True)
-    (block / "corner.spice").write_text(DDA_CORNER.format(header=header))
+    (block / "corner.spice").write_text(BLOCK_CORNER.format(header=header))
     for link in ("cells", "benches"):
         if not (block / link).exists():
             (block / link).symlink_to(ROOT / link)
@@ -463,8 +465,8 @@ def pair_run(folder, header, netlist):
     pair = block_folder(folder, "pair", header)
     present = subcircuits(netlist)
     without_blocks(netlist, pair / "cells_without_core.spice",
-                   names=[name for name in SCHEMATIC_CORE if name in present or name == "core"])
-    core = "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in SCHEMATIC_CORE)
+                   names=[name for name in SCHEMATIC if name in present or name == "core"])
+    core = "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in SCHEMATIC)
     (pair / "netlist.spice").write_text(
         PAIR_NETLIST.format(netlist=pair / "cells_without_core.spice", core=core))
     for deck in ("pairsweep.sp", "pairsweep_copies.cir"):
@@ -585,28 +587,36 @@ def bench(folder, header, netlist):
     pair, stage, a1 = pair_run(folder, header, netlist)
     dda, dda_tones, open_charge = dda_run(folder, header)
     measured = transistor_tones(folder, header, netlist)
-    charge = sense_charge(folder, transistors, dda.g)
+    charge = sense_charge(folder, dda.g)
     parameters = model_parameters(transistors, pair, stage, a1, dda, charge)
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} {value:.10g}\n" for name, value in parameters.items()))
     bw_model, pm_dm, tones, common, modelled, static = model_runs(folder, header, netlist, parameters)
 
     loop = transistors["loop"]
+    sweep_2f = static_2f(dda, np.mean([tone.amplitude for tone in dda_tones]))
     figures = {
+        # open loop, output and summing node
         "a0": loop.a0, "fp1_khz": loop.fp1 / 1e3, "fp2_mhz": min(loop.fp2, NO_POLE) / 1e6,
         "fz_mhz": min(loop.fz, NO_POLE) / 1e6, "rout_ohm": transistors["rout"],
         "cout_ff": transistors["cout"] * 1e15, "cin_ff": transistors["cin"] * 1e15,
         "cr_ff": transistors["cr"] * 1e15,
+
+        # stages
         "gm_pair_us": pair.gm * 1e6, "vs_mv": pair.vs * 1e3, "cmil_ff": parameters["cmil"] * 1e15,
-        "a1": a1, "gm_stage_us": 1e6 / stage.resistance, "r30": stage.r30, "r21": stage.r21, "r12": stage.r12,
-        "r03": stage.r03, "c3_transistors": transistors["static"]["c3"], "c3_model": static["c3"],
+        "a1": a1, "gm_stage_us": 1e6 / stage.resistance,
+        "r30": stage.r30, "r21": stage.r21, "r12": stage.r12, "r03": stage.r03,
+        "c3_transistors": transistors["static"]["c3"], "c3_model": static["c3"],
+
+        # output common-mode loop
         "fcm_mhz": transistors["fcm"] / 1e6, "fpcm_mhz": min(transistors["cm_pole"], NO_POLE) / 1e6,
-        "gcm_us": dda.g * 1e6,
-        "a2": dda.a2, "b2_na": dda.b2 * 1e9,
+        "gcm_us": dda.g * 1e6, "a2": dda.a2, "b2_na": dda.b2 * 1e9,
         "q2_fc": charge.q2 * 1e15, "q4_fc": charge.q4 * 1e15, "q_spread_pct": charge.spread_pct,
         "q2_open_fc": open_charge.q2 * 1e15, "q4_open_fc": open_charge.q4 * 1e15,
         "dda_2f_static_na": charge.static_2f * 1e9, "dda_2f_open_na": open_charge.static_2f * 1e9,
-        "dda_2f_sweep_na": static_2f(dda, np.mean([tone.amplitude for tone in dda_tones])) * 1e9,
+        "dda_2f_sweep_na": sweep_2f * 1e9,
+
+        # model against transistors
         "bw_transistors_mhz": transistors["bw"] / 1e6, "bw_model_mhz": bw_model / 1e6,
         "bw_err_pct": modelfit.error_pct(bw_model, transistors["bw"]),
         "pm_dm_transistors_deg": transistors["pm_dm"], "pm_dm_deg": pm_dm,

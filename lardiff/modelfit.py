@@ -28,7 +28,7 @@ STAGE_DEGREE     = 3
 MIN_STAGE_LEVELS = 5       # of each swept voltage
 LEVEL_DIGITS     = 9       # voltages this close are one level
 
-# tone records of the open DDA
+# tone records of the DDA
 GRID_ROUNDING    = 1e-6    # relative, step error that still counts as one grid
 MIN_CHARGE_TONES = 2
 MIN_TONE_RATIO   = 1.5     # between the highest and the lowest drive frequency
@@ -377,7 +377,7 @@ def miller_capacitance(gm, a0, fp1):
 
 
 # ----------------------------------------------------------------------
-# Charge of the open DDA
+# Charge of the DDA
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)

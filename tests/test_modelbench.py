@@ -12,7 +12,8 @@ from lardiff.errors import ModelFitError
 from lardiff.harmonics import ToneFigures
 from lardiff.modelbench import (FAILURE, SHORT_PERIODS, SHORT_POINTS, SHORT_SETTLE, SUMMARY, TONES,
                                  comparison, corner_params, read_columns, read_named, read_static,
-                                 sense_commands, subcircuits, summary, tone_commands, without_blocks)
+                                 sense_commands, static_2f, subcircuits, summary, tone_commands,
+                                 without_blocks)
 from lardiff.modelfit import bandwidth
 
 # tests/cases/modelbench_wrdata.sp wrote both files, and modelbench_named.sp
@@ -232,6 +233,20 @@ def test_comparison_with_a_tone_missing_fails():
     del transistors[100e3]
     with pytest.raises(ModelFitError, match="not the same"):
         comparison(model, transistors)
+
+
+class EvenTerms:
+    b2, b4, b6 = -2.8e-9, 0.4e-9, -2.2e-9
+
+
+def test_static_2f_of_the_sweeps_even_terms():
+    # V^2 cos^2 = V^2 (1 + cos 2wt)/2, V^4 cos^4 = V^4 (3/8 + cos 2wt/2 + cos 4wt/8),
+    # V^6 cos^6 = V^6 (10 + 15 cos 2wt + 6 cos 4wt + cos 6wt)/32
+    time = np.arange(4000) / 4000
+    vod = 0.8 * np.cos(2 * math.pi * time)
+    current = EvenTerms.b2 * vod ** 2 + EvenTerms.b4 * vod ** 4 + EvenTerms.b6 * vod ** 6
+    in_phase = 2 * np.mean(current * np.cos(4 * math.pi * time))
+    assert static_2f(EvenTerms, 0.8) == pytest.approx(in_phase, rel=1e-9)
 
 
 def test_subcircuits_listed(tmp_path):
