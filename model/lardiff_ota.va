@@ -25,16 +25,16 @@ module lardiff_ota(sump, sumn, outp, outn, vcm);
     parameter real vs   = 1e3  from (0:inf);   // input pair's tanh range, V
     parameter real cmil = 0.0  from [0:inf);   // Miller capacitance a side, F
     parameter real a1   = 1e3  from (0:inf);   // first stage's DC gain, V/V
+    parameter real cin  = 0.0  from [0:inf);   // summing-node capacitance, F
+    parameter real cr   = 0.0;                 // output to summing node, F
+    parameter real rout = 10.0 from (0:inf);   // output resistance a side, ohm
+    parameter real cout = 0.0  from [0:inf);   // output capacitance a side, differential, F
 
     // second stage's input error against its current i and output v, V
     parameter real r30  = 0.0;                 // i^3, V/A^3
     parameter real r21  = 0.0;                 // i^2 v, V/(A^2 V)
     parameter real r12  = 0.0;                 // i v^2, V/(A V^2)
     parameter real r03  = 0.0;                 // v^3, V/V^3
-    parameter real cin  = 0.0  from [0:inf);   // summing-node capacitance, F
-    parameter real cr   = 0.0;                 // output to summing node, F
-    parameter real rout = 10.0 from (0:inf);   // output resistance a side, ohm
-    parameter real cout = 0.0  from [0:inf);   // output capacitance a side, differential, F
 
     // output common-mode loop
     parameter real fcm  = 1e6  from (0:inf);   // integrator's unity-gain frequency, Hz
