@@ -9,6 +9,7 @@
 .param amp=0 f0=100k acin=0
 .param vstart=1 ramp=10u
 .param toggle=0 ttoggle=1
+.param modeopen=0 pinopen={modeopen}
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -28,7 +29,14 @@ rcm    vcms   vcm   1k
 * ----------------------------------------------------------------------
 * A 1.2 V logic driver behind 100 ohm and 2 pF of pin.
 * toggle=1 flips MODE at ttoggle with a 10 ns edge.
-.if (vddd > 0)
+* modeopen=1 leaves the pin open, with 2 pF and a 1 Gohm leak from VDD,
+* the adverse case that the cell's own pull-down must hold the slow mode
+* against.
+.if (pinopen > 0)
+cmode  mode   0     2p
+rleak  mode   vdd   1e9
+
+.elseif (vddd > 0)
 vmode  modes  0     dc {mode*vddd} pwl(0 {vstart*mode*vddd} {ramp} {mode*vddd} {ttoggle} {mode*vddd} {ttoggle+10n} {(toggle ? 1-mode : mode)*vddd})
 rmode  modes  mode  {vddd > 0 ? 100 : 1e12}
 cmode  mode   0     2p

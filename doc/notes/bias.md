@@ -6,143 +6,121 @@ The cell `cells/bias.spice` takes the 10 uA reference on IREF into a stack of
 sixteen diode-connected NMOS segments (w=1.5u l=6u, 0.625 uA each) with a
 diode-connected cascode on top. Every NMOS output is a cascoded copy of one or
 more segments, so its segment sits at the same drain voltage as the reference
-and the ratios hold over the whole supply range. Two PMOS masters are fed from
-this mirror. The first (2.5 uA, node pgate) serves only the switched VBN
-master. The second (1.25 uA, node pgfix) serves only VBNF, which keeps the
-mode-independent current clear of the switching disturbance. A replica stack
-of one PMOS segment and one cascode finger sets the PMOS cascode gate (vcasp).
+and the ratios hold over the whole supply range. Three PMOS masters are fed from
+this mirror. The first (1.25 uA, node pgate) serves the always-on half segment
+of the VBN master. The second (2.5 uA, node pgsw) serves the VBN master's
+switched group, and its feed is switched off in slow mode. The third (1.25 uA,
+node pgfix) serves VBNF, VBNS, VBNC and the clamped rail of ctrl, which keeps
+the mode-independent currents clear of the switching disturbance. A replica
+stack of one PMOS segment and one cascode finger sets the PMOS cascode gate
+(vcasp).
 
 The VBN and VBP masters are diode-connected units (w=8u l=1u) fed by one
-always-on segment plus seven segments that are added in fast mode, so the
-ratio is exactly 8. Each group has a MOS switch between its segments and its
-cascode, and the always-on segment has a matching switch tied on. The output
-node is therefore never connected to a node that was pulled to a rail while
-the group was off. VBNF is a 4u/10u diode fed by eight PMOS segments at
-0.25 uA. VREF1 is VDD minus the drop of an rppd resistor (768 sq, about
-200 kohm) minus the Vsg of a diode-connected PMOS replica (w=6u l=0.5u, bulk
-on its source), with a cascoded 2 uA sink. The resistor length (`rlen`) and
-the replica size (`repw`, `repl`) are parameters at the top of the subcircuit.
+always-on half segment plus seven and a half segments that are added in fast
+mode, so the ratio is exactly 16. In the VBP master a switch sits between the
+switched segments and their cascode, and the always-on half segment has a
+matching switch tied on from NRAIL. In the VBN master the switched group turns
+off at its gates, because the pgsw master's feed is switched on the NMOS side.
+VBNF is a 4u/10u diode fed by eight PMOS segments at 0.25 uA. VREF1 is VDD minus
+the drop of an rppd resistor (768 sq, about 200 kohm) minus the Vsg of a
+diode-connected PMOS replica (w=6u l=0.5u, bulk on its source), with a cascoded
+2 uA sink. In fast mode a switched 0.5 uA sink adds to the resistor's current,
+which lowers VREF1 by about 0.1 V. The resistor length (`rlen`) and the replica
+size (`repw`, `repl`) are parameters at the top of the subcircuit.
 
-MODE is level-shifted by an hv NMOS (w=2u l=0.5u) against a 1.25 uA PMOS load
-taken from the vcasp replica stack. Three VDD-domain inverters follow. The
-first squares the slow rising edge of the shifter node, and the other two give
-mode_hb and mode_h one fast inverter apart, so that the two masters switch
-together. The stage does not latch, and MODE at 0 V (which includes VDDD
-absent) selects the slow mode. VDDD is not connected inside the cell.
+Every mode switch is an NMOS driven by the control block (doc/notes/ctrl.md)
+between VSS and the clamped rail NRAIL. Where a switch would meet a node that
+rises to VDD while it is off, an NMOS cascode on NRAIL stands between them, so
+no gate sees more than the rail's clamp.
 
 ## 2. Ports
 
-The subcircuit line is `.subckt bias VDD VSS VDDD IREF MODE VBN VBP VBNF VREF1`,
-and the ports are listed below.
+The subcircuit line is `.subckt bias VDD VSS IREF PGFIX PVTOP NRAIL MODE_NF
+MODE_NS VBN VBNC VBP VBNF VBNS VREF1`, and the ports are listed below.
 
 | Port  | Direction | Function |
 |-------|-----------|----------|
 | VDD   | supply    | 3.0 V to 3.6 V |
 | VSS   | supply    | ground |
-| VDDD  | supply    | core logic supply, not connected inside |
 | IREF  | input     | 10 uA sunk into the cell, pin at 1.46 V to 1.85 V |
-| MODE  | input     | core-domain logic, 1 selects the fast mode |
-| VBN   | output    | gate of an NMOS unit (w=8u l=1u) at 5 uA fast, 0.625 uA slow |
-| VBP   | output    | gate of a PMOS unit (w=8u l=1u) at 5 uA fast, 0.625 uA slow |
+| PGFIX, PVTOP | output | PMOS bias lines for ctrl |
+| NRAIL | input     | clamped rail from ctrl, gate of the always-on switch and of the cascodes |
+| MODE_NF, MODE_NS | input | switch lines from ctrl, high in fast and in slow mode |
+| VBN   | output    | gate of an NMOS unit (w=8u l=1u) at 5 uA fast, 0.31 uA slow |
+| VBNC  | output    | cascode gate of the NMOS units |
+| VBP   | output    | gate of a PMOS unit (w=8u l=1u) at 5 uA fast, 0.31 uA slow |
 | VBNF  | output    | gate of an NMOS unit (w=4u l=10u) at 2 uA in both modes |
+| VBNS  | output    | as VBNF in fast mode, VSS in slow mode |
 | VREF1 | output    | VDD minus resistor drop minus PMOS Vsg, gate load only |
 
 The external IREF source must comply down to 1.85 V above VSS (ss, -40 C).
 
 ## 3. Static performance
 
-The testbench is `benches/blocks/bias_check.sp`. It is run by
-`benches/blocks/run bias_check CORNER [mode=0]`, which writes the corner header
-as `corner.spice` with any `.param` overrides and links the `cells` folder. MODE starts in the other
-mode, steps at 5 us through 100 ohm with 1 ns edges, and every static figure
-is a transient average over 15 us to 20 us. The unit currents below are the
-drain currents of the master diodes inside the cell, and IDD excludes IREF and
-the replica loads.
+The testbench is `benches/blocks/bias_check.sp`, which instantiates the bias
+and ctrl cells. It is run by `benches/blocks/run bias_check CORNER [mode=0]`,
+which writes the corner header as `corner.spice` with any `.param` overrides
+and links the `cells` folder. MODE starts in the other mode, steps at 5 us
+through 100 ohm with 1 ns edges, and every static figure is a transient average
+over 15 us to 20 us. The unit currents below are the drain currents of the
+master diodes inside the cell, and IDD is that of both cells, without IREF and
+the replica loads. The runs were made on the tree of commit 57f1732.
 
-| Corner header  | VDD (V) | Mode | VBN unit (uA) | VBP unit (uA) | VBNF unit (uA) | VREF1 (V) | IDD (uA) | mode_h (V) |
-|----------------|---------|------|---------------|---------------|----------------|-----------|----------|------------|
-| tt.spice       | 3.3     | slow | 0.6250        | 0.6250        | 2.014          | 2.229     | 9.63     | 0.000      |
-| tt.spice       | 3.3     | fast | 5.000         | 5.000         | 2.014          | 2.229     | 19.64    | 3.300      |
-| ss_cold.spice  | 3.0     | slow | 0.6249        | 0.6249        | 2.011          | 1.766     | 9.64     | 0.000      |
-| ss_cold.spice  | 3.0     | fast | 4.999         | 4.999         | 2.011          | 1.766     | 19.64    | 3.000      |
-| ss_hot.spice   | 3.0     | slow | 0.6249        | 0.6249        | 2.012          | 1.892     | 9.61     | 0.000      |
-| ss_hot.spice   | 3.0     | fast | 4.999         | 4.999         | 2.012          | 1.892     | 19.62    | 3.000      |
-| ff_cold.spice  | 3.6     | slow | 0.6251        | 0.6252        | 2.018          | 2.568     | 9.66     | 0.000      |
-| ff_cold.spice  | 3.6     | fast | 5.001         | 5.001         | 2.018          | 2.568     | 19.68    | 3.600      |
+| Corner | Mode | VBN unit (uA) | VBP unit (uA) | VBNF unit (uA) | VREF1 (V) | NRAIL (V) | IDD (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | slow | 0.317 | 0.3128 | 2.014 | 2.229 | 2.770 | 9.52 |
+| tt | fast | 5.007 | 4.999 | 2.014 | 2.130 | 2.773 | 25.18 |
+| ss_cold | slow | 0.3256 | 0.3105 | 2.011 | 1.766 | 2.891 | 9.47 |
+| ss_cold | fast | 5.024 | 4.994 | 2.011 | 1.659 | 2.891 | 25.12 |
+| ss_hot | slow | 0.308 | 0.3162 | 2.012 | 1.892 | 2.872 | 9.40 |
+| ss_hot | fast | 4.988 | 5.005 | 2.012 | 1.782 | 2.872 | 25.05 |
+| ff_cold | slow | 0.3304 | 0.3085 | 2.018 | 2.568 | 2.483 | 9.56 |
+| ff_cold | fast | 5.035 | 4.991 | 2.018 | 2.480 | 2.484 | 25.25 |
+| ss_cold_3v6 | slow | 0.3257 | 0.3105 | 2.015 | 2.366 | 3.012 | 9.54 |
+| ss_cold_3v6 | fast | 5.025 | 4.995 | 2.015 | 2.259 | 3.019 | 25.21 |
+| ff_hot_3v0 | slow | 0.3112 | 0.3148 | 2.014 | 2.092 | 2.524 | 9.51 |
+| ff_hot_3v0 | fast | 4.995 | 5.003 | 2.014 | 2.002 | 2.525 | 25.16 |
 
-The supply current limits at tt are 12 uA in slow mode and 40 uA in fast mode.
-The resistor drop is 0.39 V at tt and 0.35 V to 0.43 V over the corners.
-
-The same bench loads each output with a replica of its consumer (a unit from
-VBN and VBNF to 1.5 V, a unit from VBP to VDD - 1.5 V). The replica currents
-are given in the following table.
-
-| Corner header | Mode | VBN replica (uA) | VBP replica (uA) | VBNF replica (uA) |
-|---------------|------|------------------|------------------|-------------------|
-| tt.spice      | slow | 0.723            | 0.634            | 2.023             |
-| tt.spice      | fast | 5.477            | 5.038            | 2.023             |
-| ss_cold.spice | slow | 0.733            | 0.633            | 2.018             |
-| ss_cold.spice | fast | 5.477            | 5.032            | 2.018             |
-| ss_hot.spice  | slow | 0.707            | 0.633            | 2.019             |
-| ss_hot.spice  | fast | 5.406            | 5.035            | 2.019             |
-| ff_cold.spice | slow | 0.751            | 0.635            | 2.028             |
-| ff_cold.spice | fast | 5.578            | 5.042            | 2.028             |
-
-The VBN replica carries 8 % to 20 % more than the master because the
-w=8u l=1u hv NMOS has a strong drain-voltage dependence. A DC check at tt
-gives +1 % at 0.8 V and +17 % at 2.2 V of drain voltage in fast mode, and
-+4 % to +28 % in slow mode. The PMOS unit stays within +2.5 % over the same
-range. Blocks that mirror VBN must cascode their units or accept this error.
+The same bench loads each output with a replica of its consumer (a cascoded
+unit from VBN and VBNC, a unit from VBNF to 1.5 V, a unit from VBP to
+VDD - 1.5 V). Every replica current is within 1 % of its master at every
+corner and crossing above (VBN 0.308 to 5.044 uA, VBP 0.314 to 5.047 uA,
+VBNF 2.018 to 2.028 uA).
 
 ## 4. Level shifter
 
-The crossing cases were run with the same bench. The hardest high level is
-MODE at 1.08 V with ss at -40 C and VDD at 3.6 V, and the hardest low level
-is ff at 85 C and 3.0 V. The trip point is the MODE voltage at which mode_h
-crosses VDD/2 in a DC sweep.
-
-| Case (header and overrides)                       | Mode | lsn (V) | mode_h (V) | Trip (V) | VBN unit (uA) | VBP unit (uA) | IDD (uA) |
-|---------------------------------------------------|------|---------|------------|----------|---------------|---------------|----------|
-| ss_cold.spice, vdd=3.6, vddd=1.08                 | fast | 0.003   | 3.600      | 0.723    | 5.000         | 5.000         | 19.66    |
-| ss_cold.spice, vdd=3.6, vddd=1.08                 | slow | 3.600   | 0.000      | 0.723    | 0.6250        | 0.6251        | 9.65     |
-| ff_cold.spice, vdd=3.0, .temp 85                  | slow | 3.000   | 0.000      | 0.533    | 0.6250        | 0.6250        | 9.62     |
-| ff_cold.spice, vdd=3.0, .temp 85                  | fast | 0.003   | 3.000      | 0.533    | 4.999         | 4.999         | 19.63    |
-| tt.spice, vddd=0, mode=1 (VDDD absent)            | slow | 3.300   | 0.000      | 0.631    | 0.6249        | 0.6250        | 9.63     |
-
-The margin is 0.36 V above the trip point at the weakest high level and
-0.53 V below it at the leakiest low level.
+The MODE level shifter, its pull-down and the switch drivers are in the
+control block, whose note gives their trip points.
 
 ## 5. Mode switching
 
 The bench measures, after the MODE step, the time until each replica current
 stays within 1 % of its final value and the skew between the half-way
 crossings of the VBN and VBP replica currents (positive when VBN is later).
-The transient uses a 0.5 ns maximum step.
+The last two columns give the difference in Vsd between the always-on and the
+switched VBN segments and the drop of the VBP switch.
 
-| Case                              | Step         | VBN settle (ns) | VBP settle (ns) | Skew (ns) | VBNF deviation (%) |
-|-----------------------------------|--------------|-----------------|-----------------|-----------|--------------------|
-| tt.spice                          | slow to fast | 49              | 35              | 1.61      | 2.7                |
-| tt.spice                          | fast to slow | 61              | 45              | -0.28     | 3.0                |
-| ss_cold.spice                     | slow to fast | 44              | 32              | 1.73      | 3.4                |
-| ss_cold.spice                     | fast to slow | 59              | 36              | -0.31     | 3.3                |
-| ss_hot.spice                      | slow to fast | 53              | 38              | 1.60      | 2.5                |
-| ss_hot.spice                      | fast to slow | 64              | 103             | -0.47     | 2.7                |
-| ff_cold.spice                     | slow to fast | 44              | 32              | 1.77      | 4.0                |
-| ff_cold.spice                     | fast to slow | 59              | 36              | -0.12     | 3.3                |
-| ss_cold.spice, vdd=3.6, vddd=1.08 | slow to fast | 45              | 33              | 1.78      | 4.0                |
-| ss_cold.spice, vdd=3.6, vddd=1.08 | fast to slow | 61              | 39              | -0.19     | 3.3                |
-| ff_cold.spice, vdd=3.0, .temp 85  | slow to fast | 53              | 38              | 1.73      | 2.6                |
-| ff_cold.spice, vdd=3.0, .temp 85  | fast to slow | 62              | 90              | -0.35     | 2.8                |
+| Corner | Step | VBN settle (ns) | VBP settle (ns) | Skew (ns) | VBN peak / final | VBN segments' Vsd difference (mV) | VBP switch drop (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | fast to slow | 1869 | 178 | 8.09 | | 234 | 6.5 |
+| tt | slow to fast | 49 | 40 | 28.55 | 1.00 | 34 | 6.5 |
+| ss_cold | fast to slow | 1464 | 155 | 7.22 | | 193 | 5.1 |
+| ss_cold | slow to fast | 42 | 38 | 24.94 | 1.00 | 29 | 5.1 |
+| ss_hot | fast to slow | 2293 | 210 | 9.00 | | 267 | 8.5 |
+| ss_hot | slow to fast | 54 | 44 | 29.37 | 1.00 | 40 | 8.4 |
+| ff_cold | fast to slow | 1416 | 140 | 7.06 | | 193 | 5.3 |
+| ff_cold | slow to fast | 42 | 37 | 25.28 | 1.00 | 28 | 5.3 |
+| ss_cold_3v6 | fast to slow | 1461 | 156 | 7.27 | | 193 | 4.6 |
+| ss_cold_3v6 | slow to fast | 42 | 38 | 24.99 | 1.00 | 29 | 4.6 |
+| ff_hot_3v0 | fast to slow | 2240 | 194 | 8.96 | | 267 | 8.3 |
+| ff_hot_3v0 | slow to fast | 49 | 45 | 26.18 | 1.00 | 39 | 8.3 |
 
-At the slow-to-fast step the replica currents overshoot by up to 24 % (VBN)
-and 11 % (VBP) and recover within the settling times above. At the
-fast-to-slow step the switch charge gives a spike of about 1 ns before the
-currents fall. It peaks at 1.5 to 2.7 times the fast-mode current on VBN and
-1.6 to 3.0 times on VBP, the highest values at ff, -40 C and 3.6 V. The VBP
-replica approaches its final value slowly after this step, so its settling
-time depends on the time step (45 ns at 0.5 ns and 75 ns at 0.2 ns, tt). The
-switch drop is 20 mV to 55 mV in the VBN path and 6 mV to 15 mV in the VBP
-path.
+At the slow-to-fast step the VBN replica no longer overshoots, since no node
+of the switched group is pulled to a rail in slow mode. At the fast-to-slow
+step the group's current falls as pgsw rises on the diodes' own decaying
+current, so VBN takes 1.4 to 2.3 us to come within 1 %. In slow mode the
+switched segments sit at about 0.2 V of Vsd. The whole circuit recovers from a
+MODE toggle within 1.05 us at every corner (ctrl note, section 6).
 
 ## 6. Mismatch
 
@@ -166,19 +144,13 @@ skew stayed between 1.53 ns and 1.69 ns at the slow-to-fast step and between
 
 ## 7. Limits and open items
 
-- The inverters see the full VDD as VGS, and the switch gates and xnlsn see it
-  gate to bulk or gate to drain. At 3.6 V this is above the 3.3 V rating of
-  the hv devices and needs a reliability decision.
 - The VBN unit length (l=1u) makes consumer currents depend strongly on their
-  drain voltage (section 3).
-- VREF1 is not yet tuned against the OTA common-mode sensor.
-- VBNF moves by up to 4.0 % for about 100 ns at each MODE step. The cause is
-  the gate charge of the switched NMOS segments, which kicks the shared
-  reference line.
-- The fast-to-slow spike (section 5) was left as it is. Half-size dummy
-  switches on the cascode sources halved the VBP spike but raised the VBNF
-  deviation to 5.8 % at ff, and shorter switches (l=0.45u) raised it to
-  11 %.
+  drain voltage, so every consumer of VBN is cascoded from VBNC.
+- VBNF moves by up to 16 % for about 100 ns in this bench at the slow-to-fast
+  step, whose VBNF node carries only the bench's replica. The cause is the
+  gate charge of the VBNS feed segments, which kicks pgfix as they leave
+  triode. The committed design before the control block gave the same figure
+  in this bench. In the whole circuit VBNF also carries the DDA tails.
 - The operating point needs gmin stepping at every corner and source stepping
   at tt. Every run converged, and the logs were checked for each result here.
 
@@ -198,15 +170,14 @@ The following failures were met while the cell was built, in the order found.
 | VBN switched several ns after VBP | mode_hb was made from mode_h, whose falling edge is slow because lsn rises on 1.25 uA | Three-inverter chain, skew now below 2 ns |
 | Compensation capacitors (6 fF from mode_h to pgate, from mode_hb to nref) made the VBN step late | The coupled charge arrives at the edge, the triode charge some ns later | Not used |
 | VREF1 sink carried 2.11 uA to 2.16 uA | Width ratio 3.2 to 1 against narrow NMOS segments | Sink drawn 4.5u wide instead of 4.8u |
+| The switch gates and the inverters held the full supply across their oxide at 3.6 V (the review of the drawn core, D1) | Rail-to-rail drivers | The shifter and drivers moved to ctrl on a clamped rail, and every switch became an NMOS, under an NMOS cascode where its far node rises to VDD |
+| The slow-to-fast MODE step moved Voc by 0.53 V at tt | The VBN master's switched group was first switched under its cascode, and its drains, pulled to VDD in slow mode, dumped their charge into VBN | The group takes its gates from its own master pgsw, whose feed is switched |
 
 ## 9. Verification status
 
 The bench was run with ngspice-45, one thread per run, at the four corner
-headers in both modes, at the two crossing cases in both modes, at tt with
-VDDD at 0 V, and with 20 mismatch seeds at tt in both modes. The tt fast-to-slow
-run was repeated with a 0.2 ns maximum step, which left the static figures
-unchanged and the turn-off spike within 1 %. A power-up check in a scratch deck (VDD
-and the IREF supply ramped from 0 V in 10 us, MODE high) showed the replica
-currents within 1 % before the ramp ended at tt, ss_cold and ff_cold. It is
-not part of the committed bench. Noise, supply rejection, mismatch away from
-tt, extracted layout parasitics and VDD outside 3.0 V to 3.6 V were not run.
+headers of the limits file and at the two crossing cases in both modes, on the
+tree of commit 57f1732. The mismatch table of section 6 was made on the
+previous design, before the control block, and is kept as it was measured.
+Noise, supply rejection, mismatch away from tt and extracted layout parasitics
+were not run on this cell.
