@@ -186,3 +186,112 @@ the repairs note and in the sign-off table of run repairs.
      - moderate
      - The toggle bench records the recovery time in both directions.
      - project row mode_toggle at every corner
+
+4. Review of the drawn core
+===========================
+
+The drawn and extracted core was read cell by cell, with single-corner runs
+of the gate-stress bench, the slow-mode tone at three frequencies and the
+extraction against Magic's own output. The table below gives each finding,
+its fix and the row, test or run that covers it. The figures of the fixes
+are in the notes of the control block, the model and the layout, and in the
+sign-off tables of the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Twelve bias devices held the full 3.6 V across their gate oxide, and
+       five NMOS devices of the shifter and inverters were shorter than the
+       rating's 0.6 um.
+     - serious
+     - A control block drives every mode switch between VSS and a rail
+       clamped from IREF through an rppd resistor (2.78 V typical, 2.47 to
+       3.07 V over the corners). Every mode switch is an NMOS, under an
+       NMOS cascode on the rail where its far node rises to VDD. The
+       always-on switch takes its gate from the rail, and every hv device
+       keeps the rating's lengths.
+     - project row gate_over (ff_cold, both modes, transient over the ramp
+       and both MODE edges), fault rail_gate, crossing runs in the gate
+       stress results
+   * - D2
+     - The weak-inversion input pair sets the slow mode's HD3, -62.1 dBc at
+       200 kHz at ss_hot, and a gain of 4 makes it worse.
+     - serious
+     - open, taken with the gain of 1, 2 or 4
+     - open
+   * - D3
+     - The model's HD3 and Voc at 2f missed the transistors' by 13.5 dB and
+       a factor of 9.
+     - moderate
+     - The input pair's tanh ahead of the dominant pole, the second stage's
+       cubic in its own current and swing, and a charge term on the DDA's
+       control current fitted from the extracted core.
+     - project rows model_hd3_err_slow, model_voc2f_err_slow (every
+       corner), model_hd3_err_fast, model_voc2f_err_fast (ss_hot)
+   * - D4
+     - The power-up row without VDDD held MODE through 1 Gohm, so a missing
+       pull-down passed.
+     - serious
+     - The start-up bench drives MODE from the unpowered driver's drain
+       junctions with 30 fF from VDD. Those junctions to VDDD at 0 V hold
+       MODE under 0.1 V by themselves, so the pull-down shows only with the
+       pin open, which a new row runs with a 1 Gohm leak from VDD.
+     - row startup_logic_off, project row mode_open, fault no_pulldown
+       (caught by mode_open; startup_logic_off cannot see it)
+   * - D5
+     - The core's sinks and first-stage loads were not mirrored, SENN and
+       SUMP coupled 6 and 12 fF more than their partners to DR and VBN, and
+       the extraction dropped 62.5 fF of coupling on floating resistor
+       bodies.
+     - moderate
+     - Every row mirrored about its axis with palindromic tracks and
+       shields, and the extraction folds each resistor body onto its ends.
+     - make symmetry in make check (40 pairs, fails beyond 10 % and 1 fF)
+
+5. Review of the gain and control plan
+======================================
+
+The plan for the gain of 1, 2 or 4 and the control block was reviewed by
+hand. The control block is built. The gain is not, so these findings stay
+open for that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Summing-node switches on rails a threshold from the supplies do not
+       conduct at 3.0 V, ss, -40 C.
+     - serious
+     - The rail is clamped from IREF through an rppd resistor, 2.89 V at
+       3.0 V at ss_cold. The switches themselves are open.
+     - open, taken with the gain
+   * - P2
+     - The feedback switch carries the whole feedback current and adds
+       distortion and gain error.
+     - serious
+     - open, taken with the gain
+     - open
+   * - P3
+     - A gain of 1 leaves about 52 deg of differential margin.
+     - serious
+     - open, taken with the gain
+     - open
+   * - P4
+     - A gain of 4 fails -60 dBc at 200 kHz in slow mode without more
+       first-stage linearity.
+     - serious
+     - open, taken with the gain
+     - open

@@ -16,10 +16,11 @@ The signal path is an inverting resistive amplifier around a two-stage Miller OT
         Rin  +-----------/\/\/\-----------------------+
                           Rf
    OUTP, OUTN, VCM --> dda (degenerated NMOS pairs) --> correction current into OUTP, OUTN
-   IREF, MODE      --> bias (mirrors, level shifter, VREF1 replica) --> every block
+   IREF            --> bias (mirrors, VREF1 replica) --> every block
+   MODE            --> ctrl (level shifter, drivers on a clamped rail) --> bias switches
 ```
 
-Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.spice) holds the OTA, CMFB1 and the DDA and is the drawn cell. The top cell cells/lardiff.spice instantiates the core, the bias block and the feedback network.
+Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.spice) holds the OTA, CMFB1 and the DDA and is the drawn cell. The top cell cells/lardiff.spice instantiates the core, the bias block, the control block and the feedback network.
 
 | Block | Function |
 |---|---|
@@ -27,7 +28,8 @@ Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.
 | ota | Two-stage Miller OTA, NMOS input pair, PMOS second-stage pair with its n-well on its tail, cascoded NMOS loads at half the tail, sinks that set the correction current, cap_cmim Miller capacitors |
 | cmfb1 | First-stage common-mode feedback against VREF1 |
 | dda | Output common-mode loop, two rppd-degenerated NMOS pairs in isolated p-wells, degenerated PMOS mirror, short correction devices |
-| bias | Unit bias lines from IREF in both modes, non-latching MODE level shifter with a weak pull-down, VREF1 replica lowered in fast mode |
+| bias | Unit bias lines from IREF in both modes, NMOS mode switches, VREF1 replica lowered in fast mode |
+| ctrl | Non-latching MODE level shifter with a weak pull-down, and the switch drivers on a rail clamped at 2.8 V typical, so that no gate of the IP sees more than 3.3 V at 3.6 V |
 | fbnet | rppd Rin = 75 kohm and Rf = 150 kohm with cap_cmim lead capacitors |
 
 The pins of the top cell are listed below.
@@ -88,9 +90,9 @@ The drawn core is judged apart by signoff/core.toml, whose gain row runs the ton
 
 Every row that is not met yet, and every part of the specification that is not built yet, is listed in signoff/pending, which CI prints. The review repairs and the slow-mode attempts are recorded in doc/notes/repairs.md, the model and its fit in doc/notes/model.md, the shared bench harness and the bench and flow problems met in doc/notes/benches.md, the crossings of the rated ranges, run once outside CI, in doc/results/crossings.md, and the input common-mode and gate-voltage runs in doc/results/input-cm.md and doc/results/gate-stress.md.
 
-A programmable gain of 1, 2 or 4, by switches at the summing-node end of Rf, and the layout of the bias block and the feedback network are left to later work. Neither is part of the present specification, whose drawn block is the core, so neither stands in signoff/pending.
+A programmable gain of 1, 2 or 4, by switches at the summing-node end of Rf, and the layout of the bias block, the control block and the feedback network are left to later work. Neither is part of the present specification, whose drawn block is the core, so neither stands in signoff/pending.
 
-lardiff has no synthesised logic. MODE is level-shifted and buffered by transistors in the bias block, so the project has no logic bench, no OpenROAD flow and no logic fault.
+lardiff has no synthesised logic. MODE is level-shifted and buffered by transistors in the control block, so the project has no logic bench, no OpenROAD flow and no logic fault.
 
 ## 3. Sign-off
 
@@ -107,13 +109,14 @@ The make targets are listed below. CORNER takes tt, ss or ff, or a corner name o
 | `make ddasweep CORNER=tt MODE=slow` | open DDA swept over Vod at five Verr steps, fitted against the Taylor series with the pure Vod^2 term, with a PNG of the fit |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make spectrum CORNER=ss_hot MODE=slow` | fits the model at one corner and mode, runs a 200-period coherent tone on it and prints HD2, HD3 and SFDR, with a PNG of the spectrum |
-| `make gatestress CORNER=ff_cold VDD=3.6 MODE=slow` | largest gate-to-terminal voltage of every device at the operating point |
+| `make gatestress CORNER=ff_cold MODE=slow` | largest gate-to-terminal voltage of every device, extracted core included, over both operating points, the supply ramp and both MODE edges |
 | `make headroom MODE=fast CORNER=ss_hot` | least Vds - Vdsat of the core's saturated devices at both ends of the swing |
 | `make layout` | draws build/gds/core.gds and extracts build/extracted/core_own.spice |
+| `make symmetry` | capacitance of each differential pair of nets of the extraction to every other net, failing where the two sides differ by more than 10 % and 1 fF |
 | `make rules` | the own LU.b and wide-line spacing scripts on the drawn core |
 | `make picture` | doc/core-layout.png from the drawn core |
 | `make datasheet RUN=NAME` | the datasheet's and this file's tables, the datasheet's curves and the run's tables in doc/results/ from the last sign-off runs |
-| `make check` | tests, model, layout, own rules and both sign-off configurations, the project's test command |
+| `make check` | tests, model, layout, symmetry check, own rules and both sign-off configurations, the project's test command |
 
 CI runs .ci/run, which installs the Python packages (numpy, spicelib, matplotlib, pytest) and the Debian packages it uses, checks for the tools above and OpenVAF, prints signoff/pending and runs `make check`. A whole run took 634 s in a clean clone of commit 16fd8f0 on this machine (8 cores), with signoff/lardiff.toml at SIGNOFF PASS and signoff/core.toml at SIGNOFF OPEN for the tool's LVS item.
 
@@ -121,7 +124,7 @@ CI runs .ci/run, which installs the Python packages (numpy, spicelib, matplotlib
 
 | Folder | Contents |
 |---|---|
-| cells/ | the five blocks, the core and the top cell |
+| cells/ | the six blocks, the core and the top cell |
 | benches/ | the sign-off benches (tone, ac, stb, dc, idle, startup, toggle, gatestress), plain ngspice decks that share benches/harness.spice for their supplies, drive and load, and the crossings configuration |
 | benches/blocks/ | block benches (bias_check, dda_open, dda_loop, ddasweep, headroom), run at one corner or crossing by `benches/blocks/run BENCH CORNER [mode=0] [seed=N]` |
 | model/ | the Verilog-A model of the core |
