@@ -47,12 +47,16 @@ xncref IREF IREF nref VSS sg13_hv_nmos w=48u l=1u ng=16
 * VBN path masters
 * The always-on half segment has a master of its own (pgate, 1.25 uA).
 * The switched group's master (pgsw, 2.5 uA) is fed through an NMOS
-* switch on the NMOS side, so in slow mode its diodes pull pgsw up to
-* about 0.3 V under VDD and the group turns off at its gates. No node of
-* the group is then pulled to a rail, and nothing is dumped into VBN at
-* the slow-to-fast step. Switching the group below its cascode instead
-* left bnd at VDD in slow mode, and its charge stepped Voc by 0.53 V
-* at the toggle at tt against 68 mV.
+* switch on the NMOS side, so in slow mode the group nearly turns off at
+* its gates. No node of the group is then pulled to a rail, and nothing is
+* dumped into VBN at the slow-to-fast step. Switching the group below its
+* cascode instead left bnd at VDD in slow mode, and its charge stepped Voc
+* by 0.53 V at the toggle at tt against 68 mV.
+* A standby feed of 1/50 segment keeps pgsw and the group's drains on
+* 12.5 nA in slow mode. With no current there those nodes floated, and in
+* some mismatch samples no operating point converged by gmin or source
+* stepping. The group then carries 23 nA, so the half segment is drawn
+* narrower by the same share.
 * PMOS segment w=1.4u l=2.1u runs at 0.94 uA/sq (gm/Id near 7.5).
 xnpm1 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnpm2 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
@@ -65,6 +69,7 @@ xnps2 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps3 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps4 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xsnps pscas  MODE_NF psfeed VSS sg13_hv_nmos w=1.2u l=1u ng=4
+xnpst pscas  nref  VSS    VSS sg13_hv_nmos w=0.3u l=60u  ng=1
 xncps pgsw   IREF  pscas  VSS sg13_hv_nmos w=12u  l=1u   ng=4
 xppsw1 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw2 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
@@ -117,12 +122,13 @@ xnbp8 bpseg  nref VSS VSS sg13_hv_nmos w=0.78u l=6u ng=1
 * switches, one 0.3u finger per segment (6 to 15 mV of drop)
 * The always-on switch takes its gate from NRAIL, the switched one's
 * high level, so both drop the same.
-xsnbp0 bpcas0 NRAIL   bpseg0 VSS sg13_hv_nmos w=0.3u l=1u ng=1
+xsnbp0 bpcas  NRAIL   bpseg0 VSS sg13_hv_nmos w=0.3u l=1u ng=1
 xsnbp  bpcas  MODE_NF bpseg  VSS sg13_hv_nmos w=2.1u l=1u ng=7
 
-* cascodes, w=3u l=1u per segment as in the reference stack
-xncbp0 VBP IREF bpcas0 VSS sg13_hv_nmos w=3u  l=1u ng=1
-xncbp  VBP IREF bpcas  VSS sg13_hv_nmos w=21u l=1u ng=7
+* cascode, w=3u l=1u per segment as in the reference stack
+* One cascode for both groups, so that bpcas carries the half segment's
+* current in slow mode instead of floating under an off switch.
+xncbp  VBP IREF bpcas  VSS sg13_hv_nmos w=24u l=1u ng=8
 
 * diode-connected PMOS unit
 xpbp VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u ng=1
@@ -132,7 +138,7 @@ xpbp VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u ng=1
 * ----------------------------------------------------------------------
 * PMOS segments and cascodes as in the VBP master's mirror image. The
 * switched group takes its gates from pgsw.
-xpbn0 bnseg0 pgate VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
+xpbn0 bnseg0 pgate VDD VDD sg13_hv_pmos w=0.6u l=2.1u ng=1
 xpbn1 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn2 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn3 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
@@ -184,6 +190,9 @@ xpbns8 bnsfeed PGFIX VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 * switch, and VBNS is pulled to VSS.
 xncbns bnsfeed NRAIL   bnsmid  VSS sg13_hv_nmos w=2u   l=0.6u ng=1
 xsnbnf bnsmid  MODE_NF VBNS    VSS sg13_hv_nmos w=2u   l=0.6u ng=1
+* Hold of the midpoint on NRAIL in slow mode, which keeps the cascode off.
+* Left floating, such midpoints stalled the operating point (see VREF1).
+xphbns bnsmid  MODE_NF NRAIL   NRAIL sg13_hv_pmos w=0.5u l=1u ng=1
 xnbns  VBNS    VBNS    VSS     VSS sg13_hv_nmos w=4u   l=10u  ng=1
 xsnbns VBNS    MODE_NS VSS     VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 
@@ -203,19 +212,22 @@ xrref VDD   rmid  VSS  rppd w=1u l={rlen}
 
 xprep VREF1 VREF1 rmid rmid sg13_hv_pmos w={repw} l={repl} ng=1
 
-* Fast-mode sink, 0.5 uA more through xrref, about 0.1 V lower VREF1
+* Fast-mode sink, 0.5 uA more through the replica, about 0.11 V lower VREF1
 * The pair runs at three times the replica's current density in fast mode,
 * so VREF1 is lowered there to keep the second-stage tail 100 mV over its
-* Vdsat at 3.0 V and 85 C. The sink is 0.8 segment by width, and its
-* cascode on NRAIL keeps rmid off the switch.
-xncvf  rmid  NRAIL   vfm    VSS sg13_hv_nmos w=2u   l=0.6u ng=1
-xsnvf  vfm   MODE_NF vfs    VSS sg13_hv_nmos w=2u   l=0.6u ng=1
+* Vdsat at 3.0 V and 85 C. The sink is 0.8 segment by width, switched
+* onto the source of the main sink's IREF cascode. A first version
+* sank the current from rmid under an NMOS cascode on NRAIL: with that
+* path in the cell no operating point in slow mode converged by gmin or
+* source stepping, and ngspice fell back to transient ones, which left the
+* stability bench's AC runs on slightly different points.
+xsnvf  vrsink MODE_NF vfs   VSS sg13_hv_nmos w=1u   l=1u   ng=1
 xnvf   vfs   nref    VSS    VSS sg13_hv_nmos w=1.2u l=6u   ng=1
 
 * Sink of 3.2 NMOS segments by width. It is drawn 4.5u wide, not 4.8u,
 * because the narrow segments carry more current per width.
 xnvref  vrsink nref VSS    VSS sg13_hv_nmos w=4.5u l=6u ng=1
-xncvref VREF1  IREF vrsink VSS sg13_hv_nmos w=9.6u l=1u ng=3
+xncvref VREF1  IREF vrsink VSS sg13_hv_nmos w=12u  l=1u ng=4
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -233,7 +245,6 @@ xwvcasp  vcasp   VSS cparasitic c=5f
 xwpvtop  PVTOP   VSS cparasitic c=5f
 xwbpseg0 bpseg0  VSS cparasitic c=5f
 xwbpseg  bpseg   VSS cparasitic c=5f
-xwbpcas0 bpcas0  VSS cparasitic c=5f
 xwbpcas  bpcas   VSS cparasitic c=5f
 xwvbp    VBP     VSS cparasitic c=5f
 xwbnseg  bnseg   VSS cparasitic c=5f
@@ -247,7 +258,6 @@ xwbnsmid bnsmid  VSS cparasitic c=5f
 xwvbns   VBNS    VSS cparasitic c=5f
 xwrmid   rmid    VSS cparasitic c=5f
 xwvrsink vrsink  VSS cparasitic c=5f
-xwvfm    vfm     VSS cparasitic c=5f
 xwvfs    vfs     VSS cparasitic c=5f
 xwvref1  VREF1   VSS cparasitic c=5f
 

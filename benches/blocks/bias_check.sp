@@ -64,7 +64,7 @@ let imp = abs(@n.x1.xpbp.nsg13_hv_pmos[ids])
 let imf = @n.x1.xnbnf.nsg13_hv_nmos[ids]
 let imr = abs(@n.x1.xprep.nsg13_hv_pmos[ids])
 let vswn = v(x1.bnseg0) - v(x1.bnseg)
-let vswp = v(x1.bpcas0) - v(x1.bpseg0)
+let vswp = v(x1.bpcas) - v(x1.bpseg0)
 let vsdp = v(vdd) - v(x1.bnseg0)
 meas tran ivbn   avg in            from=15u to=20u
 meas tran ivbp   avg ip            from=15u to=20u
