@@ -39,23 +39,22 @@ xnpd   MODE  VBNF  VSS   VSS   sg13_hv_nmos w=0.5u  l=10u  ng=1
 * Load of two pvtop segments, 1.25 uA while MODE is high. The cascode on
 * NRAIL keeps lsn, and so the input's drain, at most a threshold under
 * NRAIL while the load pulls lstop to VDD. The input is wide so that
-* 1.08 V on MODE still sinks load and keeper at ss and -40 C.
+* 1.08 V on MODE still sinks the load at ss and -40 C. The stage has one
+* state for each level of MODE, so it never latches.
 xplsn1 lstop PVTOP VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
 xplsn2 lstop PVTOP VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
 xnlsc  lstop NRAIL lsn   VSS   sg13_hv_nmos w=2u    l=0.6u ng=1
 xnlsi  lsn   MODE  VSS   VSS   sg13_hv_nmos w=4u    l=0.6u ng=2
 
-* Keeper, on in slow mode
-* Lifts lsn the last threshold to NRAIL, so the first inverter draws no
-* current. It is weak enough for the input to override it, and the
-* stage has one state for each level of MODE, so it never latches.
-xplsk  lsn   MODE_NF NRAIL NRAIL sg13_hv_pmos w=0.5u  l=4u   ng=1
-
 * ----------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------
 * PMOS devices in wells on NRAIL
-xpi1   MODE_NF lsn     NRAIL NRAIL sg13_hv_pmos w=2u   l=0.5u ng=1
+* lsn rises only to about 0.7 V under NRAIL, so the first PMOS is long
+* and passes under 10 nA there. A weak keeper onto NRAIL was tried first:
+* its loop made the operating point fail gmin and source stepping in 14 of
+* 20 mismatch samples at ss_cold.
+xpi1   MODE_NF lsn     NRAIL NRAIL sg13_hv_pmos w=0.5u l=8u   ng=1
 xni1   MODE_NF lsn     VSS   VSS   sg13_hv_nmos w=1u   l=0.6u ng=1
 xpi2   MODE_NS MODE_NF NRAIL NRAIL sg13_hv_pmos w=2u   l=0.5u ng=1
 xni2   MODE_NS MODE_NF VSS   VSS   sg13_hv_nmos w=1u   l=0.6u ng=1

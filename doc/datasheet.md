@@ -20,10 +20,11 @@ The signal path and the two common-mode loops are shown below.
         Rin  +-----------/\/\/\-----------------------+
                           Rf
    OUTP, OUTN, VCM --> dda (degenerated NMOS pairs) --> correction current into OUTP, OUTN
-   IREF, MODE      --> bias (mirrors, level shifter, VREF1 replica) --> every block
+   IREF            --> bias (mirrors, VREF1 replica) --> every block
+   MODE            --> ctrl (level shifter, drivers on a clamped rail) --> bias switches
 ```
 
-The core holds the OTA, the first-stage common-mode feedback (cmfb1) and the DDA, and is the drawn cell. The bias block and the feedback network (rppd resistors with cap_cmim lead capacitors) are placed beside it in the top cell lardiff.
+The core holds the OTA, the first-stage common-mode feedback (cmfb1) and the DDA, and is the drawn cell. The bias block, the control block and the feedback network (rppd resistors with cap_cmim lead capacitors) are placed beside it in the top cell lardiff. The control block level-shifts MODE and drives every mode switch, each an NMOS, between VSS and a rail clamped at 2.8 V typical, so that no gate of the IP is more than 3.3 V from another terminal of its device at any supply up to 3.6 V.
 
 ## 3. Pins
 
@@ -38,7 +39,7 @@ The pins of the top cell lardiff are listed below in the order of its subcircuit
 | OUTP, OUTN | output | Differential output, rated for 2 pF to VSS on each pin |
 | VCM | input | Output common-mode reference, 1.8 V |
 | IREF | input | Bias reference, 10 uA into the pin. The source must comply down to 1.85 V |
-| MODE | input | 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode |
+| MODE | input | 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode. A 0.25 uA pull-down inside holds an open pin low against up to 0.25 uA of leakage. The trip point is 0.49 to 0.73 V over the corners |
 
 The 10 uA into IREF is supplied from its own source and is not included in the supply current of section 5.
 
@@ -168,6 +169,6 @@ At a supply above 3.3 V, the devices below see the full supply between their gat
 
 ## 10. Layout
 
-The core is drawn from the kit's PCells by short klayout.db scripts (`make layout`). It measures 21921 um2 and carries 1624 fF of extracted wiring in the project's own extraction (run model-fit-2). It has no DRC violation in the kit's deck or in the project's own LU.b and wide-line spacing scripts. The sign-off tool's LVS refuses the kit's isolbox in a schematic, so the tool's pex check, which matches the own extraction to the schematic, stands in. The bias block and the feedback network are not drawn.
+The core is drawn from the kit's PCells by short klayout.db scripts (`make layout`), with each matched group mirrored about its block's axis. It measures 23135 um2 and carries 1681 fF of extracted wiring in the project's own extraction, which folds each resistor body's coupling onto the resistor's ends. Each of 40 differential pairs of nets couples to every other net within 10 % or 1 fF of its partner (`make symmetry`), the largest remaining difference being OUTP and OUTN to VSS, 22.2 against 24.0 fF. It has no DRC violation in the kit's deck or in the project's own LU.b and wide-line spacing scripts. The sign-off tool's LVS refuses the kit's isolbox in a schematic, so the tool's pex check, which matches the own extraction to the schematic, stands in. The bias block, the control block and the feedback network are not drawn.
 
 ![Layout of the core](core-layout.png)

@@ -26,7 +26,7 @@ Each item gives the run that showed the problem, its cause and the fix.
 4. In the first run of the transient gate stress bench (development run at ff_cold in slow mode, on the working tree of commit 3c53bbf) the post script was killed for want of memory after 5 minutes. spicelib reads a binary raw file's whole data block again for each trace that is asked for singly and keeps each copy, which for 3739 vectors of 1820 points came to far more than the machine's 23 GB. The script now reads every trace in one pass, and takes 1 s.
 5. The same run showed the drain of xspbn (bncas) at 1.99 V 20 us after the ramp, against 0.72 V at the slow mode's operating point, because it is held only by subthreshold currents. A transient alone would have missed the operating point's 2.88 V gate-to-drain voltage of xspbn. The bench now writes the operating point of each mode beside the transient, and the post script takes the largest gate voltage over all three.
 6. In the first start-up runs with VDDD at 0 (tt, slow mode, 50 fF from VDD to MODE, on the working tree of commit 3c53bbf) the run without the pull-down never ended. ngspice stalled at 9.62 us, where MODE passed 78.2 mV, which is 3 n Vt of reverse bias on the NMOS drain's junction. Trials with copies of the kit's darea model stalled only while both its breakdown parameters and its transit time were in, and the junction as drawn ran in 6 s with 30 fF, where MODE stays under 78 mV. The coupling is now 30 fF, which leaves MODE at most 50 mV with or without the pull-down.
-7. A 100-sample run of the stability bench at ss_hot_bcs (seeds 70001 to 70100, outside CI, on the tree of commit ad05d71) gave one slow-mode sample at 41.0 deg of output CM margin, 17 deg under the samples' mean. Rerun alone, that sample read 41 to 56 deg as vntol, gmin or a 10 mV shift of VREF1 changed, while its operating point moved by under 1 mV and the DDA's gm by under 1e-5. The voltage injection's loop gain differed by 1.7 times between such runs. The off branches of the bias block's mode switches hold nodes (bnsmid, vfm, pgsw) only by subthreshold currents and the 1 Tohm shunt, which left the AC matrix so badly conditioned that the answer followed the solver's path. With a 10 Gohm shunt the sample reads 54.3 deg whatever the tolerances, and the shunt moves no bias current by more than 0.1 %, so the sign-off options now carry rshunt=1e10.
+7. A 100-sample run of the stability bench at ss_hot_bcs (seeds 70001 to 70100, outside CI, on the tree of commit ad05d71) gave one slow-mode sample at 41.0 deg of output CM margin, 17 deg under the samples' mean, and the first sign-off run of that tree gave 49.4 deg in sample 15. Rerun alone, such a sample read anything from 41 to 56 deg as vntol, gmin or the shunt changed, while its operating point moved by under 1 mV. In every such run ngspice had found no operating point by gmin or source stepping and had taken it from its 10 us transient, and the transient response of a step on VCM gave the same damping (8 to 10 % overshoot) for the outliers as for the rest. Each AC run of the bench solves its own operating point, so the 10 us transient left each one at a slightly different unsettled point. Two changes mend it. The bias block no longer leaves a node floating in slow mode (bias note, section 8), and the sign-off options ask for a 2 ms transient where stepping fails (`optran 1 1 1 1u 2m 0` in [spice] init, and in the model bench's own decks). The 20 sign-off samples at ss_hot_bcs then all converged by stepping, with margins of 58.4 to 62.4 deg in slow mode and 63.8 to 71.2 deg in fast mode (runs on the tree of commit 872fa3f).
 
 ## 3. Power-up with VDDD at 0
 

@@ -9,7 +9,9 @@ more segments, so its segment sits at the same drain voltage as the reference
 and the ratios hold over the whole supply range. Three PMOS masters are fed from
 this mirror. The first (1.25 uA, node pgate) serves the always-on half segment
 of the VBN master. The second (2.5 uA, node pgsw) serves the VBN master's
-switched group, and its feed is switched off in slow mode. The third (1.25 uA,
+switched group. Its feed is switched off in slow mode down to a standby of
+1/50 segment (12.5 nA), which keeps pgsw and the group's drains on a defined
+current. The third (1.25 uA,
 node pgfix) serves VBNF, VBNS, VBNC and the clamped rail of ctrl, which keeps
 the mode-independent currents clear of the switching disturbance. A replica
 stack of one PMOS segment and one cascode finger sets the PMOS cascode gate
@@ -18,14 +20,17 @@ stack of one PMOS segment and one cascode finger sets the PMOS cascode gate
 The VBN and VBP masters are diode-connected units (w=8u l=1u) fed by one
 always-on half segment plus seven and a half segments that are added in fast
 mode, so the ratio is exactly 16. In the VBP master a switch sits between the
-switched segments and their cascode, and the always-on half segment has a
-matching switch tied on from NRAIL. In the VBN master the switched group turns
-off at its gates, because the pgsw master's feed is switched on the NMOS side.
+switched segments and their cascode, the always-on half segment has a
+matching switch tied on from NRAIL, and both groups share one IREF cascode, so
+the node under it always carries current. In the VBN master the switched group
+nearly turns off at its gates, because the pgsw master's feed is switched on
+the NMOS side, and it then carries 23 nA from the standby feed. The always-on
+half segment is drawn narrower by that share (w=0.6u).
 VBNF is a 4u/10u diode fed by eight PMOS segments at 0.25 uA. VREF1 is VDD minus
 the drop of an rppd resistor (768 sq, about 200 kohm) minus the Vsg of a
 diode-connected PMOS replica (w=6u l=0.5u, bulk on its source), with a cascoded
-2 uA sink. In fast mode a switched 0.5 uA sink adds to the resistor's current,
-which lowers VREF1 by about 0.1 V. The resistor length (`rlen`) and the replica
+2 uA sink. In fast mode a switched 0.5 uA sink on the same cascode adds to the
+replica's current, which lowers VREF1 by about 0.11 V. The resistor length (`rlen`) and the replica
 size (`repw`, `repl`) are parameters at the top of the subcircuit.
 
 Every mode switch is an NMOS driven by the control block (doc/notes/ctrl.md)
@@ -172,6 +177,7 @@ The following failures were met while the cell was built, in the order found.
 | VREF1 sink carried 2.11 uA to 2.16 uA | Width ratio 3.2 to 1 against narrow NMOS segments | Sink drawn 4.5u wide instead of 4.8u |
 | The switch gates and the inverters held the full supply across their oxide at 3.6 V (the review of the drawn core, D1) | Rail-to-rail drivers | The shifter and drivers moved to ctrl on a clamped rail, and every switch became an NMOS, under an NMOS cascode where its far node rises to VDD |
 | The slow-to-fast MODE step moved Voc by 0.53 V at tt | The VBN master's switched group was first switched under its cascode, and its drains, pulled to VDD in slow mode, dumped their charge into VBN | The group takes its gates from its own master pgsw, whose feed is switched |
+| No operating point in slow mode converged by gmin or source stepping, and the stability bench's output CM margin of some mismatch samples read 41 to 49 deg | The first fast-mode VREF1 sink hung from rmid under an NMOS cascode on NRAIL, and in slow mode the off branches left several nodes held only by leakage (the VBP cascode's source, the pgsw master, the VBN group's drains) | The VREF1 sink switches onto the main sink's cascode source, the VBP groups share one cascode, and the pgsw master keeps a 12.5 nA standby feed |
 
 ## 9. Verification status
 

@@ -31,11 +31,11 @@ Every mode switch of the bias block is an NMOS on a node that never rises above 
 
 | Switch | Path | How it is kept within the rating |
 |---|---|---|
-| xsnbp, xsnbp0 | VBP master, between the NMOS segments and their cascode | nodes under the IREF cascode, below 1 V. The always-on switch has its gate on NRAIL, the switched one's high level, so both drop the same |
-| xsnps | feed of the pgsw master, which sets the VBN master's switched group | below the IREF cascode. With the feed off, pgsw rises to about 0.3 V under VDD and the group turns off at its gates |
-| xsnbnf under xncbns | VBNS feed | while it is off the PMOS segments pull bnsfeed to VDD, and the cascode on NRAIL holds it off the switch |
+| xsnbp, xsnbp0 | VBP master, between the NMOS segments and their shared cascode | nodes under the IREF cascode, below 1 V. The always-on switch has its gate on NRAIL, the switched one's high level, so both drop the same |
+| xsnps | feed of the pgsw master, which sets the VBN master's switched group | below the IREF cascode. With the feed off, a 12.5 nA standby holds pgsw near the group's threshold and the group carries 23 nA |
+| xsnbnf under xncbns | VBNS feed | while it is off the PMOS segments pull bnsfeed to VDD, and the cascode on NRAIL holds it off the switch. A PMOS on NRAIL holds the midpoint at NRAIL, so the cascode is firmly off |
 | xsnbns | VBNS pull-down to VSS | VBNS stays under 1 V |
-| xsnvf under xncvf | fast-mode sink, 0.5 uA more through the VREF1 resistor, about 0.1 V lower VREF1 | the cascode on NRAIL holds rmid, 0.4 V under VDD, off the switch |
+| xsnvf | fast-mode sink, 0.5 uA more through the VREF1 replica, about 0.11 V lower VREF1 | on the source of the main sink's IREF cascode, below 1 V |
 
 The VBN master's half segment has its own master (pgate, two diode segments, 1.25 uA instead of the four that also fed the switched group), so the VBN master costs 1.25 uA less in slow mode and 2.5 uA more in fast mode than before.
 
