@@ -16,15 +16,23 @@
 * ----------------------------------------------------------------------
 * Clamped rail
 * ----------------------------------------------------------------------
-* Five pgfix segments, 1.25 uA into 2.25 Mohm. Below the clamp the
-* segments run in triode and NRAIL follows VDD, since its only other load
-* is the drivers' switching charge.
-xpnr1  NRAIL PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
-xpnr2  NRAIL PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
-xpnr3  NRAIL PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
-xpnr4  NRAIL PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
-xpnr5  NRAIL PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
-xrnr   NRAIL VSS   VSS   rppd         w=0.5u  l=4380u
+* Five pgfix segments, 1.25 uA into 2.25 Mohm, make the clamp nrref. Below
+* the clamp the segments run in triode and nrref follows VDD.
+xpnr1  nrref PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
+xpnr2  nrref PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
+xpnr3  nrref PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
+xpnr4  nrref PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
+xpnr5  nrref PGFIX VDD   VDD   sg13_hv_pmos w=1.4u  l=2.1u ng=1
+xrnr   nrref VSS   VSS   rppd         w=0.5u  l=4380u
+
+* NRAIL follows nrref through a long PMOS in triode, which carries no DC
+* current, so the two are equal at rest. An NMOS follower from VDD catches
+* NRAIL a threshold under nrref if a load pulls on it. With the drivers on
+* nrref itself, the 1.25 uA source could not hold the rail under the
+* diagonal gmin of the operating point's stepping, and the stepping failed
+* in fast mode in 58 of 160 mismatch samples of the DC bench.
+xpnrs  NRAIL VSS   nrref nrref sg13_hv_pmos w=0.5u  l=20u  ng=1
+xnnrh  VDD   nrref NRAIL VSS   sg13_hv_nmos w=2u    l=0.6u ng=1
 * 1 pF holds the rail within about 0.15 V while a MODE edge charges the gates
 xcnr   NRAIL VSS         cap_cmim     w=26u   l=26u
 
@@ -63,6 +71,7 @@ xni2   MODE_NS MODE_NF VSS   VSS   sg13_hv_nmos w=1u   l=0.6u ng=1
 * Wire loads
 * ----------------------------------------------------------------------
 xwnrail NRAIL   VSS cparasitic c=10f
+xwnrref nrref   VSS cparasitic c=5f
 xwmode  MODE    VSS cparasitic c=5f
 xwlstop lstop   VSS cparasitic c=5f
 xwlsn   lsn     VSS cparasitic c=5f
