@@ -4,9 +4,9 @@
 
 The cell cells/ctrl.spice level-shifts MODE and drives every mode switch of the IP. Each switch is an NMOS whose gate swings between VSS and a clamped rail, NRAIL, so that no gate of the IP is ever more than the clamp voltage from another terminal of its device. The SG13G2 Process Specification (sections 2.4 to 2.6) rates the hv gate at 3.3 V for NMOS lengths of at least 0.6 um and PMOS lengths of at least 0.5 um, and every device of the IP keeps those lengths.
 
-NRAIL is fed by five pgfix segments (1.25 uA) into a 2.25 Mohm rppd resistor to VSS, with 1 pF of cap_cmim beside it. It is therefore min(VDD, Ic Rc). Below the clamp the segments run in triode, and NRAIL follows VDD within 0.1 to 0.3 V, since nothing else loads the rail but the drivers' switching charge. The clamp is set by IREF and an rppd resistor, not by a threshold, so it follows only the resistor's sheet resistance and temperature coefficient.
+Five pgfix segments (1.25 uA) feed a 2.25 Mohm rppd resistor to VSS, and their node nrref is therefore min(VDD, Ic Rc). Below the clamp the segments run in triode, and nrref follows VDD within 0.1 to 0.3 V. NRAIL follows nrref through a long PMOS in triode, which carries no DC current, and an NMOS follower from VDD with its gate on nrref catches NRAIL should a load pull it more than a threshold down. 1 pF of cap_cmim on NRAIL supplies the drivers' switching charge. The clamp is set by IREF and an rppd resistor, not by a threshold, so it follows only the resistor's sheet resistance and temperature coefficient.
 
-MODE drives an NMOS input (w=4u, l=0.6u) against a load of two pvtop segments (1.25 uA while MODE is high). An NMOS cascode on NRAIL stands between the load and the input, because with MODE low the load pulls its own drain to VDD. The input's drain, lsn, then rises to a threshold under NRAIL, and a weak PMOS keeper on NRAIL lifts it the rest of the way, so the first inverter draws no current. The keeper is on only while MODE is low, the input overrides it, and the stage has one state for each level of MODE, so it does not latch. A 0.25 uA pull-down on a VBNF gate holds MODE low when its driver is unpowered or absent, and the part then starts and stays in slow mode. Two inverters on NRAIL, with their PMOS devices in wells on NRAIL, give the two switch lines.
+MODE drives an NMOS input (w=4u, l=0.6u) against a load of two pvtop segments (1.25 uA while MODE is high). An NMOS cascode on NRAIL stands between the load and the input, because with MODE low the load pulls its own drain to VDD. The input's drain, lsn, then rises to about 0.7 V under NRAIL. The first inverter's PMOS is long (w=0.5u, l=8u), so it passes 2 to 9 nA at that level. The stage has one state for each level of MODE and no loop, so it does not latch. A 0.25 uA pull-down on a VBNF gate holds MODE low when its driver is unpowered or absent, and the part then starts and stays in slow mode. Two inverters on NRAIL, with their PMOS devices in wells on NRAIL, give the two switch lines.
 
 | Line | High in | Drives |
 |---|---|---|
@@ -75,6 +75,8 @@ The trip point is the MODE voltage at which MODE_NF crosses half of NRAIL in a r
 | The operating point at tt in slow mode settled with the PMOS-gate drivers part way and 273 uA of supply current, and the transient stayed there for 30 us | The first design drove PMOS switches from a second rail, PRAIL = max(VSS, VDD - Ic Rc), through a cross-coupled stage whose pull-downs ended on that rail. Its crossover current lifted the 2.3 Mohm rail, and the lifted rail, through the pull-downs' body effect, weakened them further | Pull-downs to VSS through a PMOS clamp on PRAIL |
 | The low output of that stage then floated down to VSS at the operating point, which would put VDD across the driven PMOS gates, and a keeper onto PRAIL brought the lock-up back at ff_cold, 3.0 V | A clamp that only stops conducting leaves the node to leakage | The PMOS switches and PRAIL were dropped. Every mode switch is an NMOS on NRAIL |
 | With the VBN master's switched group switched under its cascode, the MODE toggle at tt moved Voc by 0.53 V at the slow-to-fast step, against 68 mV before | In slow mode the group's PMOS segments pulled their drains to VDD, and at the step that charge went into VBN | The group takes its gates from its own master, pgsw, whose feed is switched on the NMOS side. No node of the group is pulled to a rail |
+| In 58 of 160 mismatch samples of the DC bench, all in fast mode, the operating point failed gmin and source stepping | The drivers ran from nrref itself, and under the diagonal gmin of the stepping their outputs loaded the 1.25 uA rail until it collapsed. With the drivers on VDD, or the rail from an ideal source, the stepping converged | NRAIL follows nrref through a triode PMOS, with an NMOS follower from VDD that catches it. Every one of 80 samples at tt and ss_cold then converged by stepping |
+| In 14 of 20 mismatch samples at ss_cold in slow mode the operating point failed gmin and source stepping, and ngspice took it from a transient | A weak PMOS keeper lifted lsn to NRAIL once the first inverter's output was low, and that loop defeated the stepping | The keeper is gone, and the first inverter's PMOS is long enough to pass under 10 nA with lsn a threshold under NRAIL. All 20 samples then converged by stepping |
 
 ## 6. Mode switching
 
