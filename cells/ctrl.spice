@@ -6,7 +6,7 @@
 
 * Every mode switch of the IP is an NMOS driven between VSS and NRAIL =
 * min(VDD, Ic Rc), so no gate is ever more than Ic Rc from a terminal of
-* its device. Ic Rc is 2.78 V typical and 2.47 to 3.07 V over the
+* its device. Ic Rc is 2.76 V typical and 2.47 to 3.06 V over the
 * resistor's corners and temperature. With a mismatch sigma of 60 mV it
 * stays under the 3.3 V rating at three sigma at 3.6 V, 85 C and the
 * resistor's high corner. At 3.0 V the drive is 0.1 V under the rail at

@@ -212,7 +212,7 @@ sign-off tables of the run named in the README.
        rating's 0.6 um.
      - serious
      - A control block drives every mode switch between VSS and a rail
-       clamped from IREF through an rppd resistor (2.78 V typical, 2.47 to
+       clamped from IREF through an rppd resistor (2.76 V typical, 2.47 to
        3.07 V over the corners). Every mode switch is an NMOS, under an
        NMOS cascode on the rail where its far node rises to VDD. The
        always-on switch takes its gate from the rail, and every hv device

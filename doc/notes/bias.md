@@ -69,28 +69,27 @@ and links the `cells` folder. MODE starts in the other mode, steps at 5 us
 through 100 ohm with 1 ns edges, and every static figure is a transient average
 over 15 us to 20 us. The unit currents below are the drain currents of the
 master diodes inside the cell, and IDD is that of both cells, without IREF and
-the replica loads. The runs were made on the tree of commit 57f1732.
+the replica loads. The runs were made on the tree of commit ccb7737.
 
 | Corner | Mode | VBN unit (uA) | VBP unit (uA) | VBNF unit (uA) | VREF1 (V) | NRAIL (V) | IDD (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | slow | 0.317 | 0.3128 | 2.014 | 2.229 | 2.770 | 9.52 |
-| tt | fast | 5.007 | 4.999 | 2.014 | 2.130 | 2.773 | 25.18 |
-| ss_cold | slow | 0.3256 | 0.3105 | 2.011 | 1.766 | 2.891 | 9.47 |
-| ss_cold | fast | 5.024 | 4.994 | 2.011 | 1.659 | 2.891 | 25.12 |
-| ss_hot | slow | 0.308 | 0.3162 | 2.012 | 1.892 | 2.872 | 9.40 |
-| ss_hot | fast | 4.988 | 5.005 | 2.012 | 1.782 | 2.872 | 25.05 |
-| ff_cold | slow | 0.3304 | 0.3085 | 2.018 | 2.568 | 2.483 | 9.56 |
-| ff_cold | fast | 5.035 | 4.991 | 2.018 | 2.480 | 2.484 | 25.25 |
-| ss_cold_3v6 | slow | 0.3257 | 0.3105 | 2.015 | 2.366 | 3.012 | 9.54 |
-| ss_cold_3v6 | fast | 5.025 | 4.995 | 2.015 | 2.259 | 3.019 | 25.21 |
-| ff_hot_3v0 | slow | 0.3112 | 0.3148 | 2.014 | 2.092 | 2.524 | 9.51 |
-| ff_hot_3v0 | fast | 4.995 | 5.003 | 2.014 | 2.002 | 2.525 | 25.16 |
+| tt | slow | 0.3147 | 0.3133 | 2.014 | 2.229 | 2.741 | 9.53 |
+| tt | fast | 5.005 | 4.999 | 2.014 | 2.116 | 2.766 | 25.18 |
+| ss_cold | slow | 0.3212 | 0.3108 | 2.011 | 1.766 | 2.876 | 9.49 |
+| ss_cold | fast | 5.02 | 4.995 | 2.011 | 1.646 | 2.891 | 25.11 |
+| ss_hot | slow | 0.3076 | 0.3166 | 2.012 | 1.892 | 2.859 | 9.43 |
+| ss_hot | fast | 4.988 | 5.006 | 2.012 | 1.765 | 2.872 | 25.05 |
+| ff_cold | slow | 0.3259 | 0.3089 | 2.018 | 2.568 | 2.471 | 9.57 |
+| ff_cold | fast | 5.03 | 4.991 | 2.018 | 2.468 | 2.481 | 25.25 |
+| ss_cold_3v6 | slow | 0.3212 | 0.3109 | 2.015 | 2.366 | 2.964 | 9.54 |
+| ss_cold_3v6 | fast | 5.021 | 4.995 | 2.015 | 2.246 | 3.010 | 25.21 |
+| ff_hot_3v0 | slow | 0.3107 | 0.3154 | 2.014 | 2.091 | 2.505 | 9.52 |
+| ff_hot_3v0 | fast | 4.995 | 5.003 | 2.014 | 1.985 | 2.520 | 25.17 |
 
 The same bench loads each output with a replica of its consumer (a cascoded
 unit from VBN and VBNC, a unit from VBNF to 1.5 V, a unit from VBP to
 VDD - 1.5 V). Every replica current is within 1 % of its master at every
-corner and crossing above (VBN 0.308 to 5.044 uA, VBP 0.314 to 5.047 uA,
-VBNF 2.018 to 2.028 uA).
+corner and crossing above, and within 1.9 % of it.
 
 ## 4. Level shifter
 
@@ -105,27 +104,27 @@ crossings of the VBN and VBP replica currents (positive when VBN is later).
 The last two columns give the difference in Vsd between the always-on and the
 switched VBN segments and the drop of the VBP switch.
 
-| Corner | Step | VBN settle (ns) | VBP settle (ns) | Skew (ns) | VBN peak / final | VBN segments' Vsd difference (mV) | VBP switch drop (mV) |
+| Corner | Step | VBN settle (ns) | VBP settle (ns) | Skew (ns) | VBN segments' Vsd difference (mV) | VBP switch drop (mV) | Trip (V) |
 |---|---|---|---|---|---|---|---|
-| tt | fast to slow | 1869 | 178 | 8.09 | | 234 | 6.5 |
-| tt | slow to fast | 49 | 40 | 28.55 | 1.00 | 34 | 6.5 |
-| ss_cold | fast to slow | 1464 | 155 | 7.22 | | 193 | 5.1 |
-| ss_cold | slow to fast | 42 | 38 | 24.94 | 1.00 | 29 | 5.1 |
-| ss_hot | fast to slow | 2293 | 210 | 9.00 | | 267 | 8.5 |
-| ss_hot | slow to fast | 54 | 44 | 29.37 | 1.00 | 40 | 8.4 |
-| ff_cold | fast to slow | 1416 | 140 | 7.06 | | 193 | 5.3 |
-| ff_cold | slow to fast | 42 | 37 | 25.28 | 1.00 | 28 | 5.3 |
-| ss_cold_3v6 | fast to slow | 1461 | 156 | 7.27 | | 193 | 4.6 |
-| ss_cold_3v6 | slow to fast | 42 | 38 | 24.99 | 1.00 | 29 | 4.6 |
-| ff_hot_3v0 | fast to slow | 2240 | 194 | 8.96 | | 267 | 8.3 |
-| ff_hot_3v0 | slow to fast | 49 | 45 | 26.18 | 1.00 | 39 | 8.3 |
+| tt | fast to slow | 726 | 99 | 7.83 | 139 | 7.1 | 0.631 |
+| tt | slow to fast | 34 | 41 | 10.96 | 37 | 6.4 | 0.629 |
+| ss_cold | fast to slow | 625 | 96 | 6.97 | 118 | 5.4 | 0.735 |
+| ss_cold | slow to fast | 54 | 46 | 9.12 | 31 | 4.9 | 0.719 |
+| ss_hot | fast to slow | 828 | 101 | 8.75 | 158 | 9.2 | 0.651 |
+| ss_hot | slow to fast | 41 | 44 | 12.76 | 44 | 8.2 | 0.641 |
+| ff_cold | fast to slow | 616 | 92 | 6.88 | 118 | 5.8 | 0.617 |
+| ff_cold | slow to fast | 57 | 49 | 9.32 | 30 | 5.2 | 0.611 |
+| ss_cold_3v6 | fast to slow | 624 | 97 | 6.98 | 118 | 5.0 | 0.729 |
+| ss_cold_3v6 | slow to fast | 51 | 44 | 8.96 | 31 | 4.6 | 0.719 |
+| ff_hot_3v0 | fast to slow | 822 | 101 | 8.79 | 157 | 9.2 | 0.547 |
+| ff_hot_3v0 | slow to fast | 42 | 50 | 13.06 | 42 | 8.1 | 0.533 |
 
 At the slow-to-fast step the VBN replica no longer overshoots, since no node
 of the switched group is pulled to a rail in slow mode. At the fast-to-slow
 step the group's current falls as pgsw rises on the diodes' own decaying
-current, so VBN takes 1.4 to 2.3 us to come within 1 %. In slow mode the
-switched segments sit at about 0.2 V of Vsd. The whole circuit recovers from a
-MODE toggle within 1.05 us at every corner (ctrl note, section 6).
+current towards the standby level, so VBN takes 0.6 to 0.8 us to come within
+1 %. The trip point is the MODE voltage at which MODE_NF crosses half of NRAIL
+in a rising DC sweep.
 
 ## 6. Mismatch
 
@@ -181,9 +180,9 @@ The following failures were met while the cell was built, in the order found.
 
 ## 9. Verification status
 
-The bench was run with ngspice-45, one thread per run, at the four corner
-headers of the limits file and at the two crossing cases in both modes, on the
-tree of commit 57f1732. The mismatch table of section 6 was made on the
+The bench was run with ngspice-45, one thread per run, at four corners of
+the limits file and at two crossing cases in both modes, on the tree of commit
+ccb7737. The mismatch table of section 6 was made on the
 previous design, before the control block, and is kept as it was measured.
 Noise, supply rejection, mismatch away from tt and extracted layout parasitics
 were not run on this cell.

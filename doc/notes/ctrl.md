@@ -45,28 +45,28 @@ The rail at the operating point is given below for the schematic of the whole ci
 
 | Corner | NRAIL at 3.0 V (V) | at 3.3 V (V) | at 3.6 V (V) |
 |---|---|---|---|
-| tt | 2.761 | 2.775 | 2.782 |
-| ss_cold (wcs) | 2.892 | 3.010 | 3.022 |
-| ss_hot (wcs, 85 C) | 2.888 | | 3.086 |
-| ss_hot_bcs | 2.524 | 2.531 | 2.535 |
-| ff_cold (bcs) | 2.473 | 2.480 | 2.484 |
+| tt | 2.750 | 2.764 | 2.771 |
+| ss_cold (wcs) | 2.882 | 2.982 | 2.995 |
+| ss_hot (wcs, 85 C) | 2.866 | 3.045 | 3.063 |
+| ss_hot_bcs | 2.517 | 2.524 | 2.530 |
+| ff_cold (bcs) | 2.469 | 2.475 | 2.481 |
 
 The highest clamp is at the resistor's high corner and 85 C. At ss_hot and 3.6 V, 20 mismatch samples gave a mean of 3.070 V with a sigma of 59 mV and a largest sample of 3.178 V, so the mean plus three sigma is 3.246 V, under the 3.3 V rating. The mismatch comes mostly from the two nref segments that feed pgfix and from the pgfix segments themselves, about 1.8 % of the current. At 3.0 V the drive is 0.1 V under the rail at the resistor's high corner, 0.25 V at typical and 0.5 V at its low corner. With 2.5 V of gate drive every switch is far into conduction.
 
-These figures come from a private operating-point deck run with `signoff sim` on the schematic, on the tree of commit 57f1732.
+The table comes from a private operating-point deck run with `signoff sim` on the tree of commit ccb7737. The mismatch figures were run on the tree of commit 57f1732, whose rail generator is the same, before NRAIL was taken from it through the triode PMOS, which moves it by a few mV.
 
 ## 4. Level shifter
 
-The trip point is the MODE voltage at which MODE_NF crosses half of NRAIL in a rising DC sweep, from `benches/blocks/run bias_check CORNER mode=M`. MODE at 1.08 V, the lowest high level, gives the fast mode at ss, -40 C and 3.6 V, where the trip point is highest, with 0.35 V of margin.
+The trip point is the MODE voltage at which MODE_NF crosses half of NRAIL in a rising DC sweep, from `benches/blocks/run bias_check CORNER mode=M` on the tree of commit ccb7737 (the two figures of a corner come from the runs that start in either mode). MODE at 1.08 V, the lowest high level, gives the fast mode at ss, -40 C and 3.6 V, where the trip point is highest, with 0.35 V of margin over 0.729 V.
 
 | Corner | Trip (V) |
 |---|---|
-| tt | 0.599 to 0.616 |
-| ss_cold | 0.701 to 0.729 |
-| ss_cold_3v6 (3.6 V, VDDD 1.08 V) | 0.701 to 0.731 |
-| ss_hot | 0.609 |
-| ff_cold | 0.589 to 0.621 |
-| ff_hot_3v0 (ff, 85 C, 3.0 V) | 0.493 to 0.530 |
+| tt | 0.629 to 0.631 |
+| ss_cold | 0.719 to 0.735 |
+| ss_hot | 0.641 to 0.651 |
+| ff_cold | 0.611 to 0.617 |
+| ss_cold_3v6 | 0.719 to 0.729 |
+| ff_hot_3v0 | 0.533 to 0.547 |
 
 ## 5. Design problems met
 
@@ -80,4 +80,4 @@ The trip point is the MODE voltage at which MODE_NF crosses half of NRAIL in a r
 
 ## 6. Mode switching
 
-The VBN master's switched group now turns off at its gates, so at the fast-to-slow step its current falls as pgsw rises on the diodes' own decaying current. In the bias block bench the VBN replica settles within 1 % in 1.4 to 2.3 us after that step, against 0.14 to 0.21 us for VBP. At the slow-to-fast step it follows VBP by 25 to 29 ns. In the whole circuit the MODE toggle recovers within 0.49 to 1.05 us at the five corners. The toggle bench's largest Voc excursion is 160 to 253 mV at the slow-to-fast step and 82 to 108 mV at the fast-to-slow step, against 47 to 120 mV and 129 to 198 mV before.
+The VBN master's switched group turns on and off at its gates. At the fast-to-slow step its current falls as pgsw rises on the diodes' own decaying current towards the 12.5 nA standby, so in the bias block bench the VBN replica settles within 1 % in 0.6 to 0.8 us, against 0.09 to 0.10 us for VBP. At the slow-to-fast step it follows VBP by 7 to 11 ns. In the whole circuit the MODE toggle recovers within 0.50 to 1.06 us at the five corners (row mode_toggle of the sign-off run review-repairs), and the toggle bench's largest Voc excursion is 108 to 153 mV at the slow-to-fast step and 81 to 107 mV at the fast-to-slow step. The committed design before the control block gave 47 to 120 mV and 129 to 198 mV, with a recovery of at most 1.22 us.

@@ -35,62 +35,41 @@ The figures are given in the table below.
 
 The 1 mV band keeps a gate held at exactly 3.3 V from being counted over the rating by the solver's last microvolts. The project row gate_over holds gate_over_count at 0 at ff_cold in both modes. `make gatestress CORNER=ff MODE=slow` runs the bench at one corner and prints the head of each device table.
 
-The runs in sections 2 to 5 were made with the earlier form of the bench, which solved the operating point of the given mode only, on the schematic netlists (commit 9e6f7fb).
-
 ## 2. Runs
 
-The runs used the configuration listed in Input common-mode range, section 2 (saved as ratings.toml), which adds the gate stress bench and the corner ff_hot_3v6 (ff, 3.6 V, 85 C, bcs passives). The commands below were run from the project's root, on the tree of commit 9e6f7fb.
+The runs below were made with the transient bench on the extracted core, on the tree of commit ccb7737 unless stated otherwise. The corners ss_cold_3v6, sf_cold_3v6 and ff_hot_3v6 are those of the crossings configuration (benches/crossings.toml), and ff_hot_3v6 has the resistor at its high corner, where the clamped rail of the control block is highest.
 
 | Runs | Command |
 |---|---|
-| tt and ff_cold, both supplies | `signoff sim ratings.toml gatestress --schematic --corner tt,ff_cold --at mode=0,1 --at vdd=3.6,3.0 --out build/ratings/gates -j 2` |
-| Hot corners at 3.6 V | `signoff sim ratings.toml gatestress --schematic --corner ff_hot_3v6,ss_hot --at mode=0,1 --at vdd=3.6 --out build/ratings/gates_hot -j 2` |
-| ss_cold at 3.6 V | `signoff sim ratings.toml gatestress --schematic --corner ss_cold --at mode=0,1 --at vdd=3.6 --out build/ratings/gates_sscold -j 1` |
+| ss and ff, -40 C, 3.6 V | `signoff sim benches/crossings.toml gatestress --corner ss_cold_3v6,ff_hot_3v6 --at mode=0,1` |
+| sf, -40 C, 3.6 V, VDDD 1.08 V | `signoff sim benches/crossings.toml gatestress --corner sf_cold_3v6 --at mode=0,1 --at vddd=1.08` |
+| tt, ss_hot and ff_cold at 3.6 V | `signoff sim signoff/lardiff.toml gatestress --corner ss_hot,ff_cold,tt --at mode=0,1 --at vdd=3.6` |
 
 ## 3. Results
 
-At 3.0 V no gate exceeds the rating, and the largest gate voltage is the supply itself. At 3.6 V 11 devices exceed it in fast mode and 12 in slow mode, 13 at ss_cold. The figures of every run are given in the table below. The last column names the device with the largest gate voltage under the rating.
+No device of the IP comes more than 3.3 V from another terminal in any run, over both operating points, the supply ramp and both MODE edges. The figures of every run are given in the table below. The given mode is the one the record starts in.
 
-| Corner | VDD (V) | Mode | gate_over_count | gate_max_v (V) | gate_max_below_v (V) | Device under the rating |
+| Corner | VDD (V) | VDDD (V) | Given mode | gate_over_count | gate_max_v (V) | Device and pair at the largest, where |
 |---|---|---|---|---|---|---|
-| tt | 3.0 | slow | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
-| tt | 3.0 | fast | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
-| ff_cold | 3.0 | slow | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
-| ff_cold | 3.0 | fast | 0 | 3.000 | 3.000 | xsnbp0, gate to bulk |
-| tt | 3.6 | slow | 12 | 3.600 | 3.212 | xspbn, gate to drain |
-| tt | 3.6 | fast | 11 | 3.600 | 2.705 | xplsn1, gate to drain |
-| ff_cold | 3.6 | slow | 12 | 3.600 | 2.877 | xspbn, gate to drain |
-| ff_cold | 3.6 | fast | 11 | 3.600 | 2.723 | xplsn1, gate to drain |
-| ff_hot_3v6 | 3.6 | slow | 12 | 3.600 | 2.689 | xcm1.xm2a, gate to bulk |
-| ff_hot_3v6 | 3.6 | fast | 11 | 3.600 | 2.803 | xplsn1, gate to drain |
-| ss_hot | 3.6 | slow | 12 | 3.600 | 2.487 | xcm1.xm2a, gate to bulk |
-| ss_hot | 3.6 | fast | 11 | 3.600 | 2.689 | xplsn1, gate to drain |
-| ss_cold | 3.6 | slow | 13 | 3.600 | 2.363 | xcm1.xm2a, gate to bulk |
-| ss_cold | 3.6 | fast | 11 | 3.600 | 2.608 | xplsn1, gate to drain |
+| ff_cold | 3.6 | 1.32 | slow | 0 | 2.749 | xplsn1, gd, at the MODE edge |
+| ff_cold | 3.6 | 1.32 | fast | 0 | 2.749 | xplsn1, gd, at the MODE edge |
+| tt | 3.6 | 1.2 | slow | 0 | 2.871 | |
+| tt | 3.6 | 1.2 | fast | 0 | 2.899 | |
+| ss_hot | 3.6 | 1.08 | slow | 0 | 3.125 | the NMOS switches, gb, at the MODE edge |
+| ss_hot | 3.6 | 1.08 | fast | 0 | 3.130 | |
+| ss_cold_3v6 | 3.6 | 1.08 | slow | 0 | 3.062 | |
+| ss_cold_3v6 | 3.6 | 1.08 | fast | 0 | 3.073 | |
+| sf_cold_3v6 | 3.6 | 1.08 | slow | 0 | 3.062 | |
+| sf_cold_3v6 | 3.6 | 1.08 | fast | 0 | 3.040 | |
+| ff_hot_3v6 | 3.6 | 1.32 | slow | 0 | 3.147 | |
+| ff_hot_3v6 | 3.6 | 1.32 | fast | 0 | 3.198 | xni2 gd and xpi2, at the MODE edge at 35 us |
 
-## 4. Devices over the rating
+The largest figure, 3.198 V, is met at a MODE edge at ff, 85 C, 3.6 V with the resistor at its high corner, where the clamped rail NRAIL stands at 3.09 V. The switch lines then swing about 0.1 V past NRAIL and below VSS for under a nanosecond. At the operating points the largest gate voltage is the rail itself, 3.09 V there and 2.48 V at ff_cold.
 
-Every device over the rating is in the bias block (instance xdut.xloops.xbias in the benches), and no device of the OTA, either CMFB or the feedback network comes within 0.5 V of it. The devices are given in the table below with their largest gate voltage over the five corners at 3.6 V, in each mode. Pairs are written gs, gd and gb for gate to source, drain and bulk, and a value under 3.3 V is given in parentheses.
+## 4. Before the control block
 
-| Device | Function | Slow mode | Fast mode |
-|---|---|---|---|
-| xpinv1 | first inverter, PMOS | 3.600 V, gd | 3.594 to 3.598 V, gs gd gb |
-| xninv1 | first inverter, NMOS | 3.600 V, gs gd gb | 3.594 to 3.598 V, gd |
-| xpinv2 | second inverter, PMOS | 3.600 V, gs gd gb | 3.600 V, gd |
-| xninv2 | second inverter, NMOS | 3.600 V, gd | 3.600 V, gs gd gb |
-| xpinv3 | third inverter, PMOS | 3.600 V, gd | 3.600 V, gs gd gb |
-| xninv3 | third inverter, NMOS | 3.600 V, gs gd gb | 3.600 V, gd |
-| xnlsn | level-shifter NMOS | 3.600 V, gd | (1.08 to 1.32 V, the MODE level) |
-| xsnbns | VBNS pull-down | 3.600 V, gs gd gb | (0.84 to 0.99 V) |
-| xsnbp | VBP master switch | (1.13 to 1.31 V) | 3.600 V, gb |
-| xsnbp0 | VBP always-on switch, gate on VDD | 3.600 V, gb | 3.600 V, gb |
-| xspbn | VBN master switch | 3.595 V, gd, at ss_cold only (1.22 to 3.21 V elsewhere) | 3.600 V, gb |
-| xspbn0 | VBN always-on switch, gate on VSS | 3.600 V, gb | 3.600 V, gb |
-| xspbns | VBNS feed switch | 3.600 V, gd | 3.600 V, gb |
-| xsfast | VREF1 fast-segment switch | 3.600 V, gb | (0.44 to 0.54 V) |
+With the level shifter and its inverters in the bias block on the full supply, the same bench at ff_cold counted 14 devices over the rating in both modes, all in the bias block, with 3.639 V at a MODE edge (runs on the tree of commit c3f32da). The devices were the six inverter devices, the shifter's input, the mode switches xsnbns, xspbns, xsfast, xsnbp and xspbn, and the always-on switches xsnbp0 and xspbn0. The control block moved the shifter and the drivers onto the clamped rail, every mode switch became an NMOS, and the always-on switch takes its gate from the rail.
 
-Note that xsnbp0 and xspbn0, the switches of the always-on half segments, hold 3.6 V between gate and bulk in both modes, since their gates are tied to the opposite rail from their bulk. The comment in the bias cell does not list them. In slow mode the drain of xspbn (node bncas) is held only by subthreshold currents, so its gate-to-drain voltage depends on temperature and process and reaches 3.595 V at ss_cold. The gate-to-drain stress of xspbns in slow mode comes from VBNS, which xsnbns pulls to VSS while the gate of xspbns is at VDD.
+## 5. Planted fault
 
-## 5. Largest gate voltage under the rating
-
-Of the devices that stay under the rating at every corner, the largest gate voltage is 2.803 V, gate to drain of the level-shifter loads xplsn1 and xplsn2 at ff_hot_3v6 in fast mode, followed by 2.689 V gate to bulk of the CMFB1 reference devices xm2a and xm2b (VREF1 against VSS) at ff_hot_3v6 in slow mode. The largest value under the rating in any run, 3.212 V for xspbn at tt in slow mode, belongs to a device that exceeds it at ss_cold.
+The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run review-repairs (ff_cold) the row gate_over then counts 3 devices over the rating, with up to 3.792 V, in both given modes, since each record passes through slow mode.
