@@ -39,7 +39,7 @@ The pins of the top cell lardiff are listed below in the order of its subcircuit
 | OUTP, OUTN | output | Differential output, rated for 2 pF to VSS on each pin |
 | VCM | input | Output common-mode reference, 1.8 V |
 | IREF | input | Bias reference, 10 uA into the pin. The source must comply down to 1.85 V |
-| MODE | input | 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode. A 0.25 uA pull-down inside holds an open pin low against up to 0.25 uA of leakage. The trip point is 0.49 to 0.73 V over the corners |
+| MODE | input | 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode. A 0.25 uA pull-down inside holds an open pin low against up to 0.25 uA of leakage. The trip point is 0.53 to 0.74 V over the corners |
 
 The 10 uA into IREF is supplied from its own source and is not included in the supply current of section 5.
 
@@ -152,20 +152,18 @@ Figure 8 shows the open DDA's control current against Vod at five steps of Verr 
 
 The summing nodes sit at (2 Vin,cm + 1.8 V)/3, so the input common mode can differ from VCM. It is rated from 1.2 to 2.4 V. The tone at both edges, in both modes, is held to the specification's limits on gain, HD3 and the Voc tone at 2f at the two slow, hot corners by the rows input_cm_gain, input_cm_hd3 and input_cm_voc2f of section 5. Runs at every sign-off corner at both edges met every limit, and the first figure to fail was found at 0.35 V in fast mode at ss_cold, 0.85 V below the rated edge (Input common-mode range, sections 3 and 4, runs on the tree of commit 9e6f7fb).
 
-## 9. Gate over-voltage exception
+## 9. Gate voltage rating
 
-At a supply above 3.3 V, the devices below see the full supply between their gate and another terminal, which exceeds the kit's 3.3 V gate rating for sg13_hv devices by up to 0.3 V. Every one of them is in the bias block. No device of the OTA, either CMFB or the feedback network comes within 0.5 V of the rating, and at 3.0 V no device exceeds it. The list comes from the gate-stress bench (`make gatestress`) at the operating point at 3.6 V over five corners (Gate voltage stress at 3.6 V, section 4, runs on the tree of commit 9e6f7fb). The supply ramp and the MODE edges were not examined.
+No gate of the IP comes more than 3.3 V from another terminal of its device at any supply up to 3.6 V, in either mode, over the supply ramp from 0 V and on both MODE edges, which is the gate rating of the SG13G2 Process Specification (sections 2.4 to 2.6) for hv NMOS of at least 0.6 um and hv PMOS of at least 0.5 um, the lengths that every device of the IP keeps. The mode switches are NMOS devices driven between VSS and a rail clamped from IREF through an rppd resistor, 2.76 V typical and 2.47 to 3.06 V over the resistor's corners and temperature, and the drive is within 0.1 to 0.5 V of VDD at 3.0 V. The largest gate voltage is given below from the gate-stress bench on the extracted core (Gate voltage stress at 3.6 V, section 3, runs on the tree of commit ccb7737). The project row gate_over holds the count of devices over the rating at 0 at ff_cold in both modes.
 
-| Device | Function | Slow mode | Fast mode |
-|---|---|---|---|
-| xpinv1 to xpinv3, xninv1 to xninv3 | MODE inverter chain | 3.6 V | 3.6 V |
-| xnlsn | level-shifter NMOS | 3.6 V, gate to drain | under the rating |
-| xsnbns | VBNS pull-down | 3.6 V | under the rating |
-| xsnbp | VBP master switch | under the rating | 3.6 V, gate to bulk |
-| xspbn | VBN master switch | 3.6 V, gate to drain, at ss_cold only | 3.6 V, gate to bulk |
-| xspbns | VBNS feed switch | 3.6 V, gate to drain | 3.6 V, gate to bulk |
-| xsfast | VREF1 fast-segment switch | 3.6 V, gate to bulk | under the rating |
-| xsnbp0, xspbn0 | always-on switches of the half segments | 3.6 V, gate to bulk | 3.6 V, gate to bulk |
+| Condition | Largest gate voltage (V) |
+|---|---|
+| ff, -40 C, 3.6 V (ff_cold) | 2.749 |
+| tt, 27 C, 3.6 V | 2.899 |
+| ss, -40 C, 3.6 V, VDDD 1.08 V | 3.073 |
+| sf, -40 C, 3.6 V, VDDD 1.08 V | 3.062 |
+| ss, 85 C, 3.6 V | 3.130 |
+| ff, 85 C, 3.6 V, resistor at its high corner | 3.198, at a MODE edge |
 
 ## 10. Layout
 
