@@ -52,37 +52,43 @@ The full characteristics, with minimum, typical and maximum over the corners, ar
 
 | Row | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| gain_typ | at least 1.96, at most 2.04 V/V | 1.997 | tt, slow mode | extracted core | model-fit-2 | met on the schematic |
-| gain | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode | extracted core | model-fit-2 | met on the schematic |
-| bw_fast | at least 10 MHz | 19.99 | ss_hot, fast mode | extracted core | model-fit-2 | met on the schematic |
-| bw_slow | at least 1 MHz | 3.183 | ss_hot, slow mode | extracted core | model-fit-2 | met on the schematic |
-| hd3_fast | at most -60 dBc | -95.22 | ss_hot, fast mode | extracted core | model-fit-2 | met on the schematic |
-| hd3_slow | at most -60 dBc | -85.04 | ss_hot, slow mode | extracted core | model-fit-2 | met on the schematic |
-| voc2f_fast | at most 1 mV | 0.477 | ss_hot_bcs, fast mode | extracted core | model-fit-2 | met on the schematic |
-| voc2f_slow | at most 1 mV | 0.4601 | ss_hot_bcs, slow mode | extracted core | model-fit-2 | met on the schematic |
-| voc_dc | at most 10 mV | 6.695 | ss_cold, slow mode, sample 16 | extracted core | model-fit-2 | met on the schematic |
-| mc_yield | at least 0.95 | 1 | ss_cold, slow mode, mean of 20 samples | extracted core | model-fit-2 | met on the schematic |
-| pm_dm_fast | at least 55 deg | 76.67 | ss_hot_bcs, fast mode | extracted core | model-fit-2 | met on the schematic |
-| pm_dm_slow | at least 55 deg | 63.87 | ff_cold, slow mode | extracted core | model-fit-2 | met on the schematic |
-| pm_cm_fast | at least 50 deg | 66.8 | ss_hot_bcs, fast mode | extracted core | model-fit-2 | met on the schematic |
-| pm_cm_slow | at least 50 deg | 59.27 | ss_hot_bcs, slow mode | extracted core | model-fit-2 | met on the schematic |
-| pm_cm1_fast | at least 50 deg | 93.98 | ss_hot_bcs, fast mode | extracted core | model-fit-2 | met on the schematic |
-| pm_cm1_slow | at least 50 deg | 86.09 | ss_hot_bcs, slow mode | extracted core | model-fit-2 | met on the schematic |
-| startup_fast | at most 50 us | 0.3258 | ss_hot, fast mode | extracted core | model-fit-2 | met on the schematic |
-| startup_slow | at most 50 us | 0.29 | ss_cold, slow mode | extracted core | model-fit-2 | met on the schematic |
-| startup_logic_off | at most 150 uA | 55.16 | tt, slow mode, vddd=0 | extracted core | model-fit-2 | met on the schematic |
-| idd_fast | at most 1200 uA | 461 | tt, fast mode | extracted core | model-fit-2 | met on the schematic |
-| idd_slow | at most 150 uA | 55.16 | tt, slow mode | extracted core | model-fit-2 | met on the schematic |
-| idd_slow_low | at most 60 uA | 55.16 | tt, slow mode | extracted core | model-fit-2 | met on the schematic (stretch) |
-| model_bw_fast | at most 10 % | 1.041 | ff_cold, fast mode | model | model-fit-2 | met on the schematic |
-| model_bw_slow | at most 10 % | 1.581 | ss_cold, slow mode | model | model-fit-2 | met on the schematic |
-| sfdr_model | at least 70 dB | 96.34 | ss_hot, fast mode | model | model-fit-2 | met on the schematic (stretch) |
-| pm_cm_mismatch (project) | at least 50 deg | 57.73 | ss_hot_bcs, slow mode, sample 11 | extracted core | model-fit-2 | met on the schematic |
-| mode_toggle (project) | at most 10 us | 1.22 | ss_hot, fast mode | extracted core | model-fit-2 | met on the schematic |
-| input_cm_gain (project) | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode, vicm=2.4 | extracted core | model-fit-2 | met on the schematic |
-| input_cm_hd3 (project) | at most -60 dBc | -83.25 | ss_hot, slow mode, vicm=1.2 | extracted core | model-fit-2 | met on the schematic |
-| input_cm_voc2f (project) | at most 1 mV | 0.4831 | ss_hot_bcs, fast mode, vicm=1.2 | extracted core | model-fit-2 | met on the schematic |
-| model_pm_dm_fast (project) | at least 55 deg | 77.1 | ss_hot_bcs, fast mode | model | model-fit-2 | met on the schematic |
+| gain_typ | at least 1.96, at most 2.04 V/V | 1.997 | tt, slow mode | extracted core | review-repairs | met on the schematic |
+| gain | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
+| bw_fast | at least 10 MHz | 20.22 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
+| bw_slow | at least 1 MHz | 3.193 | ss_hot, slow mode | extracted core | review-repairs | met on the schematic |
+| hd3_fast | at most -60 dBc | -93.66 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
+| hd3_slow | at most -60 dBc | -84.84 | ss_hot, slow mode | extracted core | review-repairs | met on the schematic |
+| voc2f_fast | at most 1 mV | 0.6008 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
+| voc2f_slow | at most 1 mV | 0.5857 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
+| voc_dc | at most 10 mV | 4.773 | ss_cold, slow mode, sample 3 | extracted core | review-repairs | met on the schematic |
+| mc_yield | at least 0.95 | 1 | ss_cold, slow mode, mean of 20 samples | extracted core | review-repairs | met on the schematic |
+| pm_dm_fast | at least 55 deg | 76.01 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
+| pm_dm_slow | at least 55 deg | 63.48 | ff_cold, slow mode | extracted core | review-repairs | met on the schematic |
+| pm_cm_fast | at least 50 deg | 67.55 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
+| pm_cm_slow | at least 50 deg | 59.44 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
+| pm_cm1_fast | at least 50 deg | 92.76 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
+| pm_cm1_slow | at least 50 deg | 85.22 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
+| startup_fast | at most 50 us | 0.3265 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
+| startup_slow | at most 50 us | 0.33 | ss_cold, slow mode | extracted core | review-repairs | met on the schematic |
+| startup_logic_off | at most 150 uA | 55.03 | tt, slow mode, vddd=0 | extracted core | review-repairs | met on the schematic |
+| idd_fast | at most 1200 uA | 463.8 | tt, fast mode | extracted core | review-repairs | met on the schematic |
+| idd_slow | at most 150 uA | 55.03 | tt, slow mode | extracted core | review-repairs | met on the schematic |
+| idd_slow_low | at most 60 uA | 55.03 | tt, slow mode | extracted core | review-repairs | met on the schematic (stretch) |
+| model_bw_fast | at most 10 % | 1.103 | tt, fast mode | model | review-repairs | met on the schematic |
+| model_bw_slow | at most 10 % | 1.562 | ss_cold, slow mode | model | review-repairs | met on the schematic |
+| sfdr_model | at least 70 dB | 84.75 | ss_hot, slow mode | model | review-repairs | met on the schematic (stretch) |
+| pm_cm_mismatch (project) | at least 50 deg | 55.36 | ss_hot_bcs, slow mode, sample 20 | extracted core | review-repairs | met on the schematic |
+| mode_toggle (project) | at most 10 us | 1.06 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
+| input_cm_gain (project) | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode, vicm=2.4 | extracted core | review-repairs | met on the schematic |
+| input_cm_hd3 (project) | at most -60 dBc | -83.1 | ss_hot, slow mode, vicm=1.2 | extracted core | review-repairs | met on the schematic |
+| input_cm_voc2f (project) | at most 1 mV | 0.6067 | ss_hot_bcs, fast mode, vicm=1.2 | extracted core | review-repairs | met on the schematic |
+| model_pm_dm_fast (project) | at least 55 deg | 76.6 | ss_hot_bcs, fast mode | model | review-repairs | met on the schematic |
+| gate_over (project) | at most 0 | 0 | ff_cold, slow mode | extracted core | review-repairs | met on the schematic |
+| model_hd3_err_slow (project) | at most 3 dB | 1.487 | ss_hot, slow mode | model | review-repairs | met on the schematic |
+| model_voc2f_err_slow (project) | at most 25 % | 9.275 | ss_hot_bcs, slow mode | model | review-repairs | met on the schematic |
+| model_hd3_err_fast (project) | at most 3 dB | 1.955 | ss_hot, fast mode | model | review-repairs | met on the schematic |
+| model_voc2f_err_fast (project) | at most 25 % | 6.118 | ss_hot, fast mode | model | review-repairs | met on the schematic |
+| mode_open (project) | at most 150 uA | 55.03 | tt, slow mode, modeopen=1 | extracted core | review-repairs | met on the schematic |
 
 <!-- end generated -->
 

@@ -67,46 +67,53 @@ The characteristics below are generated from the sign-off run named in the Run c
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | slow mode, tt |  | 1.997 |  | at least 1.96, at most 2.04 | V/V | extracted core | model-fit-2 |
-| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | fast mode, tt |  | 1.998 |  | at least 1.96, at most 2.04 | V/V | extracted core | model-fit-2 |
-| Differential gain at 100 kHz and 1.6 Vpp out | slow mode, all corners | 1.996 | 1.997 | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | model-fit-2 |
-| Differential gain at 100 kHz and 1.6 Vpp out | fast mode, all corners | 1.997 | 1.998 | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | model-fit-2 |
-| Closed-loop -3 dB bandwidth, fast mode | fast mode, all corners | 19.99 | 25.84 | 33.99 | at least 10 | MHz | extracted core | model-fit-2 |
-| Closed-loop -3 dB bandwidth, slow mode | slow mode, all corners | 3.183 | 4.388 | 6.512 | at least 1 | MHz | extracted core | model-fit-2 |
-| HD3 at 1.6 Vpp differential and 100 kHz, fast mode | fast mode, all corners | -128.3 | -117 | -95.22 | at most -60 | dBc | extracted core | model-fit-2 |
-| HD3 at 1.6 Vpp differential and 100 kHz, slow mode | slow mode, all corners | -94.29 | -87.92 | -85.04 | at most -60 | dBc | extracted core | model-fit-2 |
-| Voc tone at 2f, peak, fast mode | fast mode, all corners | 0.3431 | 0.3777 | 0.477 | at most 1 | mV | extracted core | model-fit-2 |
-| Voc tone at 2f, peak, slow mode | slow mode, all corners | 0.3445 | 0.3776 | 0.4601 | at most 1 | mV | extracted core | model-fit-2 |
-| DC \|Voc - VCM\| in every mismatch sample | slow mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 16 | 0.004131 |  | 6.695 | at most 10 | mV | extracted core | model-fit-2 |
-| DC \|Voc - VCM\| in every mismatch sample | fast mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 16 | 0.04235 |  | 6.319 | at most 10 | mV | extracted core | model-fit-2 |
-| Share of 20 samples with HD3 <= -60 dBc, Voc 2f <= 1 mV and Voc f <= 3 mV | slow mode, ss_cold, mean of 20 samples (20 pass) | 1 |  | 1 | at least 0.95 |  | extracted core | model-fit-2 |
-| Phase margin, differential loop, fast mode | fast mode, all corners | 76.67 | 80.73 | 84.93 | at least 55 | deg | extracted core | model-fit-2 |
-| Phase margin, differential loop, slow mode | slow mode, all corners | 63.87 | 66.14 | 67.69 | at least 55 | deg | extracted core | model-fit-2 |
-| Phase margin, output common-mode loop, fast mode | fast mode, all corners | 66.8 | 70.65 | 74.11 | at least 50 | deg | extracted core | model-fit-2 |
-| Phase margin, output common-mode loop, slow mode | slow mode, all corners | 59.27 | 62.71 | 66.15 | at least 50 | deg | extracted core | model-fit-2 |
-| Phase margin, first-stage common-mode loop, fast mode | fast mode, all corners | 93.98 | 95.75 | 99.04 | at least 50 | deg | extracted core | model-fit-2 |
-| Phase margin, first-stage common-mode loop, slow mode | slow mode, all corners | 86.09 | 88.93 | 90.94 | at least 50 | deg | extracted core | model-fit-2 |
-| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, fast mode | fast mode, all corners | 0.1853 | 0.2405 | 0.3258 | at most 50 | us | extracted core | model-fit-2 |
-| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, slow mode | slow mode, all corners | 0.1727 | 0.25 | 0.29 | at most 50 | us | extracted core | model-fit-2 |
-| VDD current after power-up with VDDD absent | slow mode, VDDD = 0, tt |  | 55.16 |  | at most 150 | uA | extracted core | model-fit-2 |
-| VDD supply current, fast mode, typical corner | fast mode, tt |  | 461 |  | at most 1200 | uA | extracted core | model-fit-2 |
-| VDD supply current, slow mode, typical corner | slow mode, tt |  | 55.16 |  | at most 150 | uA | extracted core | model-fit-2 |
-| VDD supply current, slow mode, typical corner (stretch) | slow mode, tt |  | 55.16 |  | at most 60 | uA | extracted core | model-fit-2 |
-| Model closed-loop bandwidth against the transistors', fast mode | fast mode, all corners | 0.9042 | 0.9952 | 1.041 | at most 10 | % | model | model-fit-2 |
-| Model closed-loop bandwidth against the transistors', slow mode | slow mode, all corners | 1.314 | 1.455 | 1.581 | at most 10 | % | model | model-fit-2 |
-| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | slow mode, all corners | 97.55 | 103.5 | 103.5 | at least 70 | dB | model | model-fit-2 |
-| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | fast mode, all corners | 96.34 | 116.8 | 128 | at least 70 | dB | model | model-fit-2 |
-| Output common-mode phase margin, every one of 20 mismatch samples | slow mode, ss_hot_bcs, 20 samples, worst is sample 11 | 57.73 |  | 61.44 | at least 50 | deg | extracted core | model-fit-2 |
-| Output common-mode phase margin, every one of 20 mismatch samples | fast mode, ss_hot_bcs, 20 samples, worst is sample 6 | 62.28 |  | 70.22 | at least 50 | deg | extracted core | model-fit-2 |
-| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | slow mode, all corners | 0.72 | 0.85 | 0.99 | at most 10 | us | extracted core | model-fit-2 |
-| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | fast mode, all corners | 0.74 | 0.97 | 1.22 | at most 10 | us | extracted core | model-fit-2 |
-| Differential gain at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.996 |  | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | model-fit-2 |
-| Differential gain at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.997 |  | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | model-fit-2 |
-| HD3 at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -87.53 |  | -83.25 | at most -60 | dBc | extracted core | model-fit-2 |
-| HD3 at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -104 |  | -92.88 | at most -60 | dBc | extracted core | model-fit-2 |
-| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.4335 |  | 0.4629 | at most 1 | mV | extracted core | model-fit-2 |
-| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.446 |  | 0.4831 | at most 1 | mV | extracted core | model-fit-2 |
-| Differential-loop phase margin of the fitted model, fast mode | fast mode, all corners | 77.1 | 81.39 | 85.91 | at least 55 | deg | model | model-fit-2 |
+| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | slow mode, tt |  | 1.997 |  | at least 1.96, at most 2.04 | V/V | extracted core | review-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | fast mode, tt |  | 1.998 |  | at least 1.96, at most 2.04 | V/V | extracted core | review-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out | slow mode, all corners | 1.996 | 1.997 | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out | fast mode, all corners | 1.997 | 1.998 | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
+| Closed-loop -3 dB bandwidth, fast mode | fast mode, all corners | 20.22 | 26.16 | 34.44 | at least 10 | MHz | extracted core | review-repairs |
+| Closed-loop -3 dB bandwidth, slow mode | slow mode, all corners | 3.193 | 4.37 | 6.442 | at least 1 | MHz | extracted core | review-repairs |
+| HD3 at 1.6 Vpp differential and 100 kHz, fast mode | fast mode, all corners | -128.2 | -116.4 | -93.66 | at most -60 | dBc | extracted core | review-repairs |
+| HD3 at 1.6 Vpp differential and 100 kHz, slow mode | slow mode, all corners | -93.96 | -87.7 | -84.84 | at most -60 | dBc | extracted core | review-repairs |
+| Voc tone at 2f, peak, fast mode | fast mode, all corners | 0.4482 | 0.4827 | 0.6008 | at most 1 | mV | extracted core | review-repairs |
+| Voc tone at 2f, peak, slow mode | slow mode, all corners | 0.4503 | 0.4838 | 0.5857 | at most 1 | mV | extracted core | review-repairs |
+| DC \|Voc - VCM\| in every mismatch sample | slow mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 3 | 0.003596 |  | 4.773 | at most 10 | mV | extracted core | review-repairs |
+| DC \|Voc - VCM\| in every mismatch sample | fast mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 3 | 0.02713 |  | 4.475 | at most 10 | mV | extracted core | review-repairs |
+| Share of 20 samples with HD3 <= -60 dBc, Voc 2f <= 1 mV and Voc f <= 3 mV | slow mode, ss_cold, mean of 20 samples (20 pass) | 1 |  | 1 | at least 0.95 |  | extracted core | review-repairs |
+| Phase margin, differential loop, fast mode | fast mode, all corners | 76.01 | 80.06 | 84.28 | at least 55 | deg | extracted core | review-repairs |
+| Phase margin, differential loop, slow mode | slow mode, all corners | 63.48 | 65.74 | 67.24 | at least 55 | deg | extracted core | review-repairs |
+| Phase margin, output common-mode loop, fast mode | fast mode, all corners | 67.55 | 71.38 | 74.79 | at least 50 | deg | extracted core | review-repairs |
+| Phase margin, output common-mode loop, slow mode | slow mode, all corners | 59.44 | 62.88 | 66.32 | at least 50 | deg | extracted core | review-repairs |
+| Phase margin, first-stage common-mode loop, fast mode | fast mode, all corners | 92.76 | 94.87 | 98.24 | at least 50 | deg | extracted core | review-repairs |
+| Phase margin, first-stage common-mode loop, slow mode | slow mode, all corners | 85.22 | 87.89 | 89.95 | at least 50 | deg | extracted core | review-repairs |
+| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, fast mode | fast mode, all corners | 0.1931 | 0.2618 | 0.3265 | at most 50 | us | extracted core | review-repairs |
+| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, slow mode | slow mode, all corners | 0.1856 | 0.2578 | 0.33 | at most 50 | us | extracted core | review-repairs |
+| VDD current after power-up with VDDD absent | slow mode, VDDD = 0, tt |  | 55.03 |  | at most 150 | uA | extracted core | review-repairs |
+| VDD supply current, fast mode, typical corner | fast mode, tt |  | 463.8 |  | at most 1200 | uA | extracted core | review-repairs |
+| VDD supply current, slow mode, typical corner | slow mode, tt |  | 55.03 |  | at most 150 | uA | extracted core | review-repairs |
+| VDD supply current, slow mode, typical corner (stretch) | slow mode, tt |  | 55.03 |  | at most 60 | uA | extracted core | review-repairs |
+| Model closed-loop bandwidth against the transistors', fast mode | fast mode, all corners | 1.044 | 1.103 | 1.103 | at most 10 | % | model | review-repairs |
+| Model closed-loop bandwidth against the transistors', slow mode | slow mode, all corners | 1.218 | 1.453 | 1.562 | at most 10 | % | model | review-repairs |
+| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | slow mode, all corners | 84.75 | 87.96 | 94.42 | at least 70 | dB | model | review-repairs |
+| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | fast mode, all corners | 94.69 | 119.9 | 122.9 | at least 70 | dB | model | review-repairs |
+| Output common-mode phase margin, every one of 20 mismatch samples | slow mode, ss_hot_bcs, 20 samples, worst is sample 20 | 55.36 |  | 61.5 | at least 50 | deg | extracted core | review-repairs |
+| Output common-mode phase margin, every one of 20 mismatch samples | fast mode, ss_hot_bcs, 20 samples, worst is sample 20 | 59.86 |  | 70.85 | at least 50 | deg | extracted core | review-repairs |
+| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | slow mode, all corners | 0.72 | 0.84 | 0.99 | at most 10 | us | extracted core | review-repairs |
+| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | fast mode, all corners | 0.5 | 0.6 | 1.06 | at most 10 | us | extracted core | review-repairs |
+| Differential gain at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.996 |  | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
+| Differential gain at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.997 |  | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
+| HD3 at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -87.29 |  | -83.1 | at most -60 | dBc | extracted core | review-repairs |
+| HD3 at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -102.9 |  | -91.21 | at most -60 | dBc | extracted core | review-repairs |
+| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.537 |  | 0.5903 | at most 1 | mV | extracted core | review-repairs |
+| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.5488 |  | 0.6067 | at most 1 | mV | extracted core | review-repairs |
+| Differential-loop phase margin of the fitted model, fast mode | fast mode, ss_hot_bcs | 76.6 |  | 76.6 | at least 55 | deg | model | review-repairs |
+| Devices whose gate came more than 3.3 V from another terminal, over power-up, both modes and both MODE edges | slow mode, ff_cold | 0 |  | 0 | at most 0 |  | extracted core | review-repairs |
+| Devices whose gate came more than 3.3 V from another terminal, over power-up, both modes and both MODE edges | fast mode, ff_cold | 0 |  | 0 | at most 0 |  | extracted core | review-repairs |
+| Largest HD3 difference between model and transistors at 50, 100 and 200 kHz, slow mode | slow mode, all corners | 0.4606 | 0.7364 | 1.487 | at most 3 | dB | model | review-repairs |
+| Largest error of the model's Voc tone at 2f against the transistors' at 50, 100 and 200 kHz, slow mode | slow mode, all corners | 3.598 | 7 | 9.275 | at most 25 | % | model | review-repairs |
+| Largest HD3 difference between model and transistors at 50, 100 and 200 kHz, fast mode | fast mode, ss_hot | 1.955 |  | 1.955 | at most 3 | dB | model | review-repairs |
+| Largest error of the model's Voc tone at 2f against the transistors' at 50, 100 and 200 kHz, fast mode | fast mode, ss_hot | 6.118 |  | 6.118 | at most 25 | % | model | review-repairs |
+| VDD current with the MODE pin left open and a 1 Gohm leak from VDD | slow mode, MODEOPEN = 1, tt |  | 55.03 |  | at most 150 | uA | extracted core | review-repairs |
 
 <!-- end generated -->
 
