@@ -159,23 +159,19 @@ alter vcmn acmag=0
 * Static transfer in closed loop. Only one input is swept, so that the
 * sweep continues from point to point. Its common-mode share moves the
 * fitted gain and square term a little, never the cubic.
-let low = vicm - {span}
+{static}"""
+
+STATIC_SWEEP = """let low = vicm - {span}
 let high = vicm + {span}
 dc vip $&low $&high {step}
 let vodc = v(outp) - v(outn)
 let vidc = v(csp) - v(csn)
-wrdata static.txt vodc vidc
+wrdata {prefix}static.txt vodc vidc
 """
 
 MODEL_EXTRA = """
 * static transfer, as on the transistors
-let low = vicm - {span}
-let high = vicm + {span}
-dc vip $&low $&high {static_step}
-let vodc = v(outp) - v(outn)
-let vidc = v(csp) - v(csn)
-wrdata model_static.txt vodc vidc
-
+{static}
 * long tone, with tolerances that keep the numerical floor under the tones
 option reltol=1e-6 vntol=1e-9
 tran {step} {stop} 0 {step}
@@ -383,9 +379,13 @@ def tone_figures(folder, prefix):
     return figures
 
 
+def static_sweep(prefix):
+    return STATIC_SWEEP.format(span=f"{STATIC_VID:.6g}", step=f"{2 * STATIC_VID / (STATIC_STEPS - 1):.6g}",
+                               prefix=prefix)
+
+
 def transistor_runs(folder, header, netlist):
-    extra = TRANSISTOR_EXTRA.format(span=f"{STATIC_VID:.6g}",
-                                    step=f"{2 * STATIC_VID / (STATIC_STEPS - 1):.6g}")
+    extra = TRANSISTOR_EXTRA.format(static=static_sweep(""))
     commands = LOOP_COMMANDS.format(prefix="", extra=extra)
     (folder / "transistors.sp").write_text(loop_deck("transistors", header, netlist, 0, commands))
     spiceinit(folder, with_model=False)
@@ -542,8 +542,7 @@ def model_runs(folder, header, netlist, parameters):
 
     step = 1 / (TONE_F0 * TONE_POINTS)
     stop = (TONE_SETTLE + TONE_PERIODS) / TONE_F0
-    extra = MODEL_EXTRA.format(step=f"{step:.6g}", stop=f"{stop:.6g}", span=f"{STATIC_VID:.6g}",
-                               static_step=f"{2 * STATIC_VID / (STATIC_STEPS - 1):.6g}",
+    extra = MODEL_EXTRA.format(step=f"{step:.6g}", stop=f"{stop:.6g}", static=static_sweep("model_"),
                                tones=tone_commands("model_", MODEL_POINTS))
     deck = loop_deck("behavioural core", header, blocks, TONE_AMP,
                      LOOP_COMMANDS.format(prefix="model_", extra=extra))

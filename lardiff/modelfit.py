@@ -294,6 +294,16 @@ def _levels(values):
     return len(np.unique(np.round(values, LEVEL_DIGITS)))
 
 
+def _cubic_in_two(x, y, target, refusal):
+    """Least-squares cubic of target in x and y, each term x**a y**b with a + b <= STAGE_DEGREE."""
+    powers = [(a, total - a) for total in range(STAGE_DEGREE + 1) for a in range(total, -1, -1)]
+    basis = np.column_stack([x ** a * y ** b for a, b in powers])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, target, rcond=None)
+    if rank < len(powers):
+        raise ModelFitError(refusal)
+    return powers, coefficients, target - basis @ coefficients
+
+
 def stage_cubic(vx, vod, current, swing=STAGE_SWING):
     """Input of the second stage as a cubic of its current and output swing.
 
@@ -321,13 +331,8 @@ def stage_cubic(vx, vod, current, swing=STAGE_SWING):
     scale = float(np.max(np.abs(current)))
     if not scale > 0:
         raise ModelFitError("stage sweep carries no current")
-    i, v = current / scale, vod / swing
-    powers = [(a, total - a) for total in range(STAGE_DEGREE + 1) for a in range(total, -1, -1)]
-    basis = np.column_stack([i ** a * v ** b for a, b in powers])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, vx, rcond=None)
-    if rank < len(powers):
-        raise ModelFitError("the stage sweep cannot separate current from swing")
-    residual = vx - basis @ coefficients
+    powers, coefficients, residual = _cubic_in_two(current / scale, vod / swing, vx,
+                                                   "the stage sweep cannot separate current from swing")
     terms = {power: value / (scale ** power[0] * swing ** power[1])
              for power, value in zip(powers, coefficients)}
 
@@ -356,12 +361,8 @@ def first_stage_gain(vx, vod, current, gm):
     vod_scale = float(np.max(np.abs(vod)))
     if not (vx_scale > 0 and vod_scale > 0):
         raise ModelFitError("first-stage sweep does not move vx and vod")
-    x, v = vx / vx_scale, vod / vod_scale
-    powers = [(a, total - a) for total in range(STAGE_DEGREE + 1) for a in range(total, -1, -1)]
-    basis = np.column_stack([x ** a * v ** b for a, b in powers])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, current, rcond=None)
-    if rank < len(powers):
-        raise ModelFitError("the first-stage sweep cannot separate vx from vod")
+    powers, coefficients, _ = _cubic_in_two(vx / vx_scale, vod / vod_scale, current,
+                                            "the first-stage sweep cannot separate vx from vod")
     conductance = -coefficients[powers.index((1, 0))] / vx_scale
     if not conductance > 0:
         raise ModelFitError(f"first-stage output conductance {conductance * 1e6:.4g} uS is not positive, "
