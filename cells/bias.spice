@@ -47,16 +47,19 @@ xncref IREF IREF nref VSS sg13_hv_nmos w=48u l=1u ng=16
 * VBN path masters
 * The always-on half segment has a master of its own (pgate, 1.25 uA).
 * The switched group's master (pgsw, 2.5 uA) is fed through an NMOS
-* switch on the NMOS side, so in slow mode the group nearly turns off at
-* its gates. No node of the group is then pulled to a rail, and nothing is
+* switch on the NMOS side, so in slow mode the group turns off at its
+* gates. No node of the group is then pulled to a rail, and nothing is
 * dumped into VBN at the slow-to-fast step. Switching the group below its
 * cascode instead left bnd at VDD in slow mode, and its charge stepped Voc
 * by 0.53 V at the toggle at tt against 68 mV.
-* A standby feed of 1/50 segment keeps pgsw and the group's drains on
-* 12.5 nA in slow mode. With no current there those nodes floated, and in
-* some mismatch samples no operating point converged by gmin or source
-* stepping. The group then carries 23 nA, so the half segment is drawn
-* narrower by the same share.
+* One pgfix segment (0.25 uA) feeds pgsw from VDD beside its diodes. In
+* fast mode it is a fixed share of the master's current, made up by a
+* larger feed. In slow mode it holds pgsw at VDD in triode, so the group
+* is off. The first version held pgsw on a 12.5 nA standby feed alone,
+* with the group at 23 nA: gmin stepping failed at that subthreshold node
+* in slow mode in most mismatch samples, and in 4 of 80 samples of the DC
+* bench source stepping failed as well. The standby feed still keeps
+* pscas defined while the switch is off.
 * PMOS segment w=1.4u l=2.1u runs at 0.94 uA/sq (gm/Id near 7.5).
 xnpm1 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnpm2 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
@@ -68,9 +71,11 @@ xnps1 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps2 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps3 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps4 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
+xnps5 psfeed nref  VSS    VSS sg13_hv_nmos w=0.6u l=6u   ng=1
 xsnps pscas  MODE_NF psfeed VSS sg13_hv_nmos w=1.2u l=1u ng=4
 xnpst pscas  nref  VSS    VSS sg13_hv_nmos w=0.3u l=60u  ng=1
 xncps pgsw   IREF  pscas  VSS sg13_hv_nmos w=12u  l=1u   ng=4
+xppsh  pgsw  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw1 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw2 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw3 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
@@ -137,8 +142,10 @@ xpbp VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u ng=1
 * VBN master, 0.31 or 5 uA
 * ----------------------------------------------------------------------
 * PMOS segments and cascodes as in the VBP master's mirror image. The
-* switched group takes its gates from pgsw.
-xpbn0 bnseg0 pgate VDD VDD sg13_hv_pmos w=0.6u l=2.1u ng=1
+* switched group takes its gates from pgsw. Both groups share one
+* cascode, so that bnseg carries the half segment's current in slow mode
+* instead of floating under the group that is off.
+xpbn0 bnseg  pgate VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
 xpbn1 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn2 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn3 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
@@ -148,9 +155,8 @@ xpbn6 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn7 bnseg  pgsw  VDD VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xpbn8 bnseg  pgsw  VDD VDD sg13_hv_pmos w=0.65u l=2.1u ng=1
 
-* cascodes, w=4u l=1u per segment as in the vcasp stack
-xpcbn0 VBN vcasp bnseg0 VDD sg13_hv_pmos w=4u  l=1u ng=1
-xpcbn  VBN vcasp bnseg  VDD sg13_hv_pmos w=28u l=1u ng=7
+* cascode, w=4u l=1u per segment as in the vcasp stack
+xpcbn  VBN vcasp bnseg  VDD sg13_hv_pmos w=32u l=1u ng=8
 
 * cascoded NMOS unit, gate from the top so that the lower device sits at
 * the output loads' Vds
@@ -248,7 +254,6 @@ xwbpseg  bpseg   VSS cparasitic c=5f
 xwbpcas  bpcas   VSS cparasitic c=5f
 xwvbp    VBP     VSS cparasitic c=5f
 xwbnseg  bnseg   VSS cparasitic c=5f
-xwbnseg0 bnseg0  VSS cparasitic c=5f
 xwvbn    VBN     VSS cparasitic c=5f
 xwnbm    nbm     VSS cparasitic c=5f
 xwvbnc   VBNC    VSS cparasitic c=5f

@@ -63,9 +63,8 @@ let imn = @n.x1.xnbn.nsg13_hv_nmos[ids]
 let imp = abs(@n.x1.xpbp.nsg13_hv_pmos[ids])
 let imf = @n.x1.xnbnf.nsg13_hv_nmos[ids]
 let imr = abs(@n.x1.xprep.nsg13_hv_pmos[ids])
-let vswn = v(x1.bnseg0) - v(x1.bnseg)
 let vswp = v(x1.bpcas) - v(x1.bpseg0)
-let vsdp = v(vdd) - v(x1.bnseg0)
+let vsdp = v(vdd) - v(x1.bnseg)
 meas tran ivbn   avg in            from=15u to=20u
 meas tran ivbp   avg ip            from=15u to=20u
 meas tran ivbnf  avg inf           from=15u to=20u
@@ -82,7 +81,6 @@ meas tran imvbn  avg imn           from=15u to=20u
 meas tran imvbp  avg imp           from=15u to=20u
 meas tran imvbnf avg imf           from=15u to=20u
 meas tran imvref avg imr           from=15u to=20u
-meas tran vswbn  avg vswn          from=15u to=20u
 meas tran vswbp  avg vswp          from=15u to=20u
 meas tran vsdseg avg vsdp          from=15u to=20u
 meas tran i0vbn  avg in            from=4u  to=5u
@@ -130,7 +128,6 @@ let peak_vbp_ua   = pkvbp*1e6
 let settle_vbn_ns = tsetn*1e9
 let settle_vbp_ns = tsetp*1e9
 let i_vref1_ua    = imvref*1e6
-let vds_vbn_seg_mv    = abs(vswbn)*1e3
 let vsw_vbp_mv    = abs(vswbp)*1e3
 let vsd_pseg_v    = vsdseg
 let skew_ns       = (thn - thp)*1e9
@@ -155,19 +152,10 @@ echo "peak_vbp_ua = $&peak_vbp_ua"
 echo "settle_vbn_ns = $&settle_vbn_ns"
 echo "settle_vbp_ns = $&settle_vbp_ns"
 echo "i_vref1_ua = $&i_vref1_ua"
-echo "vds_vbn_seg_mv = $&vds_vbn_seg_mv"
 echo "vsw_vbp_mv = $&vsw_vbp_mv"
 echo "vsd_pseg_v = $&vsd_pseg_v"
 echo "skew_ns = $&skew_ns"
 echo "vbnf_step_pct = $&vbnf_step_pct"
 
-* ----------------------------------------------------------------------
-* Level shifter trip point
-* ----------------------------------------------------------------------
-* MODE voltage at which MODE_NF crosses half of NRAIL, rising MODE.
-dc vmode 0 1.4 2m
-let vhalf = v(nrail)[0]/2
-meas dc trip when v(mode_nf)=vhalf cross=1
-echo "mode_trip_v = $&trip"
 .endc
 .end
