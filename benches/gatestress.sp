@@ -31,6 +31,8 @@ let other = (1 - mode)*vddd
 * point of each mode is written beside the transient.
 op
 write gatestress.raw all
+let nrail_v = v(xdut.xloops.nrail)
+print nrail_v
 set appendwrite
 alter @vmode[dc] = $&other
 op
@@ -50,5 +52,11 @@ let t2e = tsecond + edge
 alter @vmode[pwl] = [ 0 0 $&ramp $&given $&t1 $&given $&t1e $&other $&t2 $&other $&t2e $&given ]
 tran 50n $&tstop
 write gatestress.raw all
+
+* Largest output from the start of the ramp to the first MODE edge
+meas tran outp_peak max v(outp) from=0 to=$&tfirst
+meas tran outn_peak max v(outn) from=0 to=$&tfirst
+let out_peak_v = (outp_peak + outn_peak)/2 + abs(outp_peak - outn_peak)/2
+print out_peak_v
 .endc
 .end

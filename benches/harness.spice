@@ -10,6 +10,7 @@
 .param vstart=1 ramp=10u
 .param toggle=0 ttoggle=1
 .param modeopen=0 pinopen={modeopen}
+.param iref_ua=10
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -20,7 +21,7 @@
 vdd    vdd    0     dc {vdd}  pwl(0 {vstart*vdd} {ramp} {vdd})
 vddd   vddd   0     dc {vddd} pwl(0 {vstart*vddd} {ramp} {vddd})
 virefs irefs  0     3.3
-iref   irefs  iref  10u
+iref   irefs  iref  {iref_ua*1e-6}
 vcms   vcms   0     {vcmv}
 rcm    vcms   vcm   1k
 
