@@ -40,8 +40,11 @@ SHORT_POINTS  = 200     # per period, transistors
 MODEL_POINTS  = 1000    # per period, model
 
 # DDA's sense gates driven at the rated swing, open on the schematic
-# (ddatone.sp) and closed on the extracted core
-DDA_TONES     = ((50e3, "ddatone_50k.txt"), (200e3, "ddatone_200k.txt"))
+# (ddatone.sp) and closed on the extracted core. The charge is fitted at
+# 30 and 300 kHz, whose products at 2f and 4f (60, 120, 600 kHz and
+# 1.2 MHz) are none of TONES nor their 2f, so it is not judged on its
+# own fit.
+DDA_TONES     = ((30e3, "ddatone_30k.txt"), (300e3, "ddatone_300k.txt"))
 DDA_PERIODS   = 2
 DDA_SWING     = 0.8     # V peak, differential
 DDA_VOD_MAX   = 0.8     # fit over the rated swing
@@ -192,12 +195,14 @@ write {prefix}tone_{label}.raw v(outp) v(outn) v(inp) v(inn)
 """
 
 # The sense gates alone swing, with the outputs quiet and the output
-# common-mode loop closed, so the extracted DDA's own charge is seen.
+# common-mode loop closed, so the extracted DDA's own charge is seen. The
+# steps of the tones of DDA_TONES are not round numbers, and at 6 digits
+# a period would be no whole number of them, so they take 12.
 SENSE_COMMANDS = """
 * sense gates at {label}
 alter @vcmp[sin] = [ 0 {amplitude:.6g} {f0:.8g} 0 0 180 ]
 alter @vcmn[sin] = [ 0 {amplitude:.6g} {f0:.8g} 0 0 0 ]
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
+tran {step:.12g} {stop:.12g} 0 {step:.12g}
 linearize v(outp) v(outn) v(senp) v(senn)
 let sense_v = v(senp) - v(senn)
 let voc_v = (v(outp) + v(outn)) / 2

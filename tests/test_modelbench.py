@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -10,10 +11,10 @@ import pytest
 from conftest import CASES
 from lardiff.errors import ModelFitError
 from lardiff.harmonics import ToneFigures
-from lardiff.modelbench import (FAILURE, SHORT_PERIODS, SHORT_POINTS, SHORT_SETTLE, SUMMARY, TONES,
-                                 comparison, corner_params, read_columns, read_named, read_static,
-                                 sense_commands, static_2f, subcircuits, summary, tone_commands,
-                                 without_blocks)
+from lardiff.modelbench import (DDA_PERIODS, DDA_TONES, FAILURE, SHORT_PERIODS, SHORT_POINTS,
+                                 SHORT_SETTLE, SUMMARY, TONES, comparison, corner_params, read_columns,
+                                 read_named, read_static, sense_commands, static_2f, subcircuits, summary,
+                                 tone_commands, without_blocks)
 from lardiff.modelfit import bandwidth
 
 # tests/cases/modelbench_wrdata.sp wrote both files, and modelbench_named.sp
@@ -200,10 +201,34 @@ def test_sense_runs_rest_the_inputs_and_drive_the_gates_apart():
     text = sense_commands()
     assert "alter @vip[sin] = [ $&vicm 0 " in text
     assert "alter @vin[sin] = [ $&vicm 0 " in text
-    for f0 in (50e3, 200e3):
+    for f0 in (30e3, 300e3):
         assert f"alter @vcmp[sin] = [ 0 0.4 {f0:.8g} 0 0 180 ]" in text
         assert f"alter @vcmn[sin] = [ 0 0.4 {f0:.8g} 0 0 0 ]" in text
-        assert f"tran {1 / (f0 * SHORT_POINTS):.6g} " in text
+        assert f"wrdata sense_{f0 / 1e3:g}k.txt sense_v voc_v" in text
+
+
+def test_sense_runs_hold_whole_periods():
+    # a step written to too few digits leaves a period short of a whole
+    # number of steps, which tone_phasors refuses
+    text = sense_commands()
+    for f0, _ in DDA_TONES:
+        steps = re.findall(rf"alter @vcmn\[sin\] = \[ 0 0.4 {f0:.8g} 0 0 0 \]\ntran (\S+) (\S+) 0 (\S+)",
+                           text)
+        assert len(steps) == 1
+        step, stop, again = (float(value) for value in steps[0])
+        assert step == again
+        assert 1 / (f0 * step) == pytest.approx(SHORT_POINTS, rel=1e-9)
+        assert stop * f0 == pytest.approx(SHORT_SETTLE + DDA_PERIODS, rel=1e-9)
+
+
+def test_charge_is_fitted_off_the_judged_tones():
+    # the sense-gate tones and their products at 2f and 4f fall on no
+    # judged tone and on no judged tone's 2f
+    judged = {f0 for f0 in TONES} | {2 * f0 for f0 in TONES}
+    for f0, name in DDA_TONES:
+        assert name == f"ddatone_{f0 / 1e3:g}k.txt"
+        for harmonic in (1, 2, 4):
+            assert all(abs(harmonic * f0 - f) > 0.05 * f for f in judged)
 
 
 def tones(hd3, voc):

@@ -31,7 +31,7 @@ xbnf    VBNF  VBNF  VSS  VSS  sg13_hv_nmos  w=4u l=10u ng=1
 * Output drive
 * ----------------------------------------------------------------------
 vref    VCM   0     {vcm}
-vod     VD    0     dc 0 sin(0 {vpeak} 50k 0 0 0)
+vod     VD    0     dc 0 sin(0 {vpeak} 30k 0 0 0)
 eop     OUTP  VCM   VD   0     0.5
 eon     OUTN  VCM   VD   0    -0.5
 
@@ -55,23 +55,27 @@ alter vdr dc = $&vdr_v
 
 * The 2f current is a few nA on some uA, so the tolerances are tight.
 * One period settles and two are kept, on a grid of 1000 points a period.
+* The tones are 30 and 300 kHz, off the model bench's judged tones of 50,
+* 100 and 200 kHz and their products at 2f, so the charge that the model
+* takes is not fitted where it is judged. Neither step is a round number,
+* so each is written to 12 digits.
 option reltol=1e-7 abstol=1e-16 vntol=1e-10
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-tran 20n 60u 0 20n
+tran 33.3333333333n 100u 0 33.3333333333n
 linearize v(vd) i(vdr)
 let vod_v = v(vd)
 let idr_a = i(vdr)
-wrdata ddatone_50k.txt vod_v idr_a
+wrdata ddatone_30k.txt vod_v idr_a
 
-alter @vod[sin] = [ 0 $&vpeak 200k 0 0 0 ]
-tran 5n 15u 0 5n
+alter @vod[sin] = [ 0 $&vpeak 300k 0 0 0 ]
+tran 3.33333333333n 10u 0 3.33333333333n
 linearize v(vd) i(vdr)
 let vod_v = v(vd)
 let idr_a = i(vdr)
-wrdata ddatone_200k.txt vod_v idr_a
+wrdata ddatone_300k.txt vod_v idr_a
 .endc
 
 .end
