@@ -668,7 +668,7 @@ def phasors(f0, **options):
 
 
 def test_tone_phasors_known_harmonics():
-    f0 = 50e3
+    f0 = 30e3
     tone = phasors(f0)
     w = 2 * math.pi * f0
     second = B2 * SWING ** 2 / 2 + B4 * SWING ** 4 / 2 + 2j * w * (Q2 * SWING ** 2 / 2 + Q4 * SWING ** 4 / 2)
@@ -680,14 +680,15 @@ def test_tone_phasors_known_harmonics():
 
 @pytest.mark.parametrize("phase", [0.0, 2.4, -1.9])
 def test_tone_phasors_take_out_the_drive_phase(phase):
-    reference = phasors(200e3, phase=0.0)
-    tone = phasors(200e3, phase=phase)
+    reference = phasors(300e3, phase=0.0)
+    tone = phasors(300e3, phase=phase)
     assert tone.current[0] == pytest.approx(reference.current[0], rel=1e-9)
     assert tone.current[1] == pytest.approx(reference.current[1], rel=1e-9)
 
 
 def test_charge_recovered_from_two_tones():
-    fit = charge_fit([phasors(50e3), phasors(200e3)])
+    # the model bench's tones, 30 and 300 kHz
+    fit = charge_fit([phasors(30e3), phasors(300e3)])
     assert fit.q2 == pytest.approx(Q2, rel=1e-6)
     assert fit.q4 == pytest.approx(Q4, rel=1e-6)
     assert fit.static_2f == pytest.approx(B2 * SWING ** 2 / 2 + B4 * SWING ** 4 / 2, rel=1e-6)
@@ -695,11 +696,11 @@ def test_charge_recovered_from_two_tones():
 
 
 def test_charge_of_opposite_sign_recovered():
-    fit = charge_fit([phasors(50e3, q2=-Q2), phasors(200e3, q2=-Q2)])
+    fit = charge_fit([phasors(30e3, q2=-Q2), phasors(300e3, q2=-Q2)])
     assert fit.q2 == pytest.approx(-Q2, rel=1e-6)
 
 
-@pytest.mark.parametrize("order", [(50e3, 200e3), (200e3, 50e3)])
+@pytest.mark.parametrize("order", [(30e3, 300e3), (300e3, 30e3)])
 def test_charge_spread_between_tones(order):
     # a charge 10 % larger at one tone shows as a spread, whatever the order
     tones = [phasors(order[0]), phasors(order[1], q2=1.1 * Q2, q4=1.1 * Q4)]
@@ -718,32 +719,33 @@ def test_charge_from_close_tones_fails():
 
 def test_record_short_of_periods_fails():
     with pytest.raises(ModelFitError, match="periods"):
-        tone_phasors(*charge_record(50e3, periods=1), 50e3, 2)
+        tone_phasors(*charge_record(30e3, periods=1), 30e3, 2)
 
 
 def test_record_off_the_grid_fails():
-    time, v, current = charge_record(50e3)
+    time, v, current = charge_record(30e3)
     time = time.copy()
     time[100] += 0.3 * (time[1] - time[0])
     with pytest.raises(ModelFitError, match="uniform grid"):
-        tone_phasors(time, v, current, 50e3, 2)
+        tone_phasors(time, v, current, 30e3, 2)
 
 
 def test_record_of_another_tone_fails():
-    with pytest.raises(ModelFitError):
-        tone_phasors(*charge_record(100e3), 50e3, 2)
+    # long enough for two periods of 30 kHz, so only the tone is wrong
+    with pytest.raises(ModelFitError, match="largest tone"):
+        tone_phasors(*charge_record(60e3, periods=6), 30e3, 2)
 
 
 def test_record_with_swapped_columns_fails():
-    time, v, current = charge_record(50e3)
+    time, v, current = charge_record(30e3)
     with pytest.raises(ModelFitError, match="largest tone"):
-        tone_phasors(time, current, v, 50e3, 2)
+        tone_phasors(time, current, v, 30e3, 2)
 
 
 def test_unsettled_steps_per_period_fail():
-    time, v, current = charge_record(50e3, points=1000)
+    time, v, current = charge_record(30e3, points=1000)
     with pytest.raises(ModelFitError, match="whole number"):
-        tone_phasors(time, v, current, 51e3, 2)
+        tone_phasors(time, v, current, 30.6e3, 2)
 
 
 # ----------------------------------------------------------------------
@@ -774,9 +776,9 @@ def test_referred_current_inverts_the_closed_loop():
     current = (-1.1e-9 + 6.0e-9j, -0.06e-9 + 0.17e-9j)
     voltages = []
     for harmonic, value in zip((2, 4), current):
-        t = integrator(np.array([harmonic * 200e3]))[0]
+        t = integrator(np.array([harmonic * 300e3]))[0]
         voltages.append(-value / 8.8e-6 * t / (1 + t))
-    tone = TonePhasors(f0=200e3, amplitude=0.8, current=tuple(voltages))
+    tone = TonePhasors(f0=300e3, amplitude=0.8, current=tuple(voltages))
     referred = loop_referred(tone, FREQ, loop_gain, 8.8e-6)
     assert referred.current[0] == pytest.approx(current[0], rel=1e-3)
     assert referred.current[1] == pytest.approx(current[1], rel=1e-3)
@@ -789,7 +791,7 @@ def test_referred_current_outside_the_band_fails():
 
 
 def test_referred_current_with_bad_transconductance_fails():
-    tone = TonePhasors(f0=200e3, amplitude=0.8, current=(1e-4, 1e-6))
+    tone = TonePhasors(f0=300e3, amplitude=0.8, current=(1e-4, 1e-6))
     with pytest.raises(ModelFitError, match="not positive"):
         loop_referred(tone, FREQ, integrator(), 0.0)
 
