@@ -35,36 +35,44 @@ The command bench model (lardiff/modelbench.py) runs at each corner and mode of 
 | cmil | none | gm/(2 pi A0 fp1), the compensation capacitance of the gain-bandwidth product |
 | fcm, fpcm | voltage injection at the DDA sense gates | integrator and pole with the crossover and phase margin of the output common-mode loop |
 | G, a2 to a6, b2 to b6 | open DDA sweep (benches/blocks/ddasweep.sp), schematic | lardiff/ddafit.py over \|Vod\| up to 0.8 V |
-| q2, q4 | sense gates of the extracted core driven apart by 0.8 V peak at 50 and 200 kHz, with the outputs quiet and the common-mode loop closed | Voc at 2f and 4f referred to a control current as -G Voc (1 + T)/T with the measured loop gain T; q4 from the 4f currents, q2 from what the 2f currents leave |
+| q2, q4 | sense gates of the extracted core driven apart by 0.8 V peak at 30 and 300 kHz, with the outputs quiet and the common-mode loop closed | Voc at 2f and 4f referred to a control current as -G Voc (1 + T)/T with the measured loop gain T; q4 from the 4f currents, q2 from what the 2f currents leave |
 
 The voltage and current runs of the double injection are two excitations of the core's output port, so the core's gain A and output impedance Z follow from vo = A vi - Z io at each frequency, and its input admittance Y and reverse admittance Yr from ii = Y vi + Yr vo. The model's gain is the Norton form A (1 + jw rout cout), since the model puts rout and cout behind its own voltage.
 
 The pair sweep simulates the whole circuit to its operating point with the schematic core, because the extracted core's inner nodes have no names. The extraction holds capacitance only, so the operating point is the same. The circuit's levels (bias lines, VREF1 and X1, summing nodes, outputs and the DDA's DR) are handed to open copies of the schematic OTA and DDA (benches/blocks/pairsweep_copies.cir), whose ports are held there and swept. The DDA is swept as a schematic for the same reason. Its charge is taken from the extracted core instead, because the layout's capacitance on the DDA's moving nodes adds a fifth to it (section 4, item 11). The open schematic DDA under the same two tones (benches/blocks/ddatone.sp, DR held as in ddasweep.sp) is printed beside it as q2_open_fc and q4_open_fc.
 
+No parameter is fitted at a frequency on which the model is judged. The sense-gate tones of 30 and 300 kHz and their products at 2f and 4f (60 and 120 kHz, 600 kHz and 1.2 MHz) are none of the judged tones of 50, 100 and 200 kHz nor their 2f, and a test holds them there. The charge was fitted at 50 and 200 kHz until run model-oos, so that the Voc tone at 2f was partly judged on its own fit. The other parameters come from the AC runs, which are small-signal and span 1 kHz to 1 GHz, and from DC sweeps. Of these only fp1 is read at one frequency, a tenth of the crossover, which in run model-oos fell at 215 kHz at ss_hot in slow mode and at 262 to 433 kHz at the other slow-mode points. The gain-bandwidth product there was that at half and twice the frequency within 0.01 % at every slow-mode point and within 0.3 % in fast mode, so fp1 does not depend on where it is read.
+
+The 4f product of the 300 kHz tone is 22 to 61 uV of Voc at the ten points of run model-oos, against 0.01 to 0.06 uV at 5f. At ss_hot in slow mode, where it is least, a development run of that tone on the run's deck with 1000 points a period in place of 200 moved it by 0.8 % and q4 by 0.7 %, and a reltol of 1e-6 in place of the sign-off's 1e-4 moved them by 0.15 % more. q2 moved by 0.05 % or less.
+
 The model then runs in the same top cell with the core replaced by the model and the bias block left empty, since the model takes no bias. The bench prints the closed-loop bandwidths of both and their difference bw_err_pct, the model's own differential phase margin pm_dm_deg beside the transistors' pm_dm_transistors_deg, and the model's HD2, HD3, SFDR and Voc tone at 2f from a 200-period tone at 1.6 Vpp differential and 100 kHz. Model and transistors are both run at 50, 100 and 200 kHz at 1.6 Vpp differential, each tone settled for one period and analysed over two, with 200 points a period on the transistors and 1000 on the model. The bench prints each tone's HD3 and Voc at 2f for both, their largest absolute HD3 difference hd3_err_db and the largest Voc difference relative to the transistors' voc2f_err_pct. The DC sweep of one input in closed loop runs on both, and its cubic is printed as c3_transistors and c3_model.
 
-Each point of the bench took 59 to 77 s in run model-d3, with four workers sharing the machine's eight cores.
+Each point of the bench took 56 to 145 s in run model-oos, three points at once on the machine's eight cores, which other workers shared. The cold corners in slow mode took longest, and the two sense-gate tones took 12 to 28 s of each point.
 
 ## 3. Limits of the model
 
-Run model-d3 is the model bench at all ten corner and mode points on the working tree that became commit d404146. Its errors are in the table below, each the largest over the three tones.
+Run model-oos is the model bench at all ten corner and mode points on commit 695f4d0, the first with the DDA's charge fitted at 30 and 300 kHz, run as `signoff sim signoff/lardiff.toml model --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at mode=0,1 -j 3 --out build/model-oos`. Its fitted parameters and figures are in doc/results/model-bench-model-oos.md, and its errors in the table below, each the largest over the three tones.
 
 | Corner | hd3_err_db, slow | voc2f_err_pct, slow | hd3_err_db, fast | voc2f_err_pct, fast |
 |---|---|---|---|---|
-| tt | 0.43 | 6.0 | 1.82 | 1.3 |
-| ss_cold | 0.25 | 2.6 | 1.71 | 5.6 |
-| ss_hot | 1.19 | 3.8 | 1.89 | 8.3 |
-| ss_hot_bcs | 1.02 | 8.1 | 2.05 | 4.5 |
-| ff_cold | 0.46 | 7.9 | 1.49 | 2.1 |
+| tt | 0.74 | 7.3 | 1.87 | 0.5 |
+| ss_cold | 0.46 | 3.9 | 1.76 | 4.0 |
+| ss_hot | 1.49 | 5.1 | 1.96 | 6.0 |
+| ss_hot_bcs | 1.35 | 9.4 | 2.04 | 2.6 |
+| ff_cold | 0.69 | 9.1 | 1.67 | 2.7 |
 
-At ss_hot in slow mode, where the specification's HD3 binds, the model gives -94.1, -84.7 and -61.8 dBc at 50, 100 and 200 kHz against the transistors' -92.9, -85.0 and -62.1 dBc, and a Voc tone at 2f of 0.254, 0.447 and 0.866 mV against 0.244, 0.432 and 0.893 mV. In fast mode the model's HD3 at 200 kHz is 1.1 to 2.1 dB under the transistors' at every corner, and its Voc tone is up to 8.3 % low, except at ff_cold, where it is 2.1 % high. In slow mode its Voc tone is within 8.1 % either way.
+At ss_hot in slow mode, where the specification's HD3 binds, the model gives -94.4, -84.6 and -61.8 dBc at 50, 100 and 200 kHz against the transistors' -92.9, -84.8 and -62.0 dBc, and a Voc tone at 2f of 0.305, 0.563 and 1.103 mV against 0.290, 0.536 and 1.110 mV. In fast mode the model's HD3 at 200 kHz is 1.7 to 2.0 dB under the transistors' at every corner, and its Voc tone is up to 6.0 % low, except at ff_cold, where it is up to 2.7 % high, and at tt, where it is within 0.5 %. In slow mode its Voc tone is up to 9.4 % high, except at ss_hot at 200 kHz, where it is 0.7 % low.
+
+Against run review-repairs, the last with the charge fitted at 50 and 200 kHz, on the same circuit, q2 rose by 0.3 to 0.5 % and q4 fell by 1.0 to 4.3 %. voc2f_err_pct moved by 0.31 points or less at every point, the most at ss_cold in slow mode (3.60 to 3.91 %), so the charge fitted off the judged tones gives the same Voc tone. hd3_err_db moved by 0.02 dB or less, except in fast mode at tt (1.96 to 1.87 dB) and ff_cold (2.11 to 1.67 dB).
+
+There the HD3 of both is -114 to -130 dBc, near the numerical floor of the model's tones. At ff_cold in fast mode the model gave -130.0, -127.2 and -128.9 dBc at 50, 100 and 200 kHz, and in a development run of the same model deck with a reltol of 1e-7 in place of the bench's 1e-6, -133.3, -126.9 and -124.5 dBc. With the charge of run review-repairs it gave -130.0, -130.8 and -125.8 dBc, and -133.4, -134.0 and -130.5 dBc at 1e-7. A reltol of 1e-8 stopped on too small a time step. At tt in fast mode 1e-7 moved the model's HD3 by up to 0.8 dB, and at ss_hot, where the fast-mode rows are held, by 0.17 dB or less (0.06 dB at 200 kHz, where the error is largest). hd3_err_db in fast mode at tt and ff_cold is therefore a figure of the solver more than of the model.
 
 The model leaves out what follows.
 
 1. The core's own even-order current at the outputs. In a development run of the pair deck with the rated tone on the copies' outputs (ss_hot, slow mode), the open copies of the OTA and DDA took -3.95 nA in phase and 2.27 fC of charge at 2f. Through the transistors' common-mode output impedance of 1.36 kohm at 100 kHz this is about 6 uV of Voc, against a tone of 0.43 mV.
-2. The common-mode output impedance. The model's outputs carry Verr behind rout, so its common-mode output impedance is rout/2 at every frequency (3.3 kohm at ss_hot in slow mode). An AC run of a common-mode current into the outputs on the decks of run m2 gave the transistors' 1.4 kohm at 100 kHz, rising to 9.6 kohm at 1 MHz. A common-mode current from outside the core is therefore not corrected by the model's loop as by the transistors'.
+2. The common-mode output impedance. The model's outputs carry Verr behind rout, so its common-mode output impedance is rout/2 at every frequency (3.5 kohm at ss_hot in slow mode in run model-oos). An AC run of a common-mode current into the outputs on the decks of run m2 gave the transistors' 1.4 kohm at 100 kHz, rising to 9.6 kohm at 1 MHz. A common-mode current from outside the core is therefore not corrected by the model's loop as by the transistors'.
 3. Dynamics of the second stage beyond its Miller current. e2 is fitted from DC, and the current i holds the model's load and Miller currents only.
-4. The DC transfer of the second stage. e2/a1 sets the model's DC cubic, which was within 26 % of the transistors' in run model-d3 (1.69e-5 against 1.34e-5 V/V^3 at ff_cold in slow mode, the largest difference).
+4. The DC transfer of the second stage. e2/a1 sets the model's DC cubic, which was within 25 % of the transistors' in run model-oos (1.68e-5 against 1.34e-5 V/V^3 at ff_cold in slow mode, the largest difference).
 5. Mismatch. The model is symmetric, so it has no Voc tone at f and no HD2.
 6. Other gains. The model is fitted at the gain of 2, with the rated swing of 0.8 V peak differential and +-40 mV at each stage's input.
 
