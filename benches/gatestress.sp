@@ -50,6 +50,11 @@ let t1e = tfirst + edge
 let t2 = tsecond
 let t2e = tsecond + edge
 alter @vmode[pwl] = [ 0 0 $&ramp $&given $&t1 $&given $&t1e $&other $&t2 $&other $&t2e $&given ]
+
+* The comparator's flip moves nodes of a few fF quickly, and with the
+* default 10 fC charge tolerance the step collapsed at the slow-to-fast
+* edge at ff_cold, so it is tightened a hundredfold.
+option chgtol=1e-16
 tran 50n $&tstop
 write gatestress.raw all
 

@@ -25,8 +25,11 @@ save v(outp) v(outn)
 
 * The default 1 pA current tolerance let the step at the MODE edge collapse
 * at ff, -40 C in fast mode, depending only on the order of the extracted
-* capacitors, so it is tightened tenfold.
-option abstol=1e-13
+* capacitors, so it is tightened tenfold. The MODE comparator's flip
+* moves nodes of a few fF quickly, and with the default 10 fC charge
+* tolerance the step collapsed at ff, -40 C from slow mode, so that is
+* tightened a hundredfold.
+option abstol=1e-13 chgtol=1e-16
 tran 10n 60u 0 10n
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)

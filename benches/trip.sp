@@ -42,9 +42,9 @@ let tstop = tend + 10u
 let step = tramp/2000
 alter @vmode[pwl] = [ 0 0 $&tstart 0 $&ttop $&vddd $&tend 0 ]
 
-* The pair's flip moves nodes of a few fF quickly, and with the default
-* 10 fC charge tolerance the step collapsed there in one sample of 20
-* at ss, -40 C, so it is tightened a hundredfold.
+* The comparator's flip moves nodes of a few fF quickly, and with the
+* default 10 fC charge tolerance the step collapsed there in one sample
+* of 20 at ss, -40 C, so it is tightened a hundredfold.
 option chgtol=1e-16
 tran $&step $&tstop 0 $&step
 

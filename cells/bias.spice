@@ -46,19 +46,21 @@ xncref IREF IREF nref VSS sg13_hv_nmos w=48u l=1u ng=16
 * ----------------------------------------------------------------------
 * VBN path masters
 * The always-on half segment has a master of its own (pgate, 1.25 uA).
-* The switched group's master (pgsw, 2.5 uA) is fed through an NMOS
+* The switched group's master (pgsw, 2.5 uA in its diodes) is fed through an NMOS
 * switch on the NMOS side, so in slow mode the group turns off at its
 * gates. No node of the group is then pulled to a rail, and nothing is
 * dumped into VBN at the slow-to-fast step. Switching the group below its
 * cascode instead left bnd at VDD in slow mode, and its charge stepped Voc
 * by 0.53 V at the toggle at tt against 68 mV.
-* One pgfix segment (0.25 uA) feeds pgsw from VDD beside its diodes. In
+* One pgate segment (0.625 uA) feeds pgsw from VDD beside its diodes. In
 * fast mode it is a fixed share of the master's current, made up by a
-* larger feed. In slow mode it holds pgsw at VDD in triode, so the group
-* is off. The first version held pgsw on a 12.5 nA standby feed alone,
-* with the group at 23 nA: gmin stepping failed at that subthreshold node
-* in slow mode in most mismatch samples, and in 4 of 80 samples of the DC
-* bench source stepping failed as well. The standby feed still keeps
+* fifth feed segment. In slow mode it holds pgsw at VDD in triode, so the
+* group is off. The first version held pgsw on a 12.5 nA standby feed
+* alone, with the group at 23 nA: gmin stepping failed at that
+* subthreshold node in slow mode in most mismatch samples, and in 4 of 80
+* samples of the DC bench source stepping failed as well. A hold of
+* 62 nA failed the same way, and one from pgfix failed gmin and source
+* stepping once in fast mode at ff, -40 C. The standby feed still keeps
 * pscas defined while the switch is off.
 * PMOS segment w=1.4u l=2.1u runs at 0.94 uA/sq (gm/Id near 7.5).
 xnpm1 pmfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
@@ -71,11 +73,11 @@ xnps1 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps2 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps3 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xnps4 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
-xnps5 psfeed nref  VSS    VSS sg13_hv_nmos w=0.6u l=6u   ng=1
+xnps5 psfeed nref  VSS    VSS sg13_hv_nmos w=1.5u l=6u   ng=1
 xsnps pscas  MODE_NF psfeed VSS sg13_hv_nmos w=1.2u l=1u ng=4
 xnpst pscas  nref  VSS    VSS sg13_hv_nmos w=0.3u l=60u  ng=1
 xncps pgsw   IREF  pscas  VSS sg13_hv_nmos w=12u  l=1u   ng=4
-xppsh  pgsw  PGFIX VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
+xppsh  pgsw  pgate VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw1 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw2 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1
 xppsw3 pgsw  pgsw  VDD    VDD sg13_hv_pmos w=1.4u l=2.1u ng=1

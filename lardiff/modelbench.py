@@ -246,9 +246,7 @@ def corner_params(header):
 
 def spiceinit(folder, with_model):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    # A 2 ms transient operating point where gmin and source stepping fail,
-    # as the sign-off options give the plain decks.
-    lines = ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 1u 2m 0"]
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {kit / name}" for name in KIT_OSDI]
     if with_model:
         lines.append(f"osdi {OSDI}")
