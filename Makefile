@@ -19,7 +19,7 @@ mode_value   = $(if $(filter fast 1,$(MODE)),1,$(if $(filter slow 0,$(MODE)),0,$
 corner_name  = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_cold,$(CORNER))))
 at_values    = --at mode=$(mode_value)$(if $(VDD), --at vdd=$(VDD))$(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: all tran mc headroom gatestress ddasweep model spectrum datasheet layout symmetry rules picture check test signoff clean
+.PHONY: all tran mc headroom gatestress trip ddasweep model spectrum datasheet layout symmetry rules picture check test signoff clean
 
 all: check
 
@@ -65,6 +65,13 @@ gatestress:
 	  | grep -v '^row ' || status=1; \
 	for log in build/gatestress/spec/gatestress/*/post.log; do echo "== $$log"; head -n 25 $$log; done; \
 	exit $$status
+
+# ----------------------------------------------------------------------
+# MODE trip points
+# ----------------------------------------------------------------------
+# The trip bench at one corner, nominal, from slow mode.
+trip:
+	$(SIGNOFF) sim $(CONFIG) trip --corner $(corner_name) --at mode=0 --samples 0$(if $(VDD), --at vdd=$(VDD)) | grep -v '^row '
 
 # ----------------------------------------------------------------------
 # Open DDA against the Taylor series

@@ -295,3 +295,86 @@ open for that work.
      - serious
      - open, taken with the gain
      - open
+
+6. Review of the control block
+==============================
+
+The control block, the reworked bias block, the transient gate stress bench,
+the model and the mirrored core were reviewed after they were signed off,
+with single-corner runs at corners and seeds that the sign-off does not use.
+The table below gives each finding, its fix and the row or run that covers
+it. The figures are in the notes of the control block, the bias block, the
+benches and the model, and in the records of the control block's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The clamped rail, IREF times an rppd resistor, spread from 2.93 to
+       3.16 V over 20 samples at 3.6 V, 85 C with the resistor high, and
+       the switch lines reached 3.24 to 3.33 V at a MODE edge. IREF's
+       tolerance moved the clamp too.
+     - serious
+     - NRAIL is 6/7 of VDD from seven matched rhigh segments, so neither
+       the resistor's corner, temperature, IREF nor mismatch moves it by
+       more than a few mV. IREF is rated at 10 uA +-5 %. The largest gate
+       voltage at 3.6 V is 3.10 V, and the drive at 3.0 V is 2.51 to
+       2.57 V with IREF anywhere in its tolerance.
+     - project rows gate_over (ff_cold) and gate_over_mismatch (20 samples,
+       ss_hot at 3.6 V, IREF 10.5 uA), fault rail_gate, run gate-record
+       (a second seed set and the 3.6 V crossings), run iref-record
+   * - E2
+     - A 100 ns ramp to 3.6 V put 12 devices at 3.60 V for 170 ns, and
+       the outputs rose to 3.5 V. No rise time was rated.
+     - serious
+     - The rail's capacitors are in its resistors' ratio, so it follows
+       VDD on any ramp. The core's CMFB1 sense devices still reach 3.43 V
+       on ramps of 2 us or less in fast mode, so the shortest rated rise
+       time is 5 us, and the datasheet gives the outputs' peak.
+     - project rows gate_over and gate_over_mismatch at a 5 us ramp, run
+       gate-record (1 to 10 us at ff_cold)
+   * - E3
+     - MODE tripped at 0.53 to 0.74 V over the corners with 5 mV of
+       hysteresis, above 0.65 VDDD at ss, -40 C, and a slow edge pulled
+       NRAIL down by 1.03 V.
+     - serious
+     - A PMOS-pair comparator with cross-coupled loads compares MODE with
+       0.44 VDDD. The trips lie between 0.456 and 0.573 of VDDD over
+       every corner, crossing and sample run, with 31 to 93 mV of
+       hysteresis, and the rail dips by at most 72 mV.
+     - project rows mode_trip_rise, mode_trip_fall and nrail_dip (20
+       samples at ss_cold and ff_cold), run trip-record (500 runs over the
+       crossings, both ends of VDDD and a second seed set)
+   * - E4
+     - The model's charge term was fitted from tones at 50 and 200 kHz,
+       two of the three tones on which its Voc error is judged.
+     - moderate
+     - The charge is fitted from tones at 30 and 300 kHz, and no other
+       parameter is taken at a judged tone.
+     - project rows model_voc2f_err_slow and model_voc2f_err_fast, run
+       model-oos, a test that fails if the fit's tones meet a judged one
+   * - E5
+     - At ss, -40 C in slow mode gmin and source stepping failed and the
+       operating point came from a 2 ms transient, and one sample of other
+       seeds found none at all, with the clamped rail down.
+     - serious
+     - The rail is a resistive ratio, so no state with it down exists.
+       The VBN master's switched group, held on a 12.5 nA standby in slow
+       mode, is held off by a pgate segment instead, and the MODE
+       comparator's output node has a 60 nA sink. Every bench converges by
+       stepping, and the sign-off asks for no transient fallback.
+     - the sign-off run's logs, run op-record (360 DC operating points by
+       gmin stepping over two seed sets)
+   * - E6
+     - The output CM margin falls to 44.3 deg in one of 40 samples at
+       ss, 85 C, bcs in fast mode, where mismatch removes most of the
+       correction current.
+     - serious
+     - open, taken with the output common-mode loop's correction current
+     - open

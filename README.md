@@ -17,7 +17,7 @@ The signal path is an inverting resistive amplifier around a two-stage Miller OT
                           Rf
    OUTP, OUTN, VCM --> dda (degenerated NMOS pairs) --> correction current into OUTP, OUTN
    IREF            --> bias (mirrors, VREF1 replica) --> every block
-   MODE            --> ctrl (level shifter, drivers on a clamped rail) --> bias switches
+   MODE            --> ctrl (comparator against 0.44 VDDD, drivers on 6/7 VDD) --> bias switches
 ```
 
 Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.spice) holds the OTA, CMFB1 and the DDA and is the drawn cell. The top cell cells/lardiff.spice instantiates the core, the bias block, the control block and the feedback network.
@@ -29,7 +29,7 @@ Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.
 | cmfb1 | First-stage common-mode feedback against VREF1 |
 | dda | Output common-mode loop, two rppd-degenerated NMOS pairs in isolated p-wells, degenerated PMOS mirror, short correction devices |
 | bias | Unit bias lines from IREF in both modes, NMOS mode switches, VREF1 replica lowered in fast mode |
-| ctrl | Non-latching MODE level shifter with a weak pull-down, and the switch drivers on a rail clamped at 2.8 V typical, so that no gate of the IP sees more than 3.3 V at 3.6 V |
+| ctrl | MODE comparator against 0.44 VDDD with hysteresis and a weak pull-down, and the switch drivers on NRAIL, a rail at 6/7 of VDD from matched resistor segments, so that no gate of the IP sees more than 3.3 V at 3.6 V |
 | fbnet | rppd Rin = 75 kohm and Rf = 150 kohm with cap_cmim lead capacitors |
 
 The pins of the top cell are listed below.
@@ -37,12 +37,12 @@ The pins of the top cell are listed below.
 | Pin | Function |
 |---|---|
 | VDD, VSS | 3.0 to 3.6 V analog supply and ground |
-| VDDD | 1.2 V core logic supply, the level of MODE (no load inside) |
+| VDDD | 1.08 to 1.32 V core logic supply, the reference of MODE's levels (0.55 uA into its reference divider) |
 | INP, INN | differential input around VCM |
 | OUTP, OUTN | differential output, 2 pF a side |
 | VCM | output common-mode reference, 1.8 V |
-| IREF | 10 uA reference current into the pin, which must comply down to 1.85 V. It is not part of the VDD current in the results |
-| MODE | 1 selects the fast mode, 0, an open pin or an absent VDDD the slow mode |
+| IREF | 10 uA +-5 % reference current into the pin, which must comply down to 1.85 V. It is not part of the VDD current in the results |
+| MODE | 1.2 V CMOS input (VIH 0.65 VDDD, VIL 0.35 VDDD). 1 selects the fast mode, 0, an open pin or an absent VDDD the slow mode |
 
 ## 2. Results
 
@@ -94,7 +94,7 @@ The full characteristics, with minimum, typical and maximum over the corners, ar
 
 The drawn core is judged apart by signoff/core.toml, whose gain row runs the tone bench on the extracted core with the bias block, the control block and the feedback network included as schematics (doc/results/ keeps its table beside the whole circuit's). The core is DRC clean in the kit's deck and in the project's own scripts for LU.b and the wide-line spacing rules, and its own extraction is matched to the schematic by the tool's pex check. One item stays open there (signoff/pending): the tool's LVS refuses the kit's isolbox in a schematic, so the pex check of the own extraction stands in.
 
-Every row that is not met yet, and every part of the specification that is not built yet, is listed in signoff/pending, which CI prints. The review repairs and the slow-mode attempts are recorded in doc/notes/repairs.md, the model and its fit in doc/notes/model.md, the shared bench harness and the bench and flow problems met in doc/notes/benches.md, the crossings of the rated ranges, run once outside CI, in doc/results/crossings.md, and the input common-mode and gate-voltage runs in doc/results/input-cm.md and doc/results/gate-stress.md. The control block and its clamped rail are described in doc/notes/ctrl.md, the bias block in doc/notes/bias.md, the drawn core and its symmetry check in doc/notes/layout.md, and a 100-sample run of the stability bench in doc/results/stb-mismatch.md.
+Every row that is not met yet, and every part of the specification that is not built yet, is listed in signoff/pending, which CI prints. The review repairs and the slow-mode attempts are recorded in doc/notes/repairs.md, the model and its fit in doc/notes/model.md, the shared bench harness and the bench and flow problems met in doc/notes/benches.md, the crossings of the rated ranges, run once outside CI, in doc/results/crossings.md, and the input common-mode and gate-voltage runs in doc/results/input-cm.md and doc/results/gate-stress.md. The control block, its MODE comparator and its ratio rail are described in doc/notes/ctrl.md, the runs of the MODE levels, the gate voltages over rise time and mismatch, IREF's tolerance and the operating point, made once outside CI, in doc/results/control-record.md, the bias block in doc/notes/bias.md, the drawn core and its symmetry check in doc/notes/layout.md, and a 100-sample run of the stability bench in doc/results/stb-mismatch.md.
 
 A programmable gain of 1, 2 or 4, by switches at the summing-node end of Rf, and the layout of the bias block, the control block and the feedback network are left to later work. Neither is part of the present specification, whose drawn block is the core, so neither stands in signoff/pending.
 
@@ -116,6 +116,7 @@ The make targets are listed below. CORNER takes tt, ss or ff, or a corner name o
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make spectrum CORNER=ss_hot MODE=slow` | fits the model at one corner and mode, runs a 200-period coherent tone on it and prints HD2, HD3 and SFDR, with a PNG of the spectrum |
 | `make gatestress CORNER=ff_cold MODE=slow` | largest gate-to-terminal voltage of every device, extracted core included, over both operating points, the supply ramp and both MODE edges |
+| `make trip CORNER=ss_cold` | MODE trip points as fractions of VDDD, their hysteresis and NRAIL's dip, from a 100 us ramp of MODE up and down |
 | `make headroom MODE=fast CORNER=ss_hot` | least Vds - Vdsat of the core's saturated devices at both ends of the swing |
 | `make layout` | draws build/gds/core.gds and extracts build/extracted/core_own.spice |
 | `make symmetry` | capacitance of each differential pair of nets of the extraction to every other net, failing where the two sides differ by more than 10 % and 1 fF |
@@ -131,7 +132,7 @@ CI runs .ci/run, which installs the Python packages (numpy, spicelib, matplotlib
 | Folder | Contents |
 |---|---|
 | cells/ | the six blocks, the core and the top cell |
-| benches/ | the sign-off benches (tone, ac, stb, dc, idle, startup, toggle, gatestress), plain ngspice decks that share benches/harness.spice for their supplies, drive and load, and the crossings configuration |
+| benches/ | the sign-off benches (tone, ac, stb, dc, idle, startup, toggle, gatestress, trip), plain ngspice decks that share benches/harness.spice for their supplies, drive and load, and the crossings configuration |
 | benches/blocks/ | block benches (bias_check, dda_open, dda_loop, ddasweep, headroom), run at one corner or crossing by `benches/blocks/run BENCH CORNER [mode=0] [seed=N]` |
 | model/ | the Verilog-A model of the core |
 | layout/ | klayout.db scripts that draw the core from the kit's PCells, the own extraction, the own rule scripts and the picture script |

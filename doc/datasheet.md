@@ -21,10 +21,10 @@ The signal path and the two common-mode loops are shown below.
                           Rf
    OUTP, OUTN, VCM --> dda (degenerated NMOS pairs) --> correction current into OUTP, OUTN
    IREF            --> bias (mirrors, VREF1 replica) --> every block
-   MODE            --> ctrl (level shifter, drivers on a clamped rail) --> bias switches
+   MODE            --> ctrl (comparator against 0.44 VDDD, drivers on 6/7 VDD) --> bias switches
 ```
 
-The core holds the OTA, the first-stage common-mode feedback (cmfb1) and the DDA, and is the drawn cell. The bias block, the control block and the feedback network (rppd resistors with cap_cmim lead capacitors) are placed beside it in the top cell lardiff. The control block level-shifts MODE and drives every mode switch, each an NMOS, between VSS and a rail clamped at 2.8 V typical, so that no gate of the IP is more than 3.3 V from another terminal of its device at any supply up to 3.6 V.
+The core holds the OTA, the first-stage common-mode feedback (cmfb1) and the DDA, and is the drawn cell. The bias block, the control block and the feedback network (rppd resistors with cap_cmim lead capacitors) are placed beside it in the top cell lardiff. The control block compares MODE with a fraction of VDDD and drives every mode switch, each an NMOS, between VSS and a rail at 6/7 of VDD, so that no gate of the IP is more than 3.3 V from another terminal of its device at any supply up to 3.6 V.
 
 ## 3. Pins
 
@@ -34,14 +34,24 @@ The pins of the top cell lardiff are listed below in the order of its subcircuit
 |---|---|---|
 | VDD | supply | Analog supply, 3.0 to 3.6 V |
 | VSS | supply | Ground |
-| VDDD | supply | Core logic supply that sets the MODE level, 1.2 V nominal. It carries no load inside the cell |
+| VDDD | supply | Core logic supply that sets the MODE levels, 1.08 to 1.32 V. It carries the MODE input's reference divider, 0.55 uA at 1.2 V |
 | INP, INN | input | Differential input around VCM |
 | OUTP, OUTN | output | Differential output, rated for 2 pF to VSS on each pin |
 | VCM | input | Output common-mode reference, 1.8 V |
-| IREF | input | Bias reference, 10 uA into the pin. The source must comply down to 1.85 V |
-| MODE | input | 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode. A 0.25 uA pull-down inside holds an open pin low against up to 0.25 uA of leakage. The trip point is 0.53 to 0.74 V over the corners |
+| IREF | input | Bias reference, 10 uA +-5 % into the pin. The source must comply down to 1.85 V |
+| MODE | input | 1.2 V CMOS input referred to VDDD. 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode. A 0.25 uA pull-down inside holds an open pin low against up to 0.25 uA of leakage |
 
-The 10 uA into IREF is supplied from its own source and is not included in the supply current of section 5.
+The 10 uA into IREF is supplied from its own source and is not included in the supply current of section 5. Every figure of section 5 holds with IREF anywhere in 9.5 to 10.5 uA: at its ends the slow-mode current at tt is 52.3 and 57.6 uA, the slow-mode bandwidth at ss_hot 3.06 and 3.32 MHz, and the least differential phase margin 63.1 deg (Control block and operating point, runs outside CI, section 4).
+
+The MODE input's levels are given below over VDDD of 1.08 to 1.32 V, every sign-off corner and crossing and 20 mismatch samples at each, 504 runs in all (run trip-record). The part reads MODE through a comparator with hysteresis, so a slow edge switches it once.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VIH, MODE level that selects the fast mode | | 0.65 | VDDD |
+| VIL, MODE level that selects the slow mode | 0.35 | | VDDD |
+| Rising trip point, simulated | 0.497 | 0.573 | VDDD |
+| Falling trip point, simulated | 0.456 | 0.508 | VDDD |
+| Hysteresis | 31 | 93 | mV |
 
 ## 4. Operating conditions
 
@@ -161,16 +171,19 @@ The summing nodes sit at (2 Vin,cm + 1.8 V)/3, so the input common mode can diff
 
 ## 9. Gate voltage rating
 
-No gate of the IP comes more than 3.3 V from another terminal of its device at any supply up to 3.6 V, in either mode, over the supply ramp from 0 V and on both MODE edges, which is the gate rating of the SG13G2 Process Specification (sections 2.4 to 2.6) for hv NMOS of at least 0.6 um and hv PMOS of at least 0.5 um, the lengths that every device of the IP keeps. The mode switches are NMOS devices driven between VSS and a rail clamped from IREF through an rppd resistor, 2.76 V typical and 2.47 to 3.06 V over the resistor's corners and temperature, and the drive is within 0.1 to 0.5 V of VDD at 3.0 V. The largest gate voltage is given below from the gate-stress bench on the extracted core (Gate voltage stress at 3.6 V, section 3, runs on the tree of commit ccb7737). The project row gate_over holds the count of devices over the rating at 0 at ff_cold in both modes.
+No gate of the IP comes more than 3.3 V from another terminal of its device at any supply up to 3.6 V, in either mode, over a supply ramp from 0 V of 5 us or longer and on both MODE edges, which is the gate rating of the SG13G2 Process Specification (sections 2.4 to 2.6) for hv NMOS of at least 0.6 um and hv PMOS of at least 0.5 um, the lengths that every device of the IP keeps. The mode switches are NMOS devices driven between VSS and NRAIL, a rail at 6/7 of VDD made by matched resistor segments, so it depends neither on IREF nor on the resistors' corner. NRAIL is 2.51 to 2.57 V at 3.0 V, the drive of every switch, and 2.94 to 3.09 V at 3.6 V. The rows gate_over (ff_cold, both modes) and gate_over_mismatch (ss_hot at 3.6 V with IREF at 10.5 uA, 20 mismatch samples) of section 5 hold the count of devices over the rating at 0. The largest gate voltage and NRAIL at 3.6 V are given below (runs gate-record, and run control-repairs for the mismatch row).
 
-| Condition | Largest gate voltage (V) |
-|---|---|
-| ff, -40 C, 3.6 V (ff_cold) | 2.749 |
-| tt, 27 C, 3.6 V | 2.899 |
-| ss, -40 C, 3.6 V, VDDD 1.08 V | 3.073 |
-| sf, -40 C, 3.6 V, VDDD 1.08 V | 3.062 |
-| ss, 85 C, 3.6 V | 3.130 |
-| ff, 85 C, 3.6 V, resistor at its high corner | 3.198, at a MODE edge |
+| Condition | Largest gate voltage (V) | NRAIL, slow and fast mode (V) |
+|---|---|---|
+| ff, -40 C (ff_cold) | 3.100 to 3.102 | 3.024, 3.086 |
+| tt, 27 C | 3.099 to 3.103 | 3.020, 3.086 |
+| ss, 85 C (ss_hot) | 3.098 to 3.104 | 3.016, 3.086 |
+| ss, -40 C, VDDD 1.08 V | 3.086 to 3.097 | 2.987, 3.086 |
+| sf, -40 C, VDDD 1.32 V | 3.086 to 3.096 | 2.942, 3.086 |
+| ff, 85 C, resistors high | 3.094 to 3.100 | 3.016, 3.086 |
+| ss, 85 C, IREF 10.5 uA, 20 samples | MISMATCH_GATE | MISMATCH_NRAIL |
+
+The shortest rated VDD rise time is 5 us. On a faster ramp the core's first-stage common-mode sense devices, whose drains are on VDD, hold VDD across their gates while the first stage's outputs are still low: at ff_cold in fast mode two of them reached 3.43 V with ramps of 1 and 2 us, and none passed 3.3 V from 3 us on. During a 5 us ramp to 3.6 V the outputs rise to at most 2.63 V before they settle at the output common mode.
 
 ## 10. Layout
 

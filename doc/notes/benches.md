@@ -11,6 +11,7 @@ Every bench of the whole circuit includes benches/harness.spice, which holds the
 | vicm | VCM | input common mode |
 | vstart, ramp | 1, 10 us | vstart=0 ramps the supplies and MODE from zero |
 | toggle, ttoggle | 0, 1 s | toggle=1 flips MODE at ttoggle |
+| iref_ua | 10 | current into IREF, in uA, for runs at the ends of its +-5 % tolerance |
 
 With vddd = 0 the powered driver gives way to what is left of an unpowered one, described in section 3. For vddd above 0 the harness gives the same elements in the same order as before, and the tone bench at tt gave identical saved waves and figures in both modes with the old and the new harness (runs of `signoff sim signoff/lardiff.toml tone --corner tt --at mode=M`, on the trees of commits 3c53bbf and c386a51).
 
@@ -27,6 +28,9 @@ Each item gives the run that showed the problem, its cause and the fix.
 5. The same run showed the drain of xspbn (bncas) at 1.99 V 20 us after the ramp, against 0.72 V at the slow mode's operating point, because it is held only by subthreshold currents. A transient alone would have missed the operating point's 2.88 V gate-to-drain voltage of xspbn. The bench now writes the operating point of each mode beside the transient, and the post script takes the largest gate voltage over all three.
 6. In the first start-up runs with VDDD at 0 (tt, slow mode, 50 fF from VDD to MODE, on the working tree of commit 3c53bbf) the run without the pull-down never ended. ngspice stalled at 9.62 us, where MODE passed 78.2 mV, which is 3 n Vt of reverse bias on the NMOS drain's junction. Trials with copies of the kit's darea model stalled only while both its breakdown parameters and its transit time were in, and the junction as drawn ran in 6 s with 30 fF, where MODE stays under 78 mV. The coupling is now 30 fF, which leaves MODE at most 50 mV with or without the pull-down.
 7. A 100-sample run of the stability bench at ss_hot_bcs (seeds 70001 to 70100, outside CI, on the tree of commit ad05d71) gave one slow-mode sample at 41.0 deg of output CM margin, 17 deg under the samples' mean, and the first sign-off run of that tree gave 49.4 deg in sample 15. Rerun alone, such a sample read anything from 41 to 56 deg as vntol, gmin or the shunt changed, while its operating point moved by under 1 mV. In every such run ngspice had found no operating point by gmin or source stepping and had taken it from its 10 us transient, and the transient response of a step on VCM gave the same damping (8 to 10 % overshoot) for the outliers as for the rest. Each AC run of the bench solves its own operating point, so the 10 us transient left each one at a slightly different unsettled point. Two changes mend it. The bias block no longer leaves a node floating in slow mode (bias note, section 8), and the sign-off options ask for a 2 ms transient where stepping fails (`optran 1 1 1 1u 2m 0` in [spice] init, and in the model bench's own decks). The 20 sign-off samples at ss_hot_bcs then all converged by stepping, with margins of 58.4 to 62.4 deg in slow mode and 63.8 to 71.2 deg in fast mode (runs on the tree of commit 872fa3f).
+
+8. The operating point of the slow mode failed gmin stepping in most mismatch samples and fell back to the transient in 4 of 80 samples of the DC bench (development runs on the working trees between commits a9f1170 and 39b8eb2). An ideal source on pgsw, the gate line of the VBN master's switched group, let gmin stepping converge, and so did a resistor from VDD to it, while ten times the standby current did not. pgsw sat on its 12.5 nA standby feed in slow mode. A pgate segment from VDD now holds it at VDD in triode (bias note, section 1). A segment from pgfix there failed gmin and source stepping in the model bench's level deck at ff, -40 C in fast mode, and one of 62 nA failed in slow mode in 32 of 40 DC samples at tt and ff_cold, so both were dropped. A keeper on the MODE comparator's output node made 3 of 20 fast-mode samples at ss_cold fall back as well (control note, section 5).
+9. The trip, toggle and gate stress benches stopped on a time step too small at the MODE comparator's flip in one of 20 samples at ss, -40 C and at the slow-to-fast edge at ff, -40 C. The flip moves nodes of a few fF quickly, which the default 10 fC charge tolerance does not follow, and those three decks set chgtol=1e-16. At tt the toggle bench's run took 7 % longer with it, with the same recovery figure.
 
 ## 3. Power-up with VDDD at 0
 
@@ -50,3 +54,10 @@ The start-up bench now also prints MODE's largest value (mode_peak_mv) and its m
 
 The row therefore cannot fail when the pull-down is missing. A DC sweep of MODE at tt puts the level shifter's trip at 0.645 V, where the VDD current steps from 56.6 uA to 461 uA. To kick the 2 pF pin to it, the coupling from VDD would have to be 0.49 pF. Beyond that, the unpowered driver's own PMOS drain junction to VDDD, at 0 V, conducts 11 nA at 0.645 V and 2.2 nA at 0.6 V (dpantenna at tt), so once the ramp has ended it pulls MODE under the trip within about 5 us and to 0.6 V within about 25 us, whatever the kick was. The decay is logarithmic and leaves about 0.57 V at 100 us, as the 1 pF run shows. The row averages the current from 100 to 110 us, 90 us after the ramp, and the shifter does not latch, so it always reads the slow-mode current. The pull-down matters where nothing else ties MODE to a rail at 0 V, such as an open pin or a VDDD left floating, and neither is modelled by this row.
 
+## 4. Operating point
+
+Every bench finds its operating point by gmin or source stepping, so the sign-off options ask for no transient fallback, and the model bench's own decks neither. In the sign-off run control-repairs the logs show gmin stepping at every corner, mode and sample of every bench, source stepping in RUNOPS, and no transient operating point. The DC bench at the sign-off's seeds and at the seed base 3 found every one of 360 operating points by gmin stepping (Control block and operating point, runs outside CI, section 5). Without the 1 Tohm shunt of the sign-off options, 2 of the 80 slow-mode samples of the DC bench fell back to the transient, so the shunt stays.
+
+## 5. MODE trip bench
+
+benches/trip.sp holds the control and bias blocks with the harness's supplies and MODE driver and the top cell's wire loads on the bias lines, and ramps MODE from 0 to VDDD over 100 us and back after 10 us of settling. A trip is the MODE level at which MODE_NF crosses half of NRAIL, and the bench prints both as fractions of VDDD (rise_frac, fall_frac), the hysteresis (hyst_mv), NRAIL before the ramp (nrail_v) and its largest fall during the ramp (nrail_dip_v). A part that never trips has no crossing, and the failed measure voids the run. The core is left out because nothing in it loads NRAIL or the switch lines, which keeps a run at about 6 s, against 36 s with the whole circuit. The project rows mode_trip_rise, mode_trip_fall and nrail_dip hold the figures over 20 samples at ss_cold and ff_cold, the two ends of the VDDD range.

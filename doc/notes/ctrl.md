@@ -8,7 +8,7 @@ NRAIL is the tap of seven equal rhigh segments (0.94 Mohm each, 0.5 uA at 3.3 V)
 
 MODE is compared with mref = 0.44 VDDD, the tap of a 2.2 Mohm rhigh divider that takes 0.55 uA from VDDD. The comparator is a PMOS pair on a 0.5 uA tail from two pgfix segments, with its wells on the tail node, so no gate comes more than about 1.6 V from its bulk. The MODE side is three units against one, and the NMOS loads are a diode on each side with a cross-coupled device of 1.5 times its size. The part reads fast once the reference side carries 1.5 times the MODE side's current and slow again once it carries less than 1/1.5 of it, so both trips lie above mref, by about n Vt ln 3, one above and one under that by n Vt ln 1.5. With MODE and VDDD both at 0 the pair's currents are a factor 3 apart and only the slow state exists.
 
-Ten copies of the reference side's diode (xnlsi) sink lsn against one pvtop segment (0.625 uA) through an NMOS cascode on NRAIL. The diode carries at least 40 % of the tail whenever the fast state holds, so the stage switches only when the pair flips. The load flows in fast mode only. In slow mode a 60 nA sink from VBNF sets the cascode's current, so lsn sits a defined Vgs under NRAIL. Three inverters on NRAIL, with their PMOS devices in wells on NRAIL, make lsb, MODE_NS and MODE_NF. The first drives only the second's gates, and its PMOS is long (l = 8 um), because lsn rises only to 0.6 to 0.9 V under NRAIL and the PMOS then conducts. It passes 15 to 70 nA in slow mode, which lowers NRAIL by up to 60 mV (section 3). A 0.25 uA pull-down on a VBNF gate holds MODE low when its driver is unpowered or absent, and the part then starts and stays in slow mode.
+Ten copies of the reference side's diode (xnlsi) sink lsn against one pvtop segment (0.625 uA) through an NMOS cascode on NRAIL. The diode carries at least 40 % of the tail whenever the fast state holds, so the stage switches only when the pair flips. The load flows in fast mode only. In slow mode a 60 nA sink from VBNF sets the cascode's current, so lsn sits a defined Vgs under NRAIL. Three inverters on NRAIL, with their PMOS devices in wells on NRAIL, make lsb, MODE_NS and MODE_NF. The first drives only the second's gates, and its PMOS is long (l = 8 um), because lsn rises only to 0.6 to 0.9 V under NRAIL and the PMOS then conducts. It passes up to about 150 nA in slow mode, which lowers NRAIL by 30 to 150 mV (section 3). A 0.25 uA pull-down on a VBNF gate holds MODE low when its driver is unpowered or absent, and the part then starts and stays in slow mode.
 
 | Line | High in | Drives |
 |---|---|---|
@@ -41,7 +41,7 @@ Every mode switch of the bias block is an NMOS on a node that never rises above 
 
 ## 3. Rail
 
-NRAIL at the settled operating point is given below, from the trip bench before its ramp (slow mode, 20 mismatch samples a corner, run trip-record) and from the gate stress bench's operating points at 3.6 V (runs gate-record). In fast mode lsn is low and the first inverter's PMOS is off, so NRAIL is 6/7 VDD within 1 mV. In slow mode that PMOS passes 15 to 70 nA into the rail's 0.8 Mohm, which takes 30 to 70 mV off it.
+NRAIL at the settled operating point is given below, from the trip bench before its ramp (slow mode, 20 mismatch samples a corner, run trip-record) and from the gate stress bench's operating points at 3.6 V (runs gate-record). In fast mode lsn is low and the first inverter's PMOS is off, so NRAIL is 6/7 VDD within 1 mV. In slow mode that PMOS passes up to about 150 nA into the rail's 0.8 to 0.9 Mohm, which takes 30 to 150 mV off it, the most at sf, -40 C, 3.6 V. At 3.0 V it stayed at 2.51 V or more at the sign-off corners, against 2.57 V in fast mode.
 
 | Corner | VDD (V) | 6/7 VDD (V) | NRAIL, slow mode, 20 samples (V) |
 |---|---|---|---|
@@ -52,14 +52,15 @@ NRAIL at the settled operating point is given below, from the trip bench before 
 | ff_cold | 3.6 | 3.086 | 3.017 to 3.030 |
 | ff_hot_3v6 (crossing) | 3.6 | 3.086 | 3.010 to 3.023 |
 | ss_cold_3v6 (crossing) | 3.6 | 3.086 | 2.979 to 2.995 |
+| sf_cold_3v6 (crossing) | 3.6 | 3.086 | 2.933 to 2.951 |
 
-The rail takes no current from IREF, so IREF's tolerance does not move it: at ss_cold the trip bench gave NRAIL within 0.1 mV of each other with IREF at 9.5 and 10.5 uA (run trip-record), which is the drive of every mode switch at 3.0 V, -40 C with IREF at the bottom of its tolerance. The former clamp, IREF times an rppd resistor, was 2.47 to 3.09 V over the resistor's corners and temperature with a mismatch sigma of 52 to 61 mV, and moved with IREF.
+The rail takes no current from IREF, so IREF's tolerance does not move it: at ss_cold the trip bench gave NRAIL 2.5140 and 2.5129 V with IREF at 9.5 and 10.5 uA (run trip-record), the 1.1 mV through the lsn sink's share of the first inverter's current, which is the drive of every mode switch at 3.0 V, -40 C with IREF at the bottom of its tolerance. The former clamp, IREF times an rppd resistor, was 2.47 to 3.09 V over the resistor's corners and temperature with a mismatch sigma of 52 to 61 mV, and moved with IREF.
 
-The capacitors make the rail follow 6/7 of VDD on a ramp of any speed, so no cascode on NRAIL sees VDD across its gate while the rail lags. The core itself is not protected that way: with VDD ramped to 3.6 V in 2 us at ff_cold in fast mode, two CMFB1 sense devices, whose drains are on VDD, reached 3.43 V gate to drain while X1 was still low, and the outputs rose with VDD (Gate voltage stress at 3.6 V, section 4). The shortest rated VDD rise time is therefore 5 us, which the rows gate_over and gate_over_mismatch hold.
+The capacitors make the rail follow 6/7 of VDD on a ramp of any speed, so no cascode on NRAIL sees VDD across its gate while the rail lags. The core itself is not protected that way: with VDD ramped to 3.6 V in 2 us at ff_cold in fast mode, two CMFB1 sense devices, whose drains are on VDD, reached 3.43 V gate to drain while X1 was still low, and the outputs rose with VDD (runs gate-record, in Control block and operating point, runs outside CI, section 3). The shortest rated VDD rise time is therefore 5 us, which the rows gate_over and gate_over_mismatch hold.
 
 ## 4. MODE input levels
 
-A trip point is the MODE level at which MODE_NF crosses half of NRAIL while MODE ramps from 0 to VDDD over 100 us and back (benches/trip.sp, the control and bias blocks alone, since NRAIL, the switch lines and every load on them are in those blocks). The bench prints both trips as fractions of VDDD, the hysteresis in mV and NRAIL's dip during the ramp. The figures below are the least and greatest over 20 mismatch samples at each corner, at both ends of the VDDD range, from `signoff sim benches/crossings.toml trip --corner C --at mode=0 --at vddd=1.08,1.32` (run trip-record, 400 runs). A second set of 20 samples with the seed base 5 at the five sign-off corners gave 0.456 to 0.573 of VDDD for both trips.
+A trip point is the MODE level at which MODE_NF crosses half of NRAIL while MODE ramps from 0 to VDDD over 100 us and back (benches/trip.sp, the control and bias blocks alone, since NRAIL, the switch lines and every load on them are in those blocks). The bench prints both trips as fractions of VDDD, the hysteresis in mV and NRAIL's dip during the ramp. The figures below are the least and greatest over 20 mismatch samples at each corner, at both ends of the VDDD range, from `signoff sim benches/crossings.toml trip --corner C --at mode=0 --at vddd=1.08,1.32` (run trip-record, 400 runs). A second set of 20 samples with the seed base 5 at the five sign-off corners gave 0.497 to 0.573 of VDDD for the rising trip and 0.456 to 0.508 for the falling one.
 
 | Corner | VDDD (V) | Rising trip (VDDD) | Falling trip (VDDD) | Hysteresis (mV) | NRAIL dip (V) |
 |---|---|---|---|---|---|
@@ -78,7 +79,7 @@ A trip point is the MODE level at which MODE_NF crosses half of NRAIL while MODE
 | ss_cold_3v6 | 1.08 | 0.513 to 0.537 | 0.464 to 0.489 | 34 to 63 | 0.044 to 0.048 |
 | ff_hot_3v6 | 1.08 | 0.541 to 0.566 | 0.475 to 0.501 | 52 to 82 | 0.055 to 0.059 |
 
-Every trip lies between 0.458 and 0.571 of VDDD, at least 0.079 of VDDD (85 mV at 1.08 V) inside the 0.35 to 0.65 window of a 1.2 V CMOS input. The sample sigma of a trip is 0.006 to 0.009 of VDDD, so the nearest edge is more than 9 sigma away. The trips follow n Vt, so they are highest at 85 C. The rail dips by at most 72 mV while MODE crawls through the trip points, against 1.03 V for the former threshold shifter at ss, -40 C.
+Every trip of both sample sets lies between 0.456 and 0.573 of VDDD, at least 0.077 of VDDD (83 mV at 1.08 V) inside the 0.35 to 0.65 window of a 1.2 V CMOS input. The sample sigma of a trip is 0.006 to 0.009 of VDDD, so the nearest edge is more than 9 sigma away. The trips follow n Vt, so they are highest at 85 C. The rail dips by at most 72 mV while MODE crawls through the trip points, against 1.03 V for the former threshold shifter at ss, -40 C.
 
 ## 5. Design problems met
 
@@ -86,7 +87,7 @@ Every trip lies between 0.458 and 0.571 of VDDD, at least 0.079 of VDDD (85 mV a
 |---|---|---|
 | The operating point at tt in slow mode settled with the PMOS-gate drivers part way and 273 uA of supply current | The first design drove PMOS switches from a second rail, PRAIL = max(VSS, VDD - Ic Rc), through a cross-coupled stage whose crossover current lifted the 2.3 Mohm rail | The PMOS switches and PRAIL were dropped. Every mode switch is an NMOS on NRAIL |
 | With the VBN master's switched group switched under its cascode, the MODE toggle at tt moved Voc by 0.53 V at the slow-to-fast step | In slow mode the group's drains were pulled to VDD, and at the step that charge went into VBN | The group takes its gates from its own master, pgsw, whose feed is switched |
-| The clamp, IREF times an rppd resistor, reached 3.09 V at 3.6 V, 85 C with the resistor high, with a mismatch sigma of 52 to 61 mV, and the switch lines went 0.08 V over it at a MODE edge. Samples of other seeds reached 3.31 and 3.33 V | The clamp followed the resistor's corner and temperature, IREF and the mismatch of the mirrors that fed it | NRAIL is a 6/7 ratio of VDD from matched segments. It is 3.086 V at 3.6 V at every corner, the largest gate voltage at 3.6 V is 3.12 V, and IREF no longer moves it |
+| The clamp, IREF times an rppd resistor, reached 3.09 V at 3.6 V, 85 C with the resistor high, with a mismatch sigma of 52 to 61 mV, and the switch lines went 0.08 V over it at a MODE edge. Samples of other seeds reached 3.31 and 3.33 V | The clamp followed the resistor's corner and temperature, IREF and the mismatch of the mirrors that fed it | NRAIL is a 6/7 ratio of VDD from matched segments. It is 3.086 V at 3.6 V at every corner in fast mode, the largest gate voltage at 3.6 V is 3.10 V, and IREF no longer moves it |
 | A 100 ns ramp to 3.6 V put 12 devices at 3.60 V for 170 ns | The clamp's 1.25 uA could not charge the rail as fast as VDD rose, so the cascodes on NRAIL held VDD across their gates | The rail's capacitors are in the resistors' ratio, so it follows 6/7 of VDD on any ramp. The core's own devices still limit the rise time to 5 us (section 3) |
 | MODE tripped at 0.53 to 0.74 V over the corners with 5 mV of hysteresis, above 0.65 VDDD at ss, -40 C, and a slow edge pulled NRAIL from 2.99 to 1.96 V | An NMOS threshold set the trip, and the drivers sat in their crossover while MODE crawled through it | A PMOS-pair comparator against 0.44 VDDD with cross-coupled loads (section 4) |
 | The first comparator's output stage, ten times the diode against 1.25 uA, pulled NRAIL down by 0.88 V on a slow edge | The stage followed the diode's current through the hysteresis band, so lsn crawled through the first inverter's threshold | One load segment and enough copies of the diode that the stage switches only when the pair flips |

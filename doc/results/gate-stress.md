@@ -10,8 +10,8 @@ The deck benches/gatestress.sp drives the pins from benches/harness.spice as eve
 |---|---|---|
 | op1 | operating point | every source at its DC value, MODE in the given mode |
 | op2 | operating point | as op1 with MODE in the other mode |
-| 0 to 10 us | transient | VDD, VDDD and MODE ramp from 0 to the corner's values |
-| 10 to 20 us | transient | settling in the given mode |
+| 0 to ramp | transient | VDD, VDDD and MODE ramp from 0 to the corner's values in the time ramp (10 us unless the row gives it, 5 us in the rows) |
+| ramp to 20 us | transient | settling in the given mode |
 | 20 us | transient | MODE steps to the other mode with a 1 ns edge behind the harness's 100 ohm |
 | 35 us | transient | MODE steps back to the given mode with a 1 ns edge |
 | 50 us | transient | end of the record |
@@ -33,43 +33,59 @@ The figures are given in the table below.
 | gate_max_below_v | largest gate voltage that stays more than 1 mV under 3.3 V, in V |
 | gate_device_count | MOS devices found in the netlists |
 
-The 1 mV band keeps a gate held at exactly 3.3 V from being counted over the rating by the solver's last microvolts. The project row gate_over holds gate_over_count at 0 at ff_cold in both modes. `make gatestress CORNER=ff MODE=slow` runs the bench at one corner and prints the head of each device table.
+The deck itself prints NRAIL at the given mode's operating point (nrail_v) and the outputs' highest level from the start of the ramp to the first MODE edge (out_peak_v).
+
+The 1 mV band keeps a gate held at exactly 3.3 V from being counted over the rating by the solver's last microvolts. The project row gate_over holds gate_over_count at 0 at ff_cold in both modes, and gate_over_mismatch over 20 mismatch samples at ss_hot with VDD at 3.6 V and IREF at 10.5 uA, both with a 5 us ramp, the shortest rated rise time. The deck tightens the charge tolerance to 0.1 fC, because the MODE comparator's flip stopped the run on a time step too small at the slow-to-fast edge at ff_cold. `make gatestress CORNER=ff MODE=slow` runs the bench at one corner and prints the head of each device table.
 
 ## 2. Runs
 
-The runs below were made with the transient bench on the extracted core, on the tree of commit ccb7737 unless stated otherwise. The corners ss_cold_3v6, sf_cold_3v6 and ff_hot_3v6 are those of the crossings configuration (benches/crossings.toml), and ff_hot_3v6 has the resistor at its high corner, where the clamped rail of the control block is highest.
+The runs below are those of run gate-record (Control block and operating point, runs outside CI, section 1), on the tree of commit 598d403, with the control block's rail at 6/7 of VDD, and the rows of the sign-off run control-repairs. The corners ss_cold_3v6, sf_cold_3v6 and ff_hot_3v6 are those of the crossings configuration, and ff_hot_3v6 has the resistors at their high corner.
 
 | Runs | Command |
 |---|---|
-| ss and ff, -40 C, 3.6 V | `signoff sim benches/crossings.toml gatestress --corner ss_cold_3v6,ff_hot_3v6 --at mode=0,1` |
-| sf, -40 C, 3.6 V, VDDD 1.08 V | `signoff sim benches/crossings.toml gatestress --corner sf_cold_3v6 --at mode=0,1 --at vddd=1.08` |
-| tt, ss_hot and ff_cold at 3.6 V | `signoff sim signoff/lardiff.toml gatestress --corner ss_hot,ff_cold,tt --at mode=0,1 --at vdd=3.6` |
+| ff_cold over the rise time | `signoff sim signoff/lardiff.toml gatestress --corner ff_cold --at mode=0,1 --at ramp=1u,2u,3u,5u,10u --samples 0` |
+| 3.6 V crossings | `signoff sim benches/crossings.toml gatestress --corner tt,ss_hot,ss_cold_3v6,sf_cold_3v6,ff_hot_3v6 --at mode=0,1 --at vdd=3.6 --at ramp=5u --samples 0` |
+| mismatch, second seed set | `signoff sim signoff/lardiff.toml gatestress --corner ss_hot --at mode=0 --at vdd=3.6 --at iref_ua=10.5 --at ramp=5u --samples 20 --seed 5` |
 
 ## 3. Results
 
-No device of the IP comes more than 3.3 V from another terminal in any run, over both operating points, the supply ramp and both MODE edges. The figures of every run are given in the table below. The given mode is the one the record starts in.
+With a ramp of 3 us or longer no device of the IP comes more than 3.3 V from another terminal in any run, over both operating points, the supply ramp and both MODE edges. The figures at 3.6 V with the rated 5 us ramp are given in the table below. The given mode is the one the record starts in.
 
-| Corner | VDD (V) | VDDD (V) | Given mode | gate_over_count | gate_max_v (V) | Device and pair at the largest, where |
+| Corner | VDDD (V) | Given mode | gate_over_count | gate_max_v (V) | nrail_v (V) | out_peak_v (V) |
 |---|---|---|---|---|---|---|
-| ff_cold | 3.6 | 1.32 | slow | 0 | 2.749 | xplsn1, gd, at the MODE edge |
-| ff_cold | 3.6 | 1.32 | fast | 0 | 2.749 | xplsn1, gd, at the MODE edge |
-| tt | 3.6 | 1.2 | slow | 0 | 2.871 | |
-| tt | 3.6 | 1.2 | fast | 0 | 2.899 | |
-| ss_hot | 3.6 | 1.08 | slow | 0 | 3.125 | the NMOS switches, gb, at the MODE edge |
-| ss_hot | 3.6 | 1.08 | fast | 0 | 3.130 | |
-| ss_cold_3v6 | 3.6 | 1.08 | slow | 0 | 3.062 | |
-| ss_cold_3v6 | 3.6 | 1.08 | fast | 0 | 3.073 | |
-| sf_cold_3v6 | 3.6 | 1.08 | slow | 0 | 3.062 | |
-| sf_cold_3v6 | 3.6 | 1.08 | fast | 0 | 3.040 | |
-| ff_hot_3v6 | 3.6 | 1.32 | slow | 0 | 3.147 | |
-| ff_hot_3v6 | 3.6 | 1.32 | fast | 0 | 3.198 | xni2 gd and xpi2, at the MODE edge at 35 us |
+| ff_cold | 1.32 | slow | 0 | 3.100 | 3.024 | 2.43 |
+| ff_cold | 1.32 | fast | 0 | 3.102 | 3.086 | 2.30 |
+| tt | 1.2 | slow | 0 | 3.099 | 3.020 | 2.51 |
+| tt | 1.2 | fast | 0 | 3.103 | 3.086 | 2.33 |
+| ss_hot | 1.08 | slow | 0 | 3.098 | 3.016 | 2.58 |
+| ss_hot | 1.08 | fast | 0 | 3.104 | 3.086 | 2.37 |
+| ss_cold_3v6 | 1.08 | slow | 0 | 3.086 | 2.987 | 2.53 |
+| ss_cold_3v6 | 1.08 | fast | 0 | 3.097 | 3.086 | 2.38 |
+| sf_cold_3v6 | 1.32 | slow | 0 | 3.086 | 2.942 | 2.51 |
+| sf_cold_3v6 | 1.32 | fast | 0 | 3.096 | 3.086 | 2.36 |
+| ff_hot_3v6 | 1.32 | slow | 0 | 3.094 | 3.016 | 2.60 |
+| ff_hot_3v6 | 1.32 | fast | 0 | 3.100 | 3.086 | 2.41 |
 
-The largest figure, 3.198 V, is met at a MODE edge at ff, 85 C, 3.6 V with the resistor at its high corner, where the clamped rail NRAIL stands at 3.09 V. The switch lines then swing about 0.1 V past NRAIL and below VSS for under a nanosecond. At the operating points the largest gate voltage is the rail itself, 3.09 V there and 2.48 V at ff_cold.
+The largest gate voltage is the rail itself, plus at most 18 mV of overshoot of the switch lines at a MODE edge. In slow mode NRAIL is 60 to 150 mV under 6/7 of VDD at 3.6 V, because the first inverter of the control block conducts there (control note, section 3). Over mismatch the 20 samples of the row gate_over_mismatch gave MISMATCH_SENTENCE, and the 20 of the second seed set, from slow mode, 0 devices over the rating, 3.095 to 3.102 V, NRAIL at 3.013 to 3.020 V and the outputs' peak at 2.57 to 2.63 V.
 
-## 4. Before the control block
+The runs at ff_cold over the rise time are given below.
 
-With the level shifter and its inverters in the bias block on the full supply, the same bench at ff_cold counted 14 devices over the rating in both modes, all in the bias block, with 3.639 V at a MODE edge (runs on the tree of commit c3f32da). The devices were the six inverter devices, the shifter's input, the mode switches xsnbns, xspbns, xsfast, xsnbp and xspbn, and the always-on switches xsnbp0 and xspbn0. The control block moved the shifter and the drivers onto the clamped rail, every mode switch became an NMOS, and the always-on switch takes its gate from the rail.
+| Rise time | Slow mode: over the rating, gate_max_v, out_peak_v | Fast mode: the same |
+|---|---|---|
+| 1 us | 0, 3.100 V, 3.05 V | 2, 3.427 V, 3.27 V |
+| 2 us | 0, 3.100 V, 2.64 V | 2, 3.427 V, 2.39 V |
+| 3 us | 0, 3.100 V, 2.39 V | 0, 3.102 V, 2.46 V |
+| 5 us | 0, 3.100 V, 2.43 V | 0, 3.102 V, 2.30 V |
+| 10 us | 0, 3.100 V, 2.33 V | 0, 3.101 V, 2.20 V |
+
+On ramps of 1 and 2 us in fast mode the two CMFB1 sense devices whose drains are on VDD hold VDD across gate and drain while X1 is still low, up to 3.43 V. The rail itself follows 6/7 of VDD on every ramp, because its capacitors are in its resistors' ratio, so no cascode on NRAIL is among them. The shortest rated rise time is 5 us.
+
+## 4. Before the ratio rail
+
+With the rail clamped from IREF through an rppd resistor (2.48 V at ff_cold, 3.09 V at ff, 85 C, 3.6 V with the resistor high), the same bench gave 2.749 to 3.198 V at nominal over the corners and crossings above with a 10 us ramp (runs on the tree of commit ccb7737), the largest at a MODE edge at ff_hot_3v6, where the switch lines swung about 0.1 V past the rail. Over mismatch at 3.6 V, 85 C, resistors high, the review of the control block found 3.06 to 3.33 V, and with a 100 ns ramp 12 devices at 3.60 V, the cascodes on the rail among them while the rail lagged VDD.
+
+With the level shifter and its inverters in the bias block on the full supply, before the control block, the bench at ff_cold counted 14 devices over the rating in both modes, with 3.639 V at a MODE edge (runs on the tree of commit c3f32da).
 
 ## 5. Planted fault
 
-The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run review-repairs (ff_cold) the row gate_over then counts 3 devices over the rating, with up to 3.792 V, in both given modes, since each record passes through slow mode.
+The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run control-repairs (ff_cold) the row gate_over then counts FAULT_SENTENCE.
