@@ -71,7 +71,7 @@ gatestress:
 # ----------------------------------------------------------------------
 # The trip bench at one corner, nominal, from slow mode.
 trip:
-	$(SIGNOFF) sim $(CONFIG) trip --corner $(corner_name) --at mode=0 --samples 0$(if $(VDD), --at vdd=$(VDD)) | grep -v '^row '
+	$(SIGNOFF) sim $(CONFIG) trip --corner $(corner_name) --at mode=0 --samples 0$(if $(VDD), --at vdd=$(VDD)) --out build/trip | grep -v '^row '
 
 # ----------------------------------------------------------------------
 # Open DDA against the Taylor series
@@ -167,11 +167,20 @@ picture:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the drawn core's DRC and
+# extraction run mostly on one thread, and each log is printed whole when
+# both have ended.
 signoff:
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build; status=0; configs=; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  configs="$$configs $$config"; log=build/$$(basename $$config .toml).signoff.log; \
+	  ( $(SIGNOFF) run $$config > $$log 2>&1; echo $$? > $$log.status ) & \
+	done; wait; \
+	for config in $$configs; do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  [ "$$(cat $$log.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 check: test model layout symmetry rules signoff

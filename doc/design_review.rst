@@ -324,7 +324,7 @@ benches and the model, and in the records of the control block's runs.
      - NRAIL is 6/7 of VDD from seven matched rhigh segments, so neither
        the resistor's corner, temperature, IREF nor mismatch moves it by
        more than a few mV. IREF is rated at 10 uA +-5 %. The largest gate
-       voltage at 3.6 V is 3.10 V, and the drive at 3.0 V is 2.51 to
+       voltage at 3.6 V is 3.11 V, and the drive at 3.0 V is 2.51 to
        2.57 V with IREF anywhere in its tolerance.
      - project rows gate_over (ff_cold) and gate_over_mismatch (20 samples,
        ss_hot at 3.6 V, IREF 10.5 uA), fault rail_gate, run gate-record

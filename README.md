@@ -52,43 +52,47 @@ The full characteristics, with minimum, typical and maximum over the corners, ar
 
 | Row | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| gain_typ | at least 1.96, at most 2.04 V/V | 1.997 | tt, slow mode | extracted core | review-repairs | met on the schematic |
-| gain | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
-| bw_fast | at least 10 MHz | 20.22 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
-| bw_slow | at least 1 MHz | 3.193 | ss_hot, slow mode | extracted core | review-repairs | met on the schematic |
-| hd3_fast | at most -60 dBc | -93.66 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
-| hd3_slow | at most -60 dBc | -84.84 | ss_hot, slow mode | extracted core | review-repairs | met on the schematic |
-| voc2f_fast | at most 1 mV | 0.6008 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
-| voc2f_slow | at most 1 mV | 0.5857 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
-| voc_dc | at most 10 mV | 4.773 | ss_cold, slow mode, sample 3 | extracted core | review-repairs | met on the schematic |
-| mc_yield | at least 0.95 | 1 | ss_cold, slow mode, mean of 20 samples | extracted core | review-repairs | met on the schematic |
-| pm_dm_fast | at least 55 deg | 76.01 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
-| pm_dm_slow | at least 55 deg | 63.48 | ff_cold, slow mode | extracted core | review-repairs | met on the schematic |
-| pm_cm_fast | at least 50 deg | 67.55 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
-| pm_cm_slow | at least 50 deg | 59.44 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
-| pm_cm1_fast | at least 50 deg | 92.76 | ss_hot_bcs, fast mode | extracted core | review-repairs | met on the schematic |
-| pm_cm1_slow | at least 50 deg | 85.22 | ss_hot_bcs, slow mode | extracted core | review-repairs | met on the schematic |
-| startup_fast | at most 50 us | 0.3265 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
-| startup_slow | at most 50 us | 0.33 | ss_cold, slow mode | extracted core | review-repairs | met on the schematic |
-| startup_logic_off | at most 150 uA | 55.03 | tt, slow mode, vddd=0 | extracted core | review-repairs | met on the schematic |
-| idd_fast | at most 1200 uA | 463.8 | tt, fast mode | extracted core | review-repairs | met on the schematic |
-| idd_slow | at most 150 uA | 55.03 | tt, slow mode | extracted core | review-repairs | met on the schematic |
-| idd_slow_low | at most 60 uA | 55.03 | tt, slow mode | extracted core | review-repairs | met on the schematic (stretch) |
-| model_bw_fast | at most 10 % | 1.103 | tt, fast mode | model | review-repairs | met on the schematic |
-| model_bw_slow | at most 10 % | 1.562 | ss_cold, slow mode | model | review-repairs | met on the schematic |
-| sfdr_model | at least 70 dB | 84.75 | ss_hot, slow mode | model | review-repairs | met on the schematic (stretch) |
-| pm_cm_mismatch (project) | at least 50 deg | 55.36 | ss_hot_bcs, slow mode, sample 20 | extracted core | review-repairs | met on the schematic |
-| mode_toggle (project) | at most 10 us | 1.06 | ss_hot, fast mode | extracted core | review-repairs | met on the schematic |
-| input_cm_gain (project) | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode, vicm=2.4 | extracted core | review-repairs | met on the schematic |
-| input_cm_hd3 (project) | at most -60 dBc | -83.1 | ss_hot, slow mode, vicm=1.2 | extracted core | review-repairs | met on the schematic |
-| input_cm_voc2f (project) | at most 1 mV | 0.6067 | ss_hot_bcs, fast mode, vicm=1.2 | extracted core | review-repairs | met on the schematic |
-| model_pm_dm_fast (project) | at least 55 deg | 76.6 | ss_hot_bcs, fast mode | model | review-repairs | met on the schematic |
-| gate_over (project) | at most 0 | 0 | ff_cold, slow mode | extracted core | review-repairs | met on the schematic |
-| model_hd3_err_slow (project) | at most 3 dB | 1.487 | ss_hot, slow mode | model | review-repairs | met on the schematic |
-| model_voc2f_err_slow (project) | at most 25 % | 9.275 | ss_hot_bcs, slow mode | model | review-repairs | met on the schematic |
-| model_hd3_err_fast (project) | at most 3 dB | 1.955 | ss_hot, fast mode | model | review-repairs | met on the schematic |
-| model_voc2f_err_fast (project) | at most 25 % | 6.118 | ss_hot, fast mode | model | review-repairs | met on the schematic |
-| mode_open (project) | at most 150 uA | 55.03 | tt, slow mode, modeopen=1 | extracted core | review-repairs | met on the schematic |
+| gain_typ | at least 1.96, at most 2.04 V/V | 1.997 | tt, slow mode | extracted core | control-repairs | met on the schematic |
+| gain | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
+| bw_fast | at least 10 MHz | 20.27 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
+| bw_slow | at least 1 MHz | 3.191 | ss_hot, slow mode | extracted core | control-repairs | met on the schematic |
+| hd3_fast | at most -60 dBc | -93.58 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
+| hd3_slow | at most -60 dBc | -84.81 | ss_hot, slow mode | extracted core | control-repairs | met on the schematic |
+| voc2f_fast | at most 1 mV | 0.6018 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
+| voc2f_slow | at most 1 mV | 0.5857 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
+| voc_dc | at most 10 mV | 4.212 | ss_cold, slow mode, sample 11 | extracted core | control-repairs | met on the schematic |
+| mc_yield | at least 0.95 | 1 | ss_cold, slow mode, mean of 20 samples | extracted core | control-repairs | met on the schematic |
+| pm_dm_fast | at least 55 deg | 75.98 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
+| pm_dm_slow | at least 55 deg | 63.29 | ff_cold, slow mode | extracted core | control-repairs | met on the schematic |
+| pm_cm_fast | at least 50 deg | 67.85 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
+| pm_cm_slow | at least 50 deg | 59.43 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
+| pm_cm1_fast | at least 50 deg | 92.8 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
+| pm_cm1_slow | at least 50 deg | 85.2 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
+| startup_fast | at most 50 us | 0.3272 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
+| startup_slow | at most 50 us | 0.2976 | ss_hot, slow mode | extracted core | control-repairs | met on the schematic |
+| startup_logic_off | at most 150 uA | 54.95 | tt, slow mode, vddd=0 | extracted core | control-repairs | met on the schematic |
+| idd_fast | at most 1200 uA | 465 | tt, fast mode | extracted core | control-repairs | met on the schematic |
+| idd_slow | at most 150 uA | 54.95 | tt, slow mode | extracted core | control-repairs | met on the schematic |
+| idd_slow_low | at most 60 uA | 54.95 | tt, slow mode | extracted core | control-repairs | met on the schematic (stretch) |
+| model_bw_fast | at most 10 % | 1.101 | tt, fast mode | model | control-repairs | met on the schematic |
+| model_bw_slow | at most 10 % | 1.589 | ss_cold, slow mode | model | control-repairs | met on the schematic |
+| sfdr_model | at least 70 dB | 84.53 | ss_hot, slow mode | model | control-repairs | met on the schematic (stretch) |
+| pm_cm_mismatch (project) | at least 50 deg | 57.24 | ss_hot_bcs, fast mode, sample 12 | extracted core | control-repairs | met on the schematic |
+| mode_toggle (project) | at most 10 us | 1.34 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
+| input_cm_gain (project) | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode, vicm=2.4 | extracted core | control-repairs | met on the schematic |
+| input_cm_hd3 (project) | at most -60 dBc | -83.08 | ss_hot, slow mode, vicm=1.2 | extracted core | control-repairs | met on the schematic |
+| input_cm_voc2f (project) | at most 1 mV | 0.6078 | ss_hot_bcs, fast mode, vicm=1.2 | extracted core | control-repairs | met on the schematic |
+| model_pm_dm_fast (project) | at least 55 deg | 76.57 | ss_hot_bcs, fast mode | model | control-repairs | met on the schematic |
+| gate_over (project) | at most 0 | 0 | ff_cold, slow mode, ramp=5u | extracted core | control-repairs | met on the schematic |
+| gate_over_mismatch (project) | at most 0 | 0 | ss_hot, iref_ua=10.5, fast mode, ramp=5u, vdd=3.6, sample 1 | extracted core | control-repairs | met on the schematic |
+| model_hd3_err_slow (project) | at most 3 dB | 1.489 | ss_hot, slow mode | model | control-repairs | met on the schematic |
+| model_voc2f_err_slow (project) | at most 25 % | 9.381 | ss_hot_bcs, slow mode | model | control-repairs | met on the schematic |
+| model_hd3_err_fast (project) | at most 3 dB | 1.95 | ss_hot, fast mode | model | control-repairs | met on the schematic |
+| model_voc2f_err_fast (project) | at most 25 % | 6.29 | ss_hot, fast mode | model | control-repairs | met on the schematic |
+| mode_open (project) | at most 150 uA | 54.96 | tt, slow mode, modeopen=1 | extracted core | control-repairs | met on the schematic |
+| mode_trip_rise (project) | at least 0.35, at most 0.65 | 0.5373 | ss_cold, slow mode, sample 15 | extracted core | control-repairs | met on the schematic |
+| mode_trip_fall (project) | at least 0.35, at most 0.65 | 0.458 | ff_cold, slow mode, sample 16 | extracted core | control-repairs | met on the schematic |
+| nrail_dip (project) | at most 0.2 V | 0.0708 | ff_cold, slow mode, sample 4 | extracted core | control-repairs | met on the schematic |
 
 <!-- end generated -->
 

@@ -77,53 +77,57 @@ The characteristics below are generated from the sign-off run named in the Run c
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | slow mode, tt |  | 1.997 |  | at least 1.96, at most 2.04 | V/V | extracted core | review-repairs |
-| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | fast mode, tt |  | 1.998 |  | at least 1.96, at most 2.04 | V/V | extracted core | review-repairs |
-| Differential gain at 100 kHz and 1.6 Vpp out | slow mode, all corners | 1.996 | 1.997 | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
-| Differential gain at 100 kHz and 1.6 Vpp out | fast mode, all corners | 1.997 | 1.998 | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
-| Closed-loop -3 dB bandwidth, fast mode | fast mode, all corners | 20.22 | 26.16 | 34.44 | at least 10 | MHz | extracted core | review-repairs |
-| Closed-loop -3 dB bandwidth, slow mode | slow mode, all corners | 3.193 | 4.37 | 6.442 | at least 1 | MHz | extracted core | review-repairs |
-| HD3 at 1.6 Vpp differential and 100 kHz, fast mode | fast mode, all corners | -128.2 | -116.4 | -93.66 | at most -60 | dBc | extracted core | review-repairs |
-| HD3 at 1.6 Vpp differential and 100 kHz, slow mode | slow mode, all corners | -93.96 | -87.7 | -84.84 | at most -60 | dBc | extracted core | review-repairs |
-| Voc tone at 2f, peak, fast mode | fast mode, all corners | 0.4482 | 0.4827 | 0.6008 | at most 1 | mV | extracted core | review-repairs |
-| Voc tone at 2f, peak, slow mode | slow mode, all corners | 0.4503 | 0.4838 | 0.5857 | at most 1 | mV | extracted core | review-repairs |
-| DC \|Voc - VCM\| in every mismatch sample | slow mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 3 | 0.003596 |  | 4.773 | at most 10 | mV | extracted core | review-repairs |
-| DC \|Voc - VCM\| in every mismatch sample | fast mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 3 | 0.02713 |  | 4.475 | at most 10 | mV | extracted core | review-repairs |
-| Share of 20 samples with HD3 <= -60 dBc, Voc 2f <= 1 mV and Voc f <= 3 mV | slow mode, ss_cold, mean of 20 samples (20 pass) | 1 |  | 1 | at least 0.95 |  | extracted core | review-repairs |
-| Phase margin, differential loop, fast mode | fast mode, all corners | 76.01 | 80.06 | 84.28 | at least 55 | deg | extracted core | review-repairs |
-| Phase margin, differential loop, slow mode | slow mode, all corners | 63.48 | 65.74 | 67.24 | at least 55 | deg | extracted core | review-repairs |
-| Phase margin, output common-mode loop, fast mode | fast mode, all corners | 67.55 | 71.38 | 74.79 | at least 50 | deg | extracted core | review-repairs |
-| Phase margin, output common-mode loop, slow mode | slow mode, all corners | 59.44 | 62.88 | 66.32 | at least 50 | deg | extracted core | review-repairs |
-| Phase margin, first-stage common-mode loop, fast mode | fast mode, all corners | 92.76 | 94.87 | 98.24 | at least 50 | deg | extracted core | review-repairs |
-| Phase margin, first-stage common-mode loop, slow mode | slow mode, all corners | 85.22 | 87.89 | 89.95 | at least 50 | deg | extracted core | review-repairs |
-| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, fast mode | fast mode, all corners | 0.1931 | 0.2618 | 0.3265 | at most 50 | us | extracted core | review-repairs |
-| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, slow mode | slow mode, all corners | 0.1856 | 0.2578 | 0.33 | at most 50 | us | extracted core | review-repairs |
-| VDD current after power-up with VDDD absent | slow mode, VDDD = 0, tt |  | 55.03 |  | at most 150 | uA | extracted core | review-repairs |
-| VDD supply current, fast mode, typical corner | fast mode, tt |  | 463.8 |  | at most 1200 | uA | extracted core | review-repairs |
-| VDD supply current, slow mode, typical corner | slow mode, tt |  | 55.03 |  | at most 150 | uA | extracted core | review-repairs |
-| VDD supply current, slow mode, typical corner (stretch) | slow mode, tt |  | 55.03 |  | at most 60 | uA | extracted core | review-repairs |
-| Model closed-loop bandwidth against the transistors', fast mode | fast mode, all corners | 1.044 | 1.103 | 1.103 | at most 10 | % | model | review-repairs |
-| Model closed-loop bandwidth against the transistors', slow mode | slow mode, all corners | 1.218 | 1.453 | 1.562 | at most 10 | % | model | review-repairs |
-| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | slow mode, all corners | 84.75 | 87.96 | 94.42 | at least 70 | dB | model | review-repairs |
-| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | fast mode, all corners | 94.69 | 119.9 | 122.9 | at least 70 | dB | model | review-repairs |
-| Output common-mode phase margin, every one of 20 mismatch samples | slow mode, ss_hot_bcs, 20 samples, worst is sample 20 | 55.36 |  | 61.5 | at least 50 | deg | extracted core | review-repairs |
-| Output common-mode phase margin, every one of 20 mismatch samples | fast mode, ss_hot_bcs, 20 samples, worst is sample 20 | 59.86 |  | 70.85 | at least 50 | deg | extracted core | review-repairs |
-| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | slow mode, all corners | 0.72 | 0.84 | 0.99 | at most 10 | us | extracted core | review-repairs |
-| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | fast mode, all corners | 0.5 | 0.6 | 1.06 | at most 10 | us | extracted core | review-repairs |
-| Differential gain at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.996 |  | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
-| Differential gain at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.997 |  | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | review-repairs |
-| HD3 at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -87.29 |  | -83.1 | at most -60 | dBc | extracted core | review-repairs |
-| HD3 at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -102.9 |  | -91.21 | at most -60 | dBc | extracted core | review-repairs |
-| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.537 |  | 0.5903 | at most 1 | mV | extracted core | review-repairs |
-| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.5488 |  | 0.6067 | at most 1 | mV | extracted core | review-repairs |
-| Differential-loop phase margin of the fitted model, fast mode | fast mode, ss_hot_bcs | 76.6 |  | 76.6 | at least 55 | deg | model | review-repairs |
-| Devices whose gate came more than 3.3 V from another terminal, over power-up, both modes and both MODE edges | slow mode, ff_cold | 0 |  | 0 | at most 0 |  | extracted core | review-repairs |
-| Devices whose gate came more than 3.3 V from another terminal, over power-up, both modes and both MODE edges | fast mode, ff_cold | 0 |  | 0 | at most 0 |  | extracted core | review-repairs |
-| Largest HD3 difference between model and transistors at 50, 100 and 200 kHz, slow mode | slow mode, all corners | 0.4606 | 0.7364 | 1.487 | at most 3 | dB | model | review-repairs |
-| Largest error of the model's Voc tone at 2f against the transistors' at 50, 100 and 200 kHz, slow mode | slow mode, all corners | 3.598 | 7 | 9.275 | at most 25 | % | model | review-repairs |
-| Largest HD3 difference between model and transistors at 50, 100 and 200 kHz, fast mode | fast mode, ss_hot | 1.955 |  | 1.955 | at most 3 | dB | model | review-repairs |
-| Largest error of the model's Voc tone at 2f against the transistors' at 50, 100 and 200 kHz, fast mode | fast mode, ss_hot | 6.118 |  | 6.118 | at most 25 | % | model | review-repairs |
-| VDD current with the MODE pin left open and a 1 Gohm leak from VDD | slow mode, MODEOPEN = 1, tt |  | 55.03 |  | at most 150 | uA | extracted core | review-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | slow mode, tt |  | 1.997 |  | at least 1.96, at most 2.04 | V/V | extracted core | control-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out, typical corner | fast mode, tt |  | 1.998 |  | at least 1.96, at most 2.04 | V/V | extracted core | control-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out | slow mode, all corners | 1.996 | 1.997 | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | control-repairs |
+| Differential gain at 100 kHz and 1.6 Vpp out | fast mode, all corners | 1.997 | 1.998 | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | control-repairs |
+| Closed-loop -3 dB bandwidth, fast mode | fast mode, all corners | 20.27 | 26.23 | 34.53 | at least 10 | MHz | extracted core | control-repairs |
+| Closed-loop -3 dB bandwidth, slow mode | slow mode, all corners | 3.191 | 4.393 | 6.504 | at least 1 | MHz | extracted core | control-repairs |
+| HD3 at 1.6 Vpp differential and 100 kHz, fast mode | fast mode, all corners | -128.1 | -116.3 | -93.58 | at most -60 | dBc | extracted core | control-repairs |
+| HD3 at 1.6 Vpp differential and 100 kHz, slow mode | slow mode, all corners | -94.03 | -87.81 | -84.81 | at most -60 | dBc | extracted core | control-repairs |
+| Voc tone at 2f, peak, fast mode | fast mode, all corners | 0.4483 | 0.4829 | 0.6018 | at most 1 | mV | extracted core | control-repairs |
+| Voc tone at 2f, peak, slow mode | slow mode, all corners | 0.4502 | 0.4838 | 0.5857 | at most 1 | mV | extracted core | control-repairs |
+| DC \|Voc - VCM\| in every mismatch sample | slow mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 11 | 0.001627 |  | 4.212 | at most 10 | mV | extracted core | control-repairs |
+| DC \|Voc - VCM\| in every mismatch sample | fast mode, tt, ss_cold, ss_hot, ff_cold, 20 samples at each, worst of 80 is ss_cold sample 11 | 0.00514 |  | 3.894 | at most 10 | mV | extracted core | control-repairs |
+| Share of 20 samples with HD3 <= -60 dBc, Voc 2f <= 1 mV and Voc f <= 3 mV | slow mode, ss_cold, mean of 20 samples (20 pass) | 1 |  | 1 | at least 0.95 |  | extracted core | control-repairs |
+| Phase margin, differential loop, fast mode | fast mode, all corners | 75.98 | 80.04 | 84.26 | at least 55 | deg | extracted core | control-repairs |
+| Phase margin, differential loop, slow mode | slow mode, all corners | 63.29 | 65.65 | 67.25 | at least 55 | deg | extracted core | control-repairs |
+| Phase margin, output common-mode loop, fast mode | fast mode, all corners | 67.85 | 71.64 | 75 | at least 50 | deg | extracted core | control-repairs |
+| Phase margin, output common-mode loop, slow mode | slow mode, all corners | 59.43 | 62.98 | 66.52 | at least 50 | deg | extracted core | control-repairs |
+| Phase margin, first-stage common-mode loop, fast mode | fast mode, all corners | 92.8 | 94.92 | 98.3 | at least 50 | deg | extracted core | control-repairs |
+| Phase margin, first-stage common-mode loop, slow mode | slow mode, all corners | 85.2 | 87.96 | 90.03 | at least 50 | deg | extracted core | control-repairs |
+| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, fast mode | fast mode, all corners | 0.193 | 0.2625 | 0.3272 | at most 50 | us | extracted core | control-repairs |
+| Time from the supply ramp's end until \|Voc - VCM\| stays under 10 mV, slow mode | slow mode, all corners | 0.186 | 0.25 | 0.2976 | at most 50 | us | extracted core | control-repairs |
+| VDD current after power-up with VDDD absent | slow mode, VDDD = 0, tt |  | 54.95 |  | at most 150 | uA | extracted core | control-repairs |
+| VDD supply current, fast mode, typical corner | fast mode, tt |  | 465 |  | at most 1200 | uA | extracted core | control-repairs |
+| VDD supply current, slow mode, typical corner | slow mode, tt |  | 54.95 |  | at most 150 | uA | extracted core | control-repairs |
+| VDD supply current, slow mode, typical corner (stretch) | slow mode, tt |  | 54.95 |  | at most 60 | uA | extracted core | control-repairs |
+| Model closed-loop bandwidth against the transistors', fast mode | fast mode, all corners | 1.045 | 1.101 | 1.101 | at most 10 | % | model | control-repairs |
+| Model closed-loop bandwidth against the transistors', slow mode | slow mode, all corners | 1.244 | 1.465 | 1.589 | at most 10 | % | model | control-repairs |
+| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | slow mode, all corners | 84.53 | 88.15 | 94.5 | at least 70 | dB | model | control-repairs |
+| SFDR of the model at 1.6 Vpp and 100 kHz (stretch) | fast mode, all corners | 94.61 | 115.3 | 121.4 | at least 70 | dB | model | control-repairs |
+| Output common-mode phase margin, every one of 20 mismatch samples | slow mode, ss_hot_bcs, 20 samples, worst is sample 12 | 57.61 |  | 60.82 | at least 50 | deg | extracted core | control-repairs |
+| Output common-mode phase margin, every one of 20 mismatch samples | fast mode, ss_hot_bcs, 20 samples, worst is sample 12 | 57.24 |  | 71.15 | at least 50 | deg | extracted core | control-repairs |
+| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | slow mode, all corners | 0.87 | 1 | 1.15 | at most 10 | us | extracted core | control-repairs |
+| Voc within 10 mV of VCM and Vod within 1 % of the steady tone after MODE toggles from the given mode | fast mode, all corners | 0.87 | 1.11 | 1.34 | at most 10 | us | extracted core | control-repairs |
+| Differential gain at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.996 |  | 1.997 | at least 1.94, at most 2.06 | V/V | extracted core | control-repairs |
+| Differential gain at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 1.997 |  | 1.998 | at least 1.94, at most 2.06 | V/V | extracted core | control-repairs |
+| HD3 at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -87.29 |  | -83.08 | at most -60 | dBc | extracted core | control-repairs |
+| HD3 at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | -102.8 |  | -91.11 | at most -60 | dBc | extracted core | control-repairs |
+| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | slow mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.537 |  | 0.5904 | at most 1 | mV | extracted core | control-repairs |
+| Voc tone at 2f at the input common-mode edges, 1.2 and 2.4 V | fast mode, VICM = 1.2 and 2.4, ss_hot, ss_hot_bcs | 0.5498 |  | 0.6078 | at most 1 | mV | extracted core | control-repairs |
+| Differential-loop phase margin of the fitted model, fast mode | fast mode, ss_hot_bcs | 76.57 |  | 76.57 | at least 55 | deg | model | control-repairs |
+| Devices whose gate came more than 3.3 V from another terminal, over a 5 us power-up ramp, both modes and both MODE edges | slow mode, RAMP = 5u, ff_cold | 0 |  | 0 | at most 0 |  | extracted core | control-repairs |
+| Devices whose gate came more than 3.3 V from another terminal, over a 5 us power-up ramp, both modes and both MODE edges | fast mode, RAMP = 5u, ff_cold | 0 |  | 0 | at most 0 |  | extracted core | control-repairs |
+| Devices whose gate came more than 3.3 V from another terminal, every one of 20 mismatch samples, 3.6 V, 85 C, IREF 10.5 uA | fast mode, VDD = 3.6, IREF_UA = 10.5, RAMP = 5u, ss_hot, 20 samples, worst is sample 1 | 0 |  | 0 | at most 0 |  | extracted core | control-repairs |
+| Largest HD3 difference between model and transistors at 50, 100 and 200 kHz, slow mode | slow mode, all corners | 0.47 | 0.7526 | 1.489 | at most 3 | dB | model | control-repairs |
+| Largest error of the model's Voc tone at 2f against the transistors' at 50, 100 and 200 kHz, slow mode | slow mode, all corners | 3.863 | 7.241 | 9.381 | at most 25 | % | model | control-repairs |
+| Largest HD3 difference between model and transistors at 50, 100 and 200 kHz, fast mode | fast mode, ss_hot | 1.95 |  | 1.95 | at most 3 | dB | model | control-repairs |
+| Largest error of the model's Voc tone at 2f against the transistors' at 50, 100 and 200 kHz, fast mode | fast mode, ss_hot | 6.29 |  | 6.29 | at most 25 | % | model | control-repairs |
+| VDD current with the MODE pin left open and a 1 Gohm leak from VDD | slow mode, MODEOPEN = 1, tt |  | 54.96 |  | at most 150 | uA | extracted core | control-repairs |
+| MODE level, as a fraction of VDDD, that selects the fast mode on a 100 us rising ramp, every one of 20 mismatch samples | slow mode, ss_cold, ff_cold, 20 samples at each, worst of 40 is ss_cold sample 15 | 0.4978 |  | 0.5373 | at least 0.35, at most 0.65 |  | extracted core | control-repairs |
+| MODE level, as a fraction of VDDD, that selects the slow mode on a 100 us falling ramp, every one of 20 mismatch samples | slow mode, ss_cold, ff_cold, 20 samples at each, worst of 40 is ff_cold sample 16 | 0.458 |  | 0.489 | at least 0.35, at most 0.65 |  | extracted core | control-repairs |
+| Largest fall of NRAIL under its settled level while MODE ramps through both trip points, every one of 20 mismatch samples | slow mode, ss_cold, ff_cold, 20 samples at each, worst of 40 is ff_cold sample 4 | 0.03108 |  | 0.0708 | at most 0.2 | V | extracted core | control-repairs |
 
 <!-- end generated -->
 
@@ -181,9 +185,9 @@ No gate of the IP comes more than 3.3 V from another terminal of its device at a
 | ss, -40 C, VDDD 1.08 V | 3.086 to 3.097 | 2.987, 3.086 |
 | sf, -40 C, VDDD 1.32 V | 3.086 to 3.096 | 2.942, 3.086 |
 | ff, 85 C, resistors high | 3.094 to 3.100 | 3.016, 3.086 |
-| ss, 85 C, IREF 10.5 uA, 20 samples | MISMATCH_GATE | MISMATCH_NRAIL |
+| ss, 85 C, IREF 10.5 uA, 20 samples | 3.100 to 3.109 | fast mode 3.082 to 3.089 |
 
-The shortest rated VDD rise time is 5 us. On a faster ramp the core's first-stage common-mode sense devices, whose drains are on VDD, hold VDD across their gates while the first stage's outputs are still low: at ff_cold in fast mode two of them reached 3.43 V with ramps of 1 and 2 us, and none passed 3.3 V from 3 us on. During a 5 us ramp to 3.6 V the outputs rise to at most 2.63 V before they settle at the output common mode.
+The shortest rated VDD rise time is 5 us. On a faster ramp the core's first-stage common-mode sense devices, whose drains are on VDD, hold VDD across their gates while the first stage's outputs are still low: at ff_cold in fast mode two of them reached 3.43 V with ramps of 1 and 2 us, and none passed 3.3 V from 3 us on. During a 5 us ramp to 3.6 V the outputs rise to at most 2.63 V before they settle at the output common mode (runs gate-record and control-repairs).
 
 ## 10. Layout
 

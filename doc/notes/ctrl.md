@@ -87,7 +87,7 @@ Every trip of both sample sets lies between 0.456 and 0.573 of VDDD, at least 0.
 |---|---|---|
 | The operating point at tt in slow mode settled with the PMOS-gate drivers part way and 273 uA of supply current | The first design drove PMOS switches from a second rail, PRAIL = max(VSS, VDD - Ic Rc), through a cross-coupled stage whose crossover current lifted the 2.3 Mohm rail | The PMOS switches and PRAIL were dropped. Every mode switch is an NMOS on NRAIL |
 | With the VBN master's switched group switched under its cascode, the MODE toggle at tt moved Voc by 0.53 V at the slow-to-fast step | In slow mode the group's drains were pulled to VDD, and at the step that charge went into VBN | The group takes its gates from its own master, pgsw, whose feed is switched |
-| The clamp, IREF times an rppd resistor, reached 3.09 V at 3.6 V, 85 C with the resistor high, with a mismatch sigma of 52 to 61 mV, and the switch lines went 0.08 V over it at a MODE edge. Samples of other seeds reached 3.31 and 3.33 V | The clamp followed the resistor's corner and temperature, IREF and the mismatch of the mirrors that fed it | NRAIL is a 6/7 ratio of VDD from matched segments. It is 3.086 V at 3.6 V at every corner in fast mode, the largest gate voltage at 3.6 V is 3.10 V, and IREF no longer moves it |
+| The clamp, IREF times an rppd resistor, reached 3.09 V at 3.6 V, 85 C with the resistor high, with a mismatch sigma of 52 to 61 mV, and the switch lines went 0.08 V over it at a MODE edge. Samples of other seeds reached 3.31 and 3.33 V | The clamp followed the resistor's corner and temperature, IREF and the mismatch of the mirrors that fed it | NRAIL is a 6/7 ratio of VDD from matched segments. It is 3.086 V at 3.6 V at every corner in fast mode, the largest gate voltage at 3.6 V is 3.11 V, and IREF no longer moves it |
 | A 100 ns ramp to 3.6 V put 12 devices at 3.60 V for 170 ns | The clamp's 1.25 uA could not charge the rail as fast as VDD rose, so the cascodes on NRAIL held VDD across their gates | The rail's capacitors are in the resistors' ratio, so it follows 6/7 of VDD on any ramp. The core's own devices still limit the rise time to 5 us (section 3) |
 | MODE tripped at 0.53 to 0.74 V over the corners with 5 mV of hysteresis, above 0.65 VDDD at ss, -40 C, and a slow edge pulled NRAIL from 2.99 to 1.96 V | An NMOS threshold set the trip, and the drivers sat in their crossover while MODE crawled through it | A PMOS-pair comparator against 0.44 VDDD with cross-coupled loads (section 4) |
 | The first comparator's output stage, ten times the diode against 1.25 uA, pulled NRAIL down by 0.88 V on a slow edge | The stage followed the diode's current through the hysteresis band, so lsn crawled through the first inverter's threshold | One load segment and enough copies of the diode that the stage switches only when the pair flips |
@@ -101,4 +101,4 @@ The figures of this section come from development runs of the trip and DC benche
 
 ## 6. Mode switching
 
-The MODE toggle recovers within the row mode_toggle's 10 us at every corner (run control-repairs). In the bias block bench the VBN replica follows VBP by 25 to 27 ns at the slow-to-fast step, against 9 to 13 ns before, because the pgsw group now turns on from pgsw at VDD rather than from its standby current, and both settle within 1 % in 150 to 170 ns of the MODE step, of which about 100 ns is the comparator's delay (Bias cell, section 5).
+The MODE toggle recovers in 0.87 to 1.34 us at the five corners (row mode_toggle, limit 10 us, run control-repairs). Its largest Voc excursion is 250 to 317 mV at the slow-to-fast step and 95 to 141 mV at the fast-to-slow step, against 108 to 153 and 81 to 107 mV in run review-repairs, because VBN now follows VBP by about 25 ns instead of 7 to 11 ns. The recovery is 0.3 us longer at most. A closer match of the two masters' delays is left open. In the bias block bench the VBN replica follows VBP by 25 to 27 ns at the slow-to-fast step, against 9 to 13 ns before, because the pgsw group now turns on from pgsw at VDD rather than from its standby current, and both settle within 1 % in 150 to 170 ns of the MODE step, of which about 100 ns is the comparator's delay (Bias cell, section 5).

@@ -66,7 +66,7 @@ With a ramp of 3 us or longer no device of the IP comes more than 3.3 V from ano
 | ff_hot_3v6 | 1.32 | slow | 0 | 3.094 | 3.016 | 2.60 |
 | ff_hot_3v6 | 1.32 | fast | 0 | 3.100 | 3.086 | 2.41 |
 
-The largest gate voltage is the rail itself, plus at most 18 mV of overshoot of the switch lines at a MODE edge. In slow mode NRAIL is 60 to 150 mV under 6/7 of VDD at 3.6 V, because the first inverter of the control block conducts there (control note, section 3). Over mismatch the 20 samples of the row gate_over_mismatch gave MISMATCH_SENTENCE, and the 20 of the second seed set, from slow mode, 0 devices over the rating, 3.095 to 3.102 V, NRAIL at 3.013 to 3.020 V and the outputs' peak at 2.57 to 2.63 V.
+The largest gate voltage is the rail itself, plus at most 18 mV of overshoot of the switch lines at a MODE edge. In slow mode NRAIL is 60 to 150 mV under 6/7 of VDD at 3.6 V, because the first inverter of the control block conducts there (control note, section 3). Over mismatch the 20 samples of the row gate_over_mismatch gave 0 devices over the rating, 3.100 to 3.109 V, NRAIL at 3.082 to 3.089 V in fast mode and the outputs' peak at 2.31 to 2.51 V, and the 20 of the second seed set, from slow mode, 0 devices over the rating, 3.095 to 3.102 V, NRAIL at 3.013 to 3.020 V and the outputs' peak at 2.57 to 2.63 V.
 
 The runs at ff_cold over the rise time are given below.
 
@@ -88,4 +88,4 @@ With the level shifter and its inverters in the bias block on the full supply, b
 
 ## 5. Planted fault
 
-The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run control-repairs (ff_cold) the row gate_over then counts FAULT_SENTENCE.
+The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run control-repairs (ff_cold) the row gate_over then counts 5 devices over the rating in both given modes, with up to 3.606 V: the two devices of the faulty driver at the operating points and the next inverter and the VBNS pull-down at the MODE edges, whose gates MODE_NS now carries to VDD.
