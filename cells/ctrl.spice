@@ -5,10 +5,11 @@
 .subckt ctrl VDD VSS VDDD MODE PGFIX PVTOP VBNF NRAIL MODE_NF MODE_NS
 
 * Every mode switch of the IP is an NMOS driven between VSS and NRAIL =
-* 6/7 VDD, so no gate is ever more than 3.09 V from a terminal of its
+* 6/7 VDD, so no gate is more than about 3.1 V from a terminal of its
 * device at 3.6 V. The rail is a ratio of matched segments, so process,
-* temperature, IREF and mismatch move it by a few mV only. At 3.0 V the
-* drive is 2.57 V.
+* temperature, IREF and mismatch move it by a few mV only. In slow mode
+* the first inverter's current takes 30 to 150 mV off it. At 3.0 V the
+* drive is 2.5 V or more.
 
 * ----------------------------------------------------------------------
 * Rail
@@ -87,7 +88,7 @@ xnlsk  lsn   VBNF  VSS   VSS   sg13_hv_nmos w=0.5u  l=40u  ng=1
 * ----------------------------------------------------------------------
 * PMOS devices in wells on NRAIL
 * lsn rises to 0.6 to 0.9 V under NRAIL, so the first PMOS is long and
-* passes tens of nA there. The cascode is wide, which keeps its Vgs, and
+* passes up to about 150 nA there. The cascode is wide, which keeps its Vgs, and
 * so that current, low. The first inverter drives only the next gate:
 * with the switch lines on it, MODE_NF rose over 100 ns through the
 * second inverter's threshold, and that crossover pulled NRAIL down by

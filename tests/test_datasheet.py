@@ -476,3 +476,31 @@ def test_runs_at_other_parameters_left_out(tmp_path):
         (tmp_path / name).mkdir()
     points = point_folders(tmp_path, ["tt"])
     assert {key: folder.name for key, folder in points.items()} == {("tt", 0, None): "tt_mode_0"}
+
+
+# ----------------------------------------------------------------------
+# View of a bench that leaves the drawn cell out
+# ----------------------------------------------------------------------
+
+def blocks_config(tmp_path, deck):
+    config = tmp_path / "config.toml"
+    text = (CASES / "datasheet_config.toml").read_text()
+    config.write_text(text.replace('name = "tone"\ndeck = "benches/tone.sp"',
+                                   f'name = "toggle"\ndeck = "{deck}"'))
+    return config
+
+
+def test_bench_without_the_core_is_schematic(tmp_path):
+    changed = load_specification(LIMITS, blocks_config(tmp_path, "tests/cases/datasheet_blocks.sp"))
+    assert changed.benches["toggle"] == {"bias"}
+    assert changed.view(changed.row("mode_toggle")) == "schematic"
+
+
+def test_bench_with_the_top_cell_is_extracted(specification):
+    assert specification.benches["tone"] == {"core", "bias", "fbnet"}
+    assert specification.view(specification.row("mode_toggle")) == "extracted core"
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read bench deck"):
+        load_specification(LIMITS, blocks_config(tmp_path, "tests/cases/nokit_deck.sp"))
