@@ -34,7 +34,7 @@ Each item gives the run that showed the problem, its cause and the fix.
 
 ## 3. Power-up with VDDD at 0
 
-The locked row startup_logic_off runs the start-up bench at tt in slow mode with vddd = 0. MODE is then driven by a model of an unpowered 1.2 V output stage, whose elements are given in the table below. Nothing in it holds MODE resistively. Only ngspice's gmin across each junction and the 10 Gohm shunt of the sign-off options remain, which discharge the pin with a time constant of about 20 ms.
+The locked row startup_logic_off runs the start-up bench at tt in slow mode with vddd = 0. MODE is then driven by a model of an unpowered 1.2 V output stage, whose elements are given in the table below. Nothing in it holds MODE resistively. Only ngspice's gmin across each junction and the 1 Tohm shunt of the sign-off options remain, which discharge the pin with a time constant of the order of a second.
 
 | Element | Value | Reason |
 |---|---|---|
