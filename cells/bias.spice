@@ -48,10 +48,10 @@ xncref IREF IREF nref VSS sg13_hv_nmos w=48u l=1u ng=16
 * The always-on half segment has a master of its own (pgate, 1.25 uA).
 * The switched group's master (pgsw, 2.5 uA in its diodes) is fed
 * through an NMOS switch on the NMOS side, so in slow mode the group
-* turns off at its gates. No node of the group is then pulled to a rail, and nothing is
-* dumped into VBN at the slow-to-fast step. Switching the group below its
-* cascode instead left bnd at VDD in slow mode, and its charge stepped Voc
-* by 0.53 V at the toggle at tt against 68 mV.
+* turns off at its gates. No node of the group is then pulled to a rail,
+* and nothing is dumped into VBN at the slow-to-fast step. Switching the
+* group below its cascode instead left bnd at VDD in slow mode, and its
+* charge stepped Voc by 0.53 V at the toggle at tt against 68 mV.
 * One pgate segment (0.625 uA) feeds pgsw from VDD beside its diodes. In
 * fast mode it is a fixed share of the master's current, made up by a
 * fifth feed segment. In slow mode it holds pgsw at VDD in triode, so the

@@ -88,11 +88,11 @@ xnlsk  lsn   VBNF  VSS   VSS   sg13_hv_nmos w=0.5u  l=40u  ng=1
 * ----------------------------------------------------------------------
 * PMOS devices in wells on NRAIL
 * lsn rises to 0.6 to 0.9 V under NRAIL, so the first PMOS is long and
-* passes up to about 150 nA there. The cascode is wide, which keeps its Vgs, and
-* so that current, low. The first inverter drives only the next gate:
-* with the switch lines on it, MODE_NF rose over 100 ns through the
-* second inverter's threshold, and that crossover pulled NRAIL down by
-* 0.34 V at every edge.
+* passes up to about 150 nA there. The cascode is wide, which keeps its
+* Vgs, and so that current, low. The first inverter drives only the
+* next gate. With the switch lines on it, MODE_NF rose over 100 ns
+* through the second inverter's threshold, and that crossover pulled
+* NRAIL down by 0.34 V at every edge.
 xpi1   lsb     lsn     NRAIL NRAIL sg13_hv_pmos w=0.5u l=8u   ng=1
 xni1   lsb     lsn     VSS   VSS   sg13_hv_nmos w=1u   l=0.6u ng=1
 xpi2   MODE_NS lsb     NRAIL NRAIL sg13_hv_pmos w=0.5u l=1u   ng=1
