@@ -58,11 +58,13 @@ let rise_frac = vrise/vddd
 let fall_frac = vfall/vddd
 let hyst_mv = (vrise - vfall)*1000
 let nrail_v = rail_start
+let nrail_least_v = rail_least
 let nrail_dip_v = rail_start - rail_least
 print rise_frac
 print fall_frac
 print hyst_mv
 print nrail_v
+print nrail_least_v
 print nrail_dip_v
 .endc
 .end

@@ -60,4 +60,4 @@ Every bench finds its operating point by gmin or source stepping, so the sign-of
 
 ## 5. MODE trip bench
 
-benches/trip.sp holds the control and bias blocks with the harness's supplies and MODE driver and the top cell's wire loads on the bias lines, and ramps MODE from 0 to VDDD over 100 us and back after 10 us of settling. A trip is the MODE level at which MODE_NF crosses half of NRAIL, and the bench prints both as fractions of VDDD (rise_frac, fall_frac), the hysteresis (hyst_mv), NRAIL before the ramp (nrail_v) and its largest fall during the ramp (nrail_dip_v). A part that never trips has no crossing, and the failed measure voids the run. The core is left out because nothing in it loads NRAIL or the switch lines, which keeps a run at about 6 s, against 36 s with the whole circuit. The project rows mode_trip_rise, mode_trip_fall and nrail_dip hold the figures over 20 samples at ss_cold and ff_cold, the two ends of the VDDD range.
+benches/trip.sp holds the control and bias blocks with the harness's supplies and MODE driver and the top cell's wire loads on the bias lines, and ramps MODE from 0 to VDDD over 100 us and back after 10 us of settling. A trip is the MODE level at which MODE_NF crosses half of NRAIL, and the bench prints both as fractions of VDDD (rise_frac, fall_frac), the hysteresis (hyst_mv), NRAIL before the ramp (nrail_v), its least value during the ramp (nrail_least_v) and its largest fall (nrail_dip_v). A part that never trips has no crossing, and the failed measure voids the run. The core is left out because nothing in it loads NRAIL or the switch lines, which keeps a run at about 6 s, against 36 s with the whole circuit. The project rows mode_trip_rise, mode_trip_fall and nrail_dip hold the figures over 20 samples at ss_cold and ff_cold, the two ends of the VDDD range.
