@@ -30,7 +30,7 @@ Each item gives the run that showed the problem, its cause and the fix.
 7. A 100-sample run of the stability bench at ss_hot_bcs (seeds 70001 to 70100, outside CI, on the tree of commit ad05d71) gave one slow-mode sample at 41.0 deg of output CM margin, 17 deg under the samples' mean, and the first sign-off run of that tree gave 49.4 deg in sample 15. Rerun alone, such a sample read anything from 41 to 56 deg as vntol, gmin or the shunt changed, while its operating point moved by under 1 mV. In every such run ngspice had found no operating point by gmin or source stepping and had taken it from its 10 us transient, and the transient response of a step on VCM gave the same damping (8 to 10 % overshoot) for the outliers as for the rest. Each AC run of the bench solves its own operating point, so the 10 us transient left each one at a slightly different unsettled point. Two changes mend it. The bias block no longer leaves a node floating in slow mode (bias note, section 8), and the sign-off options ask for a 2 ms transient where stepping fails (`optran 1 1 1 1u 2m 0` in [spice] init, and in the model bench's own decks). The 20 sign-off samples at ss_hot_bcs then all converged by stepping, with margins of 58.4 to 62.4 deg in slow mode and 63.8 to 71.2 deg in fast mode (runs on the tree of commit 872fa3f).
 
 8. The operating point of the slow mode failed gmin stepping in most mismatch samples and fell back to the transient in 4 of 80 samples of the DC bench (development runs on the working trees between commits a9f1170 and 39b8eb2). An ideal source on pgsw, the gate line of the VBN master's switched group, let gmin stepping converge, and so did a resistor from VDD to it, while ten times the standby current did not. pgsw sat on its 12.5 nA standby feed in slow mode. A pgate segment from VDD now holds it at VDD in triode (bias note, section 1). A segment from pgfix there failed gmin and source stepping in the model bench's level deck at ff, -40 C in fast mode, and one of 62 nA failed in slow mode in 32 of 40 DC samples at tt and ff_cold, so both were dropped. A keeper on the MODE comparator's output node made 3 of 20 fast-mode samples at ss_cold fall back as well (control note, section 5).
-9. The trip, toggle and gate stress benches stopped on a time step too small at the MODE comparator's flip in one of 20 samples at ss, -40 C and at the slow-to-fast edge at ff, -40 C. The flip moves nodes of a few fF quickly, which the default 10 fC charge tolerance does not follow, and those three decks set chgtol=1e-16. At tt the toggle bench's run took 7 % longer with it, with the same recovery figure.
+9. The trip, toggle and gate stress benches stopped on a time step too small at the MODE comparator's flip in one of 20 samples at ss, -40 C and at the slow-to-fast edge at ff, -40 C. The flip moves nodes of a few fF quickly, which the default 10 fC charge tolerance does not follow, and those three decks set chgtol=1e-16. At tt in fast mode the toggle bench took 7 % longer with it and gave the same recovery, 1.11 us (development runs on the tree of commit 39b8eb2).
 
 ## 3. Power-up with VDDD at 0
 
