@@ -11,6 +11,7 @@
 .param toggle=0 ttoggle=1
 .param modeopen=0 pinopen={modeopen}
 .param iref_ua=10
+.param cload_pf=0
 
 * ----------------------------------------------------------------------
 * Supplies and references
@@ -65,9 +66,16 @@ ckick  vdd    mode  30f
 * ----------------------------------------------------------------------
 * Each input around vicm through 100 ohm, amp peak a side in the
 * transient and acin differential in AC, and each output into a 2 pF MIM.
+* cload_pf above 0 puts exactly that load on each output instead, since
+* the MIM comes to 0.9 times its 2 pF at the bcs corners.
 vip    vips   0     dc {vicm} ac {acin/2}     sin({vicm} {amp} {f0} 0 0 0)
 vin    vins   0     dc {vicm} ac {acin/2} 180 sin({vicm} {amp} {f0} 0 0 180)
 rip    vips   inp   100
 rin    vins   inn   100
+.if (cload_pf > 0)
+cl1    outp   0     {cload_pf*1e-12}
+cl2    outn   0     {cload_pf*1e-12}
+.else
 xcl1   outp   0     cap_cmim w=36.5u l=36.5u
 xcl2   outn   0     cap_cmim w=36.5u l=36.5u
+.endif
