@@ -81,7 +81,14 @@ xcn    OUTN  DR    VDD   VDD   sg13_hv_pmos  w=5u l=0.5u ng=8
 * 0.8 pF each against the DDA's 9 to 11 uS puts the crossover near 1 MHz.
 * The top plate is on DR, the node that can least afford bottom-plate
 * parasitics.
-xcmp   DR    OUTP  cap_cmim  w=23u l=23u
-xcmn   DR    OUTN  cap_cmim  w=23u l=23u
+xcmp   DR    ZP    cap_cmim  w=23u l=23u
+xcmn   DR    ZN    cap_cmim  w=23u l=23u
+
+* Nulling resistors, 76 kohm typical, above 1/gm of the correction devices
+* down to about 1 uA a side. A 2.4 V input common mode leaves them 2.5 uA
+* in slow mode, and without the resistors the margin falls under 50 deg
+* below 2.8 uA.
+xrzp   ZP    OUTP  VSS   rppd  w=0.5u l=150u
+xrzn   ZN    OUTN  VSS   rppd  w=0.5u l=150u
 
 .ends dda

@@ -21,6 +21,7 @@ CORRECTION  = (5.0,     0.5,    8)      # xcp xcn
 DEGENERATE  = (0.5,     584.0,  30)     # xra xrb
 LOAD_RES    = (1.0,     190.0,  5)      # xrld xrlr
 MIM_SIDE    = 23.0                      # xcmp xcmn
+NULLING     = (0.5,     150.0,  8)      # xrzp xrzn
 
 TRACK = 0.6
 SEGMENT_PITCH = 0.8
@@ -170,6 +171,27 @@ def interleaved(layout, name, width, total, count, pitch, orders=None):
         ends[resistor] = [(xs[0], low), (xs[-1], low if count % 2 == 0 else high)]
     span = (2 * count - 1) * pitch + width
     return cell, {"ends": ends, "links": links, "low": low, "height": high + 1.68, "span": span, "length": length}
+
+
+# A single resistor folded into segments linked on Metal1, alternately at
+# the far and the near end. With an even count both free ends are at the
+# near end (y = low).
+def folded(layout, name, width, total, count, pitch):
+    cell = layout.create_cell(name)
+    length = kit.snap(total / count)
+    segment = kit.pcell(layout, "rppd", w=f"{width:g}u", l=f"{length:g}u")
+    low, high = -0.28, length + 0.28
+    links = []
+    for index in range(count):
+        place(cell, segment, index * pitch, 0)
+    for index in range(count - 1):
+        y = high if index % 2 == 0 else low
+        a, b = index * pitch + width / 2, (index + 1) * pitch + width / 2
+        box(cell, "Metal1", a - 0.23, y - 0.15, b + 0.23, y + 0.15)
+        links.append(("Metal1", (a + b) / 2, y))
+    last = (count - 1) * pitch + width / 2
+    ends = [(width / 2, low), (last, low if count % 2 == 0 else high)]
+    return cell, {"ends": ends, "links": links, "length": length, "low": low}
 
 
 # ----------------------------------------------------------------------
@@ -418,11 +440,38 @@ def draw(layout):
     via(top, centre, channel["DR"], "Metal2", "Metal4")
     taps.append((centre, "DR"))
     cap_top = cap_y + MIM_SIDE + 0.6
+
+    # ----------------------------------------------------------------------
+    # Nulling resistors above the capacitors
+    # ----------------------------------------------------------------------
+    # Each lies along x above its own capacitor, with both free ends on the
+    # side of the axis, and the N resistor is the mirror image of the P one.
+    # The first segment's end takes the bottom plate on Metal5, the last
+    # one's the output riser on Metal3.
+    nulling, fold = folded(layout, "dda_nulling", *NULLING, SEGMENT_PITCH)
+    plate_x = {side: cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5) for side in "PN"}
+    band_y = kit.snap(cap_top + 0.8)
+    near = kit.snap(plate_x["P"] - 1.2)
+
+    def folded_at(side, point):
+        x, y = near - point[1], band_y + point[0]
+        return (kit.snap(2 * centre - x) if side == "N" else x), y
+
+    place(top, nulling, near, band_y, rotation=90)
+    place(top, nulling, kit.snap(2 * centre - near), band_y, rotation=90, mirror=True)
+    band_top = band_y + (NULLING[2] - 1) * SEGMENT_PITCH + 1.3
     for side, (x, y) in outputs.items():
-        plate_x = cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5)
+        name = "xrz" + side.lower()
+        for link, (metal, lx, ly) in enumerate(fold["links"], 1):
+            inner[f"{name}_{link}"] = (metal, *folded_at(side, (lx, ly)))
+        plate_end, output_end = (folded_at(side, end) for end in fold["ends"])
+        via(top, *plate_end, "Metal1", "Metal5")
+        box(top, "Metal5", plate_end[0] - 0.3, cap_top - 1.0, plate_end[0] + 0.3, plate_end[1] + 0.3)
+        inner["Z" + side] = ("Metal1", *plate_end)
+        via(top, *output_end, "Metal1", "Metal3")
+        path(top, "Metal3", [output_end, (plate_x[side], output_end[1])], WIRE)
         jog = upper["LR"] + 0.6
-        path(top, "Metal3", [(x, y), (x, jog), (plate_x, jog), (plate_x, cap_top)], WIRE)
-        via(top, plate_x, jog, "Metal3", "Metal5")
+        path(top, "Metal3", [(x, y), (x, jog), (plate_x[side], jog), (plate_x[side], band_top)], WIRE)
 
     sense_end = max(x for x, name in taps if name in ("SENP", "SENN"))
     for net, y in list(channel.items()) + list(upper.items()):
@@ -448,8 +497,8 @@ def draw(layout):
     path(top, "Metal2", [(edge, vss_y), (tail["left"] + 0.25, vss_y)], WIRE)
     pins["VSS"] = kit.port(top, "Metal2", "VSS", edge, vss_y - 0.15, edge + 0.6, vss_y + 0.15)
     for side, net in (("P", "OUTP"), ("N", "OUTN")):
-        x = cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5)
-        pins[net] = kit.port(top, "Metal3", net, x - 0.15, cap_top - 0.6, x + 0.15, cap_top)
+        x = plate_x[side]
+        pins[net] = kit.port(top, "Metal3", net, x - 0.15, band_top - 0.6, x + 0.15, band_top)
     return top, pins, inner
 
 

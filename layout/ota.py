@@ -159,8 +159,10 @@ def sink_row(top, layout, x0, y0):
     middle = len(columns) // 2
     above = y0 + height
 
-    # gate tracks between the two output tracks, VBNF on both sides of VBNS
-    tracks = {"OUTP": above + 0.9, "VBNF": above + 1.65, "VBNS": above + 2.25, "VBNF2": above + 2.85, "OUTN": above + 3.6}
+    # Each output track lies between VBNS and a VBNF track. With the outputs
+    # outermost, OUTP lay over the units and OUTN beside open field, which
+    # gave OUTN 2 fF more to the substrate.
+    tracks = {"VBNF": above + 0.9, "OUTP": above + 1.65, "VBNS": above + 2.4, "OUTN": above + 3.15, "VBNF2": above + 3.9}
 
     # sources down to the substrate strip below
     box(top, "Metal1", columns[0] - 0.5, y0 - 0.98, columns[-1] + width + 0.5, y0 + 0.23)
@@ -183,10 +185,10 @@ def sink_row(top, layout, x0, y0):
             for y1, y2 in ((y0 + 0.07, y0 + 0.6), (above - 0.6, above - 0.07)):
                 box(top, "Metal1", side(width / 2 + 0.42), y1, side(width / 2 - 0.3), y2)
             continue
-        # Every gate line reaches past the upper output track, so that both
+        # Every gate line reaches past the upper VBNF track, so that both
         # output tracks cross the same gate lines.
         gate_y = tracks[SINK_GATE[name]]
-        path(top, "Metal1", [(gate_x, bottom), (gate_x, tracks["OUTN"] + 0.45)], 0.23)
+        path(top, "Metal1", [(gate_x, bottom), (gate_x, tracks["VBNF2"] + 0.45)], 0.23)
         via(top, gate_x, gate_y, "Metal1", "Metal2")
 
         # Every drain riser reaches the upper output track, so that both
@@ -195,7 +197,7 @@ def sink_row(top, layout, x0, y0):
         via(top, centre, above - 0.15, "Metal1", "Metal3")
         riser(top, "Metal3", centre, above - 0.15, tracks["OUTN"])
         via(top, centre, drain_y, "Metal2", "Metal3")
-    return {"tracks": tracks, "top": tracks["OUTN"] + 0.3, "first": columns[1] + width / 2, "last": columns[-2] + width / 2}
+    return {"tracks": tracks, "top": tracks["VBNF2"] + 0.3, "first": columns[1] + width / 2, "last": columns[-2] + width / 2}
 
 
 # ----------------------------------------------------------------------

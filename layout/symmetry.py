@@ -19,7 +19,8 @@ ABSOLUTE_LIMIT = 1.0        # fF
 # Differential pairs of the drawn core, P half first
 # ----------------------------------------------------------------------
 # X1N is the first-stage drain on the SUMP side. The links between the
-# degeneration resistors' segments are counted from SA1 and SB1.
+# degeneration resistors' segments are counted from SA1 and SB1, those of
+# the DDA's nulling resistors from the bottom plates ZP and ZN.
 CORE_PAIRS = [
     ("SUMP",        "SUMN"),
     ("x1n",         "x1p"),
@@ -32,7 +33,9 @@ CORE_PAIRS = [
     ("xdda_SA2",    "xdda_SB2"),
     ("xdda_TA1",    "xdda_TB1"),
     ("xdda_TA2",    "xdda_TB2"),
-] + [(f"xdda_xra_{link}", f"xdda_xrb_{link}") for link in range(1, 30)]
+    ("xdda_ZP",     "xdda_ZN"),
+] + [(f"xdda_xra_{link}", f"xdda_xrb_{link}") for link in range(1, 30)] \
+  + [(f"xdda_xrzp_{link}", f"xdda_xrzn_{link}") for link in range(1, 8)]
 
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnum])?f?", re.I)
