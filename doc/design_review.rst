@@ -378,3 +378,25 @@ benches and the model, and in the records of the control block's runs.
      - serious
      - open, taken with the output common-mode loop's correction current
      - open
+
+7. Later findings
+=================
+
+A stability run at the edges of the rated input common mode found the case
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At 2.4 V input common mode, IREF 9.5 uA, ss_hot_bcs, the slow-mode
+       output CM margin was 49.1 deg.
+     - moderate
+     - 76 kohm nulling resistors in series with the DDA's Miller capacitors.
+     - project row pm_cm_edge

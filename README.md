@@ -27,7 +27,7 @@ Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.
 | core | Drawn cell of ota, cmfb1 and dda, with the DDA's sense pins and the first-stage load gates on pins of their own, which the top cell ties to OUTP, OUTN and LOADG |
 | ota | Two-stage Miller OTA, NMOS input pair, PMOS second-stage pair with its n-well on its tail, cascoded NMOS loads at half the tail, sinks that set the correction current, cap_cmim Miller capacitors |
 | cmfb1 | First-stage common-mode feedback against VREF1 |
-| dda | Output common-mode loop, two rppd-degenerated NMOS pairs in isolated p-wells, degenerated PMOS mirror, short correction devices |
+| dda | Output common-mode loop, two rppd-degenerated NMOS pairs in isolated p-wells, degenerated PMOS mirror, short correction devices, Miller capacitors with rppd nulling resistors |
 | bias | Unit bias lines from IREF in both modes, NMOS mode switches, VREF1 replica lowered in fast mode |
 | ctrl | MODE comparator against 0.44 VDDD with hysteresis and a weak pull-down, and the switch drivers on NRAIL, a rail at 6/7 of VDD from matched resistor segments, so that no gate of the IP sees more than 3.3 V at 3.6 V |
 | fbnet | rppd Rin = 75 kohm and Rf = 150 kohm with cap_cmim lead capacitors |
@@ -52,47 +52,48 @@ The full characteristics, with minimum, typical and maximum over the corners, ar
 
 | Row | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| gain_typ | at least 1.96, at most 2.04 V/V | 1.997 | tt, slow mode | extracted core | control-repairs | met on the schematic |
-| gain | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
-| bw_fast | at least 10 MHz | 20.27 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
-| bw_slow | at least 1 MHz | 3.191 | ss_hot, slow mode | extracted core | control-repairs | met on the schematic |
-| hd3_fast | at most -60 dBc | -93.58 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
-| hd3_slow | at most -60 dBc | -84.81 | ss_hot, slow mode | extracted core | control-repairs | met on the schematic |
-| voc2f_fast | at most 1 mV | 0.6018 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
-| voc2f_slow | at most 1 mV | 0.5857 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
-| voc_dc | at most 10 mV | 4.212 | ss_cold, slow mode, sample 11 | extracted core | control-repairs | met on the schematic |
-| mc_yield | at least 0.95 | 1 | ss_cold, slow mode, mean of 20 samples | extracted core | control-repairs | met on the schematic |
-| pm_dm_fast | at least 55 deg | 75.98 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
-| pm_dm_slow | at least 55 deg | 63.29 | ff_cold, slow mode | extracted core | control-repairs | met on the schematic |
-| pm_cm_fast | at least 50 deg | 67.85 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
-| pm_cm_slow | at least 50 deg | 59.43 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
-| pm_cm1_fast | at least 50 deg | 92.8 | ss_hot_bcs, fast mode | extracted core | control-repairs | met on the schematic |
-| pm_cm1_slow | at least 50 deg | 85.2 | ss_hot_bcs, slow mode | extracted core | control-repairs | met on the schematic |
-| startup_fast | at most 50 us | 0.3272 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
-| startup_slow | at most 50 us | 0.2976 | ss_hot, slow mode | extracted core | control-repairs | met on the schematic |
-| startup_logic_off | at most 150 uA | 54.95 | tt, slow mode, vddd=0 | extracted core | control-repairs | met on the schematic |
-| idd_fast | at most 1200 uA | 465 | tt, fast mode | extracted core | control-repairs | met on the schematic |
-| idd_slow | at most 150 uA | 54.95 | tt, slow mode | extracted core | control-repairs | met on the schematic |
-| idd_slow_low | at most 60 uA | 54.95 | tt, slow mode | extracted core | control-repairs | met on the schematic (stretch) |
-| model_bw_fast | at most 10 % | 1.101 | tt, fast mode | model | control-repairs | met on the schematic |
-| model_bw_slow | at most 10 % | 1.589 | ss_cold, slow mode | model | control-repairs | met on the schematic |
-| sfdr_model | at least 70 dB | 84.53 | ss_hot, slow mode | model | control-repairs | met on the schematic (stretch) |
-| pm_cm_mismatch (project) | at least 50 deg | 57.24 | ss_hot_bcs, fast mode, sample 12 | extracted core | control-repairs | met on the schematic |
-| mode_toggle (project) | at most 10 us | 1.34 | ss_hot, fast mode | extracted core | control-repairs | met on the schematic |
-| input_cm_gain (project) | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode, vicm=2.4 | extracted core | control-repairs | met on the schematic |
-| input_cm_hd3 (project) | at most -60 dBc | -83.08 | ss_hot, slow mode, vicm=1.2 | extracted core | control-repairs | met on the schematic |
-| input_cm_voc2f (project) | at most 1 mV | 0.6078 | ss_hot_bcs, fast mode, vicm=1.2 | extracted core | control-repairs | met on the schematic |
-| model_pm_dm_fast (project) | at least 55 deg | 76.57 | ss_hot_bcs, fast mode | model | control-repairs | met on the schematic |
-| gate_over (project) | at most 0 | 0 | ff_cold, slow mode, ramp=5u | extracted core | control-repairs | met on the schematic |
-| gate_over_mismatch (project) | at most 0 | 0 | ss_hot, iref_ua=10.5, fast mode, ramp=5u, vdd=3.6, sample 1 | extracted core | control-repairs | met on the schematic |
-| model_hd3_err_slow (project) | at most 3 dB | 1.489 | ss_hot, slow mode | model | control-repairs | met on the schematic |
-| model_voc2f_err_slow (project) | at most 25 % | 9.381 | ss_hot_bcs, slow mode | model | control-repairs | met on the schematic |
-| model_hd3_err_fast (project) | at most 3 dB | 1.95 | ss_hot, fast mode | model | control-repairs | met on the schematic |
-| model_voc2f_err_fast (project) | at most 25 % | 6.29 | ss_hot, fast mode | model | control-repairs | met on the schematic |
-| mode_open (project) | at most 150 uA | 54.96 | tt, slow mode, modeopen=1 | extracted core | control-repairs | met on the schematic |
-| mode_trip_rise (project) | at least 0.35, at most 0.65 | 0.5373 | ss_cold, slow mode, sample 15 | schematic | control-repairs | met on the schematic |
-| mode_trip_fall (project) | at least 0.35, at most 0.65 | 0.458 | ff_cold, slow mode, sample 16 | schematic | control-repairs | met on the schematic |
-| nrail_dip (project) | at most 0.2 V | 0.0708 | ff_cold, slow mode, sample 4 | schematic | control-repairs | met on the schematic |
+| gain_typ | at least 1.96, at most 2.04 V/V | 1.997 | tt, slow mode | extracted core | cm-nulling | met on the schematic |
+| gain | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode | extracted core | cm-nulling | met on the schematic |
+| bw_fast | at least 10 MHz | 18.86 | ss_hot, fast mode | extracted core | cm-nulling | met on the schematic |
+| bw_slow | at least 1 MHz | 2.941 | ss_hot, slow mode | extracted core | cm-nulling | met on the schematic |
+| hd3_fast | at most -60 dBc | -93.58 | ss_hot, fast mode | extracted core | cm-nulling | met on the schematic |
+| hd3_slow | at most -60 dBc | -84.75 | ss_hot, slow mode | extracted core | cm-nulling | met on the schematic |
+| voc2f_fast | at most 1 mV | 0.5938 | ss_hot_bcs, fast mode | extracted core | cm-nulling | met on the schematic |
+| voc2f_slow | at most 1 mV | 0.5767 | ss_hot_bcs, slow mode | extracted core | cm-nulling | met on the schematic |
+| voc_dc | at most 10 mV | 5.249 | ss_hot, slow mode, sample 19 | extracted core | cm-nulling | met on the schematic |
+| mc_yield | at least 0.95 | 1 | ss_cold, slow mode, mean of 20 samples | extracted core | cm-nulling | met on the schematic |
+| pm_dm_fast | at least 55 deg | 80.19 | ss_hot_bcs, fast mode | extracted core | cm-nulling | met on the schematic |
+| pm_dm_slow | at least 55 deg | 66.67 | ff_cold, slow mode | extracted core | cm-nulling | met on the schematic |
+| pm_cm_fast | at least 50 deg | 85.71 | ss_hot_bcs, fast mode | extracted core | cm-nulling | met on the schematic |
+| pm_cm_slow | at least 50 deg | 74.85 | ss_hot_bcs, slow mode | extracted core | cm-nulling | met on the schematic |
+| pm_cm1_fast | at least 50 deg | 94.24 | ss_hot_bcs, fast mode | extracted core | cm-nulling | met on the schematic |
+| pm_cm1_slow | at least 50 deg | 85.5 | ss_hot_bcs, slow mode | extracted core | cm-nulling | met on the schematic |
+| startup_fast | at most 50 us | 0.47 | ss_hot, fast mode | extracted core | cm-nulling | met on the schematic |
+| startup_slow | at most 50 us | 0.39 | ss_cold, slow mode | extracted core | cm-nulling | met on the schematic |
+| startup_logic_off | at most 150 uA | 54.95 | tt, slow mode, vddd=0 | extracted core | cm-nulling | met on the schematic |
+| idd_fast | at most 1200 uA | 465 | tt, fast mode | extracted core | cm-nulling | met on the schematic |
+| idd_slow | at most 150 uA | 54.95 | tt, slow mode | extracted core | cm-nulling | met on the schematic |
+| idd_slow_low | at most 60 uA | 54.95 | tt, slow mode | extracted core | cm-nulling | met on the schematic (stretch) |
+| model_bw_fast | at most 10 % | 3.073 | ff_cold, fast mode | model | cm-nulling | met on the schematic |
+| model_bw_slow | at most 10 % | 1.486 | ss_hot_bcs, slow mode | model | cm-nulling | met on the schematic |
+| sfdr_model | at least 70 dB | 85.24 | ss_hot, slow mode | model | cm-nulling | met on the schematic (stretch) |
+| pm_cm_mismatch (project) | at least 50 deg | 72.49 | ss_hot_bcs, slow mode, sample 2 | extracted core | cm-nulling | met on the schematic |
+| pm_cm_edge (project) | at least 50 deg | 62.21 | ss_hot_bcs, cload_pf=2, iref_ua=9.5, slow mode, vicm=2.4 | extracted core | cm-nulling | met on the schematic |
+| mode_toggle (project) | at most 10 us | 1.38 | ss_cold, slow mode | extracted core | cm-nulling | met on the schematic |
+| input_cm_gain (project) | at least 1.94, at most 2.06 V/V | 1.996 | ss_hot_bcs, slow mode, vicm=2.4 | extracted core | cm-nulling | met on the schematic |
+| input_cm_hd3 (project) | at most -60 dBc | -83.03 | ss_hot, slow mode, vicm=1.2 | extracted core | cm-nulling | met on the schematic |
+| input_cm_voc2f (project) | at most 1 mV | 0.5998 | ss_hot_bcs, fast mode, vicm=1.2 | extracted core | cm-nulling | met on the schematic |
+| model_pm_dm_fast (project) | at least 55 deg | 80.75 | ss_hot_bcs, fast mode | model | cm-nulling | met on the schematic |
+| gate_over (project) | at most 0 | 0 | ff_cold, slow mode, ramp=5u | extracted core | cm-nulling | met on the schematic |
+| gate_over_mismatch (project) | at most 0 | 0 | ss_hot, iref_ua=10.5, fast mode, ramp=5u, vdd=3.6, sample 1 | extracted core | cm-nulling | met on the schematic |
+| model_hd3_err_slow (project) | at most 3 dB | 1.938 | ss_hot_bcs, slow mode | model | cm-nulling | met on the schematic |
+| model_voc2f_err_slow (project) | at most 25 % | 8.139 | ff_cold, slow mode | model | cm-nulling | met on the schematic |
+| model_hd3_err_fast (project) | at most 3 dB | 1.946 | ss_hot, fast mode | model | cm-nulling | met on the schematic |
+| model_voc2f_err_fast (project) | at most 25 % | 5.565 | ss_hot, fast mode | model | cm-nulling | met on the schematic |
+| mode_open (project) | at most 150 uA | 54.96 | tt, slow mode, modeopen=1 | extracted core | cm-nulling | met on the schematic |
+| mode_trip_rise (project) | at least 0.35, at most 0.65 | 0.5373 | ss_cold, slow mode, sample 15 | schematic | cm-nulling | met on the schematic |
+| mode_trip_fall (project) | at least 0.35, at most 0.65 | 0.458 | ff_cold, slow mode, sample 16 | schematic | cm-nulling | met on the schematic |
+| nrail_dip (project) | at most 0.2 V | 0.0708 | ff_cold, slow mode, sample 4 | schematic | cm-nulling | met on the schematic |
 
 <!-- end generated -->
 

@@ -56,7 +56,7 @@ The row therefore cannot fail when the pull-down is missing. A DC sweep of MODE 
 
 ## 4. Operating point
 
-Every bench finds its operating point by gmin or source stepping, so the sign-off options ask for no transient fallback, and the model bench's own decks neither. In the sign-off run control-repairs every operating point of every bench, corner, mode and sample was found directly or, 787 of them, by gmin stepping, and none by source stepping or from a transient. The DC bench at the sign-off's seeds and at the seed base 3 found every one of 360 operating points by gmin stepping (Control block and operating point, runs outside CI, section 5). Without the 1 Tohm shunt of the sign-off options, 2 of the 80 slow-mode samples of the DC bench fell back to the transient, so the shunt stays.
+Every bench finds its operating point by gmin or source stepping, so the sign-off options ask for no transient fallback, and the model bench's own decks neither. In the sign-off run cm-nulling every operating point of every bench, corner, mode and sample was found directly or, 906 of them, by gmin stepping, and none by source stepping or from a transient. The DC bench at the sign-off's seeds and at the seed base 3 found every one of 360 operating points by gmin stepping (Control block and operating point, runs outside CI, section 5). Without the 1 Tohm shunt of the sign-off options, 2 of the 80 slow-mode samples of the DC bench fell back to the transient, so the shunt stays.
 
 ## 5. MODE trip bench
 

@@ -101,4 +101,4 @@ The figures of this section come from development runs of the trip and DC benche
 
 ## 6. Mode switching
 
-The MODE toggle recovers in 0.87 to 1.34 us at the five corners (row mode_toggle, limit 10 us, run control-repairs). Its largest Voc excursion is 250 to 317 mV at the slow-to-fast step and 95 to 141 mV at the fast-to-slow step, against 108 to 153 and 81 to 107 mV in run review-repairs, because VBN now follows VBP by about 25 ns instead of 7 to 11 ns. The recovery is 0.3 us longer at most. A closer match of the two masters' delays is left open. In the bias block bench the VBN replica follows VBP by 24 to 26 ns at the slow-to-fast step, against 9 to 13 ns before, because the pgsw group now turns on from pgsw at VDD rather than from its standby current, and both settle within 1 % in 150 to 170 ns of the MODE step, of which about 100 ns is the comparator's delay (Bias cell, section 5).
+The MODE toggle recovers in 0.61 to 1.38 us at the five corners (row mode_toggle, limit 10 us, run cm-nulling). Its largest Voc excursion is 237 to 312 mV at the slow-to-fast step and 78 to 117 mV at the fast-to-slow step, against 108 to 153 and 81 to 107 mV in run review-repairs, because VBN now follows VBP by about 25 ns instead of 7 to 11 ns. A closer match of the two masters' delays is left open. In the bias block bench the VBN replica follows VBP by 24 to 26 ns at the slow-to-fast step, against 9 to 13 ns before, because the pgsw group now turns on from pgsw at VDD rather than from its standby current, and both settle within 1 % in 150 to 170 ns of the MODE step, of which about 100 ns is the comparator's delay (Bias cell, section 5).

@@ -19,7 +19,7 @@ Each cell is checked with `signoff run CONFIG --only drc,lvs,pex -v`, where CONF
 
 ## 2. DDA floor plan
 
-The dda cell is built in five bands, from the bottom up.
+The dda cell is built in six bands, from the bottom up.
 
 | Band | Contents |
 |---|---|
@@ -28,6 +28,7 @@ The dda cell is built in five bands, from the bottom up.
 | Input row | xa1, xa2, xb2, xb1, each in its own isolbox of 12.65 um by 13.34 um |
 | PMOS row | xcp, the load mirror as four 2-finger halves in the order xld xlr xlr xld, and xcn, in one n-well with an ntap1 strip along its lower edge |
 | Load resistors | xrld and xrlr as five rppd segments each (w=1u l=38u), alternating, with the two cap_cmim capacitors above them and above the PMOS row |
+| Nulling resistors | xrzp and xrzn as eight rppd segments each (w=0.5u l=18.75u), each folded above its own capacitor, the N fold the mirror image of the P fold |
 
 The lower row of the tail array holds the units from each tail node to VSS and the upper row those from the sources to the tail nodes. Each tail takes two columns in each row, placed mirror-symmetrically about the centre, so all four tails share one centroid. The right five columns are mirror images of the left five, with their gate lines on the outer side. The dummies have gate, source and drain on VSS and are dropped by LVS as shorted devices, so the schematic needs none. The channel between the rows holds the tail nodes in the order TA1 TA2 VBNF TB2 TB1, and the source tracks above the array run in the order SA1 SA2 SB2 SB1.
 
@@ -37,7 +38,7 @@ The degeneration resistors are interleaved segment by segment. Each resistor sta
 
 The channel above the wells holds VCM, SENP, SENN, a second VCM track, DO and DR, from the bottom up. SENP and SENN run across the whole row between the two VCM tracks, which the gate risers of xa2 and xb2 join.
 
-The two compensation capacitors sit side by side over the load resistors and the PMOS row, with their top plates joined on TopMetal1 and taken to DR between them. OUTP and OUTN reach the bottom plates on Metal3 and leave the cell at its top edge.
+The two compensation capacitors sit side by side over the load resistors and the PMOS row, with their top plates joined on TopMetal1 and taken to DR between them. Each nulling resistor runs along x above its capacitor, with its segments linked on Metal1 and both free ends on the side of the axis. The end of the lowest segment takes the bottom plate (ZP or ZN) through a Metal5 strap, and the end of the highest segment meets the output. OUTP and OUTN rise on Metal3 from the correction devices under the capacitors, take the resistor's upper end and leave the cell at its top edge.
 
 ## 3. CMFB1 floor plan
 
@@ -142,7 +143,7 @@ The ota cell is built in rows of units, from the bottom up, with its supply rail
 |---|---|---|
 | Output loads | xm8 and xm9 as eight 8-finger units (w=64u) in the order P N N P P N N P, with a dummy at each end | OUTPC, VSS, OUTNC |
 | Cascodes | xm8c and xm9c in the same order, each unit directly above the load unit that it stacks on, with a second VBNC bar along the lower edge | OUTPC, OUTP, OUTN, OUTNC |
-| Sinks | xm10 to xm13 as 16 single-finger units (w=4u l=10u) turned on their side around a dummy on the axis, with a dummy at each end | OUTP, VBNF, VBNS, VBNF, OUTN |
+| Sinks | xm10 to xm13 as 16 single-finger units (w=4u l=10u) turned on their side around a dummy on the axis, with a dummy at each end | VBNF, OUTP, VBNS, OUTN, VBNF |
 | First stage | The input pair as four 2-finger units in the order xm1 xm2 xm2 xm1, between the two 6-finger halves of xm0, with a dummy at each end | X1N, tail1, X1P, then VBN, VSS, INP, INN, VSS above the row |
 | PMOS row | The first-stage loads as 12 single-finger units (w=8u) in a VDD well on the axis, between two halves of xm6 and xm7, each four 4-finger units (w=40u l=0.5u) in the order A B B A in a well of its own on tail2 | loads X1N, VDD, X1P; pair OUTP, tail2, OUTN; then VBP, LOADG, VDD, X1N, X1P, VDD above the row |
 | Second-stage tail | xm5 as four 16-finger units (w=128u), with a dummy at each end | tail2, VDD |
@@ -242,6 +243,8 @@ The pairs held in the core are listed below, P half first.
 | DDA sources | xdda_SA1, xdda_SB1 and xdda_SA2, xdda_SB2 |
 | DDA tail nodes | xdda_TA1, xdda_TB1 and xdda_TA2, xdda_TB2 |
 | Degeneration links | xdda_xra_N, xdda_xrb_N for N from 1 to 29 |
+| DDA Miller capacitors' bottom plates | xdda_ZP, xdda_ZN |
+| Nulling resistor links | xdda_xrzp_N, xdda_xrzn_N for N from 1 to 7, counted from the bottom plates |
 
 tests/test_symmetry.py runs the script on a small hand-written netlist in tests/cases whose pairs are balanced, and on copies with a 5 fF imbalance on either side, with one on the mirror of a pair net, with imbalances that exceed one limit only, without one pair net, with three kinds of garbled line and without the file.
 
@@ -249,13 +252,13 @@ tests/test_symmetry.py runs the script on a small hand-written netlist in tests/
 
 On the core as drawn before this section (commit 3c53bbf), extracted with the fold of section 7 and the inner nets named, 20 of 552 comparisons failed. The largest were OUTP and OUTN to VBNF (1.65 fF against 14.84 fF, from adjacent sink tracks), SUMP and SUMN to VBN (12.04 fF against 0.39 fF, from adjacent gate tracks), SENP and SENN to VCM (9.46 fF against 1.31 fF) and to DO (0.48 fF against 6.08 fF), and xota_OUTPC and xota_OUTNC to VSS (21.68 fF against 14.99 fF).
 
-The present core (commit a30fd04, `make layout` and `make symmetry`) passes all 555 comparisons of its 40 pairs. The largest remaining asymmetry is OUTP and OUTN to VSS, 22.18 fF against 23.96 fF (8.0 %). The largest difference of each pair is given below, with the pair's total coupling to other nets.
+The present core (commit b1e3de6, `make layout` and `make symmetry`) passes all 643 comparisons of its 48 pairs. The largest remaining asymmetry is xota_OUTPC and xota_OUTNC to VSS, 25.27 fF against 24.26 fF (4.2 %). The largest difference of each pair is given below, with the pair's total coupling to other nets.
 
 | Pair | Total, P / N (fF) | Largest difference, net | P side (fF) | N side (fF) |
 |---|---|---|---|---|
-| SUMP / SUMN | 26.27 / 26.41 | x1n / x1p | 1.443 | 1.625 |
+| SUMP / SUMN | 26.31 / 26.46 | x1n / x1p | 1.443 | 1.625 |
 | x1n / x1p | 78.62 / 78.91 | VBN | 3.151 | 3.705 |
-| OUTP / OUTN | 107.57 / 109.07 | VSS | 22.180 | 23.956 |
+| OUTP / OUTN | 107.93 / 108.67 | VSS | 17.579 | 18.241 |
 | SENP / SENN | 26.58 / 26.48 | xdda_DO | 0.522 | 1.167 |
 | xota_zp / xota_zn | 10.25 / 10.34 | VDD | 0.147 | 0.000 |
 | xota_OUTPC / xota_OUTNC | 72.94 / 72.02 | VSS | 25.269 | 24.256 |
@@ -264,7 +267,9 @@ The present core (commit a30fd04, `make layout` and `make symmetry`) passes all 
 | xdda_SA2 / xdda_SB2 | 15.81 / 16.06 | xdda_xra_14 / xdda_xrb_14 | 0.006 | 0.100 |
 | xdda_TA1 / xdda_TB1 | 9.87 / 9.85 | VSS | 1.535 | 1.580 |
 | xdda_TA2 / xdda_TB2 | 14.25 / 14.30 | VSS | 1.114 | 1.142 |
-| Degeneration links | 2.0 to 5.3 | largest xdda_xra_15 / xdda_xrb_15 to xdda_xra_29 / xdda_xrb_29 | 0.225 | 0.082 |
+| xdda_ZP / xdda_ZN | 14.80 / 15.04 | xdda_LR | 0.326 | 0.696 |
+| Degeneration links | 1.9 to 5.3 | largest xdda_xra_15 / xdda_xrb_15 to xdda_xra_29 / xdda_xrb_29 | 0.225 | 0.082 |
+| Nulling resistor links | 1.1 to 1.6 | largest xdda_xrzp_1 / xdda_xrzn_1 to VDD | 0.014 | 0.010 |
 
 The totals of SA1 and SB1 differ by 3.3 fF, although no single coupling differs by more than 0.55 fF, because the four wells are translated copies rather than mirror images (section 2).
 
@@ -282,7 +287,7 @@ The area and the wiring capacitance of the core before and after are given below
 | SENP, SENN | 30.6 fF, 31.9 fF | 42.1 fF, 42.0 fF |
 | xdda_SA1, SB1, SA2, SB2 | 18.5, 20.6, 18.3, 18.0 fF | 18.4, 21.6, 18.0, 18.3 fF |
 
-`signoff run signoff/core.toml` on the present core (commit a30fd04) finds the kit's DRC decks clean, matches the own extraction in pex (core.wiring_fF 1680.9, core.area_um2 23135), meets core_gain with 1.9959 V/V at ss_hot_bcs in slow mode, catches the planted fault layout_tie by LU.b, and leaves only the tool's LVS row open (section 6). `make rules` finds no LU.b or wide-line spacing violation.
+`signoff run signoff/core.toml` on the present core (commit b1e3de6, run cm-nulling) finds the kit's DRC decks clean, matches the own extraction in pex (core.wiring_fF 1694.0, core.area_um2 23191), meets core_gain with 1.9959 V/V at ss_hot_bcs in slow mode, catches the planted fault layout_tie by LU.b, and leaves only the tool's LVS row open (section 6). `make rules` finds no LU.b or wide-line spacing violation.
 
 The first-stage outputs carry 28 fF more each, from their VDD shields and from the loads, which now lie under the X1 risers on the axis. SENP and SENN carry 11 fF more, because both now run across the whole row.
 
@@ -323,4 +328,5 @@ The problems below were found by signoff's DRC and pex checks, by the own extrac
 | xota_OUTPC and xota_OUTNC to VBNC, 10.9 fF against 12.5 fF | The cascodes' gate strip along the top couples more to the upper track, wherever the tracks are placed | A second VBNC bar along the lower edge of the cascodes |
 | OUTP and OUTN to VDD, 3.7 fF against 1.6 fF in the DDA | The VDD riser and the stubs of the load resistors' VDD end ran on Metal4 under the P capacitor's bottom plate | The ends leave on Metal2 and drop on Metal4 outside the capacitors, with a VDD line along the N capacitor that mirrors the drop |
 | x1n and x1p to VBN, 0.9 fF against 2.5 fF | In CMFB1, X1P ran beside VBN and X1N beside VREF1 only | A second VBN track above X1N, as long as the first |
+| OUTP and OUTN to VSS, 18.6 fF against 20.6 fF (10.5 %), once the DDA's nulling resistors took the Miller capacitors' bottom plates off the outputs | In the OTA's sink row OUTP ran over the units and OUTN beside open field, 13.6 against 15.5 fF in the OTA alone. The bottom plates' coupling had hidden it under the 10 % limit | The sink tracks run VBNF OUTP VBNS OUTN VBNF, so each output lies between VBNS and a VBNF track (17.6 against 18.2 fF) |
 

@@ -39,7 +39,7 @@ The 1 mV band keeps a gate held at exactly 3.3 V from being counted over the rat
 
 ## 2. Runs
 
-The runs below are those of run gate-record (Control block and operating point, runs outside CI, section 1), on the tree of commit 598d403, with the control block's rail at 6/7 of VDD, and the rows of the sign-off run control-repairs. The corners ss_cold_3v6, sf_cold_3v6 and ff_hot_3v6 are those of the crossings configuration, and ff_hot_3v6 has the resistors at their high corner.
+The runs below are those of run gate-record (Control block and operating point, runs outside CI, section 1), repeated on the tree of commit b1e3de6, with the control block's rail at 6/7 of VDD and the DDA's nulling resistors, and the rows of the sign-off run cm-nulling. The gate voltages and NRAIL are those of the first runs on the tree of commit 598d403 to 1 mV, and the outputs' peaks lie up to 0.15 V lower. The corners ss_cold_3v6, sf_cold_3v6 and ff_hot_3v6 are those of the crossings configuration, and ff_hot_3v6 has the resistors at their high corner.
 
 | Runs | Command |
 |---|---|
@@ -53,30 +53,30 @@ With a ramp of 3 us or longer no device of the IP comes more than 3.3 V from ano
 
 | Corner | VDDD (V) | Given mode | gate_over_count | gate_max_v (V) | nrail_v (V) | out_peak_v (V) |
 |---|---|---|---|---|---|---|
-| ff_cold | 1.32 | slow | 0 | 3.100 | 3.024 | 2.43 |
-| ff_cold | 1.32 | fast | 0 | 3.102 | 3.086 | 2.30 |
-| tt | 1.2 | slow | 0 | 3.099 | 3.020 | 2.51 |
-| tt | 1.2 | fast | 0 | 3.103 | 3.086 | 2.33 |
-| ss_hot | 1.08 | slow | 0 | 3.098 | 3.016 | 2.58 |
-| ss_hot | 1.08 | fast | 0 | 3.104 | 3.086 | 2.37 |
-| ss_cold_3v6 | 1.08 | slow | 0 | 3.086 | 2.987 | 2.53 |
-| ss_cold_3v6 | 1.08 | fast | 0 | 3.097 | 3.086 | 2.38 |
-| sf_cold_3v6 | 1.32 | slow | 0 | 3.086 | 2.942 | 2.51 |
-| sf_cold_3v6 | 1.32 | fast | 0 | 3.096 | 3.086 | 2.36 |
-| ff_hot_3v6 | 1.32 | slow | 0 | 3.094 | 3.016 | 2.60 |
-| ff_hot_3v6 | 1.32 | fast | 0 | 3.100 | 3.086 | 2.41 |
+| ff_cold | 1.32 | slow | 0 | 3.100 | 3.024 | 2.39 |
+| ff_cold | 1.32 | fast | 0 | 3.102 | 3.086 | 2.26 |
+| tt | 1.2 | slow | 0 | 3.099 | 3.020 | 2.46 |
+| tt | 1.2 | fast | 0 | 3.103 | 3.086 | 2.28 |
+| ss_hot | 1.08 | slow | 0 | 3.098 | 3.016 | 2.52 |
+| ss_hot | 1.08 | fast | 0 | 3.104 | 3.086 | 2.30 |
+| ss_cold_3v6 | 1.08 | slow | 0 | 3.086 | 2.987 | 2.47 |
+| ss_cold_3v6 | 1.08 | fast | 0 | 3.097 | 3.086 | 2.32 |
+| sf_cold_3v6 | 1.32 | slow | 0 | 3.086 | 2.942 | 2.45 |
+| sf_cold_3v6 | 1.32 | fast | 0 | 3.096 | 3.086 | 2.30 |
+| ff_hot_3v6 | 1.32 | slow | 0 | 3.094 | 3.016 | 2.55 |
+| ff_hot_3v6 | 1.32 | fast | 0 | 3.100 | 3.086 | 2.35 |
 
-The largest gate voltage is the rail itself, plus at most 18 mV of overshoot of the switch lines at a MODE edge. In slow mode NRAIL is 60 to 150 mV under 6/7 of VDD at 3.6 V, because the first inverter of the control block conducts there (control note, section 3). Over mismatch the 20 samples of the row gate_over_mismatch gave 0 devices over the rating, 3.100 to 3.109 V, NRAIL at 3.082 to 3.089 V in fast mode and the outputs' peak at 2.31 to 2.51 V, and the 20 of the second seed set, from slow mode, 0 devices over the rating, 3.095 to 3.102 V, NRAIL at 3.013 to 3.020 V and the outputs' peak at 2.57 to 2.63 V.
+The largest gate voltage is the rail itself, plus at most 18 mV of overshoot of the switch lines at a MODE edge. In slow mode NRAIL is 60 to 150 mV under 6/7 of VDD at 3.6 V, because the first inverter of the control block conducts there (control note, section 3). Over mismatch the 20 samples of the row gate_over_mismatch gave 0 devices over the rating, 3.100 to 3.109 V, NRAIL at 3.082 to 3.089 V in fast mode and the outputs' peak at 2.25 to 2.45 V, and the 20 of the second seed set, from slow mode, 0 devices over the rating, 3.095 to 3.102 V, NRAIL at 3.013 to 3.020 V and the outputs' peak at 2.51 to 2.57 V.
 
 The runs at ff_cold over the rise time are given below.
 
 | Rise time | Slow mode: over the rating, gate_max_v, out_peak_v | Fast mode: the same |
 |---|---|---|
-| 1 us | 0, 3.100 V, 3.05 V | 2, 3.427 V, 3.27 V |
-| 2 us | 0, 3.100 V, 2.64 V | 2, 3.427 V, 2.39 V |
-| 3 us | 0, 3.100 V, 2.39 V | 0, 3.102 V, 2.46 V |
-| 5 us | 0, 3.100 V, 2.43 V | 0, 3.102 V, 2.30 V |
-| 10 us | 0, 3.100 V, 2.33 V | 0, 3.101 V, 2.20 V |
+| 1 us | 0, 3.100 V, 2.94 V | 2, 3.427 V, 3.27 V |
+| 2 us | 0, 3.100 V, 2.59 V | 2, 3.428 V, 2.38 V |
+| 3 us | 0, 3.100 V, 2.34 V | 0, 3.102 V, 2.31 V |
+| 5 us | 0, 3.100 V, 2.39 V | 0, 3.102 V, 2.26 V |
+| 10 us | 0, 3.100 V, 2.32 V | 0, 3.100 V, 2.18 V |
 
 On ramps of 1 and 2 us in fast mode the two CMFB1 sense devices whose drains are on VDD hold VDD across gate and drain while X1 is still low, up to 3.43 V. The rail itself follows 6/7 of VDD on every ramp, because its capacitors are in its resistors' ratio, so no cascode on NRAIL is among them. The shortest rated rise time is 5 us.
 
@@ -88,4 +88,4 @@ With the level shifter and its inverters in the bias block on the full supply, b
 
 ## 5. Planted fault
 
-The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run control-repairs (ff_cold) the row gate_over then counts 5 devices over the rating in both given modes, with up to 3.606 V: the two devices of the faulty driver at the operating points and the next inverter and the VBNS pull-down at the MODE edges, whose gates MODE_NS now carries to VDD.
+The fault rail_gate puts the PMOS of the driver of MODE_NS on VDD instead of NRAIL. In the fault check of the sign-off run cm-nulling (ff_cold) the row gate_over then counts 5 devices over the rating in both given modes, with up to 3.606 V: the two devices of the faulty driver at the operating points and the next inverter and the VBNS pull-down at the MODE edges, whose gates MODE_NS now carries to VDD.

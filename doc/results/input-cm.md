@@ -140,3 +140,41 @@ The failure is the first-stage tail running out of headroom. The operating point
 | 0.2 | 0.734 | 0.014 | 2.970 |
 
 Above 2.8 V the runs were not extended, because an input pin then swings above VDD at the 3.0 V corners.
+
+## 5. Output common-mode margin at the edges
+
+With the input common mode away from VCM the feedback network carries (Vin,cm - VCM)/(Rin + Rf) of DC into each output, about 2.7 uA at either edge. At 2.4 V that current replaces part of the correction current, which sets the output CM loop's second pole, so the loop's margin is least there. The stability bench (benches/stb.sp) was run at every sign-off corner in both modes, at 1.2, 1.8 and 2.4 V and with IREF at both ends of its tolerance, each output loaded with exactly 2 pF (cload_pf = 2). Every run simulated the extracted core with the bias block, the control block and the feedback network as schematics, on the tree of commit b1e3de6, and every operating point converged by stepping. The command was run from the project's root.
+
+| Run | Command |
+|---|---|
+| cm-edges | `signoff sim signoff/lardiff.toml stb --corner tt,ss_cold,ss_hot,ss_hot_bcs,ff_cold --at mode=0,1 --at vicm=1.2,1.8,2.4 --at iref_ua=9.5,10.5 --at cload_pf=2 --samples 0 --out build/records/cm-edges -j 8` |
+
+The output CM margins are given below in degrees.
+
+| Corner | Mode | 1.2 V, 9.5 uA | 1.2 V, 10.5 uA | 1.8 V, 9.5 uA | 1.8 V, 10.5 uA | 2.4 V, 9.5 uA | 2.4 V, 10.5 uA |
+|---|---|---|---|---|---|---|---|
+| tt | slow | 84.51 | 85.32 | 79.92 | 81.10 | 71.30 | 73.62 |
+| tt | fast | 92.12 | 93.13 | 90.77 | 91.90 | 89.08 | 90.40 |
+| ss_cold | slow | 89.57 | 90.45 | 85.79 | 87.00 | 79.20 | 81.23 |
+| ss_cold | fast | 97.04 | 98.01 | 95.98 | 97.05 | 94.69 | 95.90 |
+| ss_hot | slow | 84.33 | 85.12 | 79.80 | 80.98 | 71.44 | 73.76 |
+| ss_hot | fast | 92.42 | 93.42 | 91.16 | 92.27 | 89.58 | 90.87 |
+| ss_hot_bcs | slow | 78.86 | 79.53 | 73.42 | 74.51 | 62.21 | 64.88 |
+| ss_hot_bcs | fast | 86.09 | 87.10 | 84.45 | 85.60 | 82.34 | 83.71 |
+| ff_cold | slow | 84.91 | 85.75 | 80.38 | 81.56 | 71.80 | 74.07 |
+| ff_cold | fast | 91.77 | 92.80 | 90.36 | 91.52 | 88.59 | 89.93 |
+
+The least margin is 62.21 deg at 2.4 V with IREF at 9.5 uA, ss_hot_bcs, slow mode, with the crossover at 0.733 MHz. The row pm_cm_edge holds that condition in both modes. Over the same 60 runs the differential margin was 64.54 deg or more and the first-stage CM margin 84.06 deg or more.
+
+The same condition was run once over 40 mismatch samples of other seeds than the sign-off's, as below. The specification holds no margin over mismatch at the edges, so these figures are a record, not a row.
+
+| Run | Command |
+|---|---|
+| cm-edge-mismatch | `signoff sim signoff/lardiff.toml stb --corner ss_hot_bcs --at mode=0,1 --at vicm=2.4 --at iref_ua=9.5 --at cload_pf=2 --samples 40 --seed 3 --out build/records/cm-edge-mismatch -j 8` |
+
+| Mode | Least output CM margin (deg) | Next least (deg) | Sigma of all 40 (deg) | Crossover of the least (MHz) | Crossovers of the rest (MHz) |
+|---|---|---|---|---|---|
+| slow | 48.28 (sample 30011) | 55.73 (sample 30020) | 4.45 | 0.580 | 0.659 to 0.804 |
+| fast | 66.58 (sample 30030) | 71.78 (sample 30019) | 5.14 | 0.847 | 0.899 to 1.053 |
+
+One slow-mode sample of 40 fell under 50 deg, with its crossover well below the others', which is the pattern of a sample whose mismatch removes most of the correction current (the review's finding E6, still open). The operating points of samples 30029 and 30033 in slow mode came from ngspice's transient fallback, since gmin and source stepping failed, so their margins (51.33 and 64.58 deg) are left out of the table above and may not be those of a settled operating point. The other 78 converged by stepping.
