@@ -382,8 +382,7 @@ benches and the model, and in the records of the control block's runs.
 7. Later findings
 =================
 
-A stability run at the edges of the rated input common mode found the case
-below.
+The cases below were found after the review of the control block.
 
 .. list-table::
    :header-rows: 1
@@ -400,3 +399,9 @@ below.
      - moderate
      - 76 kohm nulling resistors in series with the DDA's Miller capacitors.
      - project row pm_cm_edge
+   * - L2
+     - With IREF absent and VDD above 3.3 V, first-stage CMFB devices and
+       two bias cascodes hold nearly the whole supply across their gates.
+     - moderate
+     - The datasheet requires IREF whenever VDD exceeds 3.3 V.
+     - datasheet, sections 3 and 9

@@ -29,7 +29,7 @@ Each block is one hand-written SPICE subcircuit in cells/. The core (cells/core.
 | cmfb1 | First-stage common-mode feedback against VREF1 |
 | dda | Output common-mode loop, two rppd-degenerated NMOS pairs in isolated p-wells, degenerated PMOS mirror, short correction devices, Miller capacitors with rppd nulling resistors |
 | bias | Unit bias lines from IREF in both modes, NMOS mode switches, VREF1 replica lowered in fast mode |
-| ctrl | MODE comparator against 0.44 VDDD with hysteresis and a weak pull-down, and the switch drivers on NRAIL, a rail at 6/7 of VDD from matched resistor segments, so that no gate of the IP sees more than 3.3 V at 3.6 V |
+| ctrl | MODE comparator against 0.44 VDDD with hysteresis and a weak pull-down, and the switch drivers on NRAIL, a rail at 6/7 of VDD from matched resistor segments, so that no gate of the IP sees more than 3.3 V at 3.6 V while IREF flows |
 | fbnet | rppd Rin = 75 kohm and Rf = 150 kohm with cap_cmim lead capacitors |
 
 The pins of the top cell are listed below.
@@ -41,7 +41,7 @@ The pins of the top cell are listed below.
 | INP, INN | differential input around VCM |
 | OUTP, OUTN | differential output, 2 pF a side |
 | VCM | output common-mode reference, 1.8 V |
-| IREF | 10 uA +-5 % reference current into the pin, which must comply down to 1.85 V. It is not part of the VDD current in the results |
+| IREF | 10 uA +-5 % reference current into the pin, which must flow whenever VDD is above 3.3 V and must comply down to 1.85 V. It is not part of the VDD current in the results |
 | MODE | 1.2 V CMOS input (VIH 0.65 VDDD, VIL 0.35 VDDD). 1 selects the fast mode, 0, an open pin or an absent VDDD the slow mode |
 
 ## 2. Results

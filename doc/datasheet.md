@@ -24,7 +24,7 @@ The signal path and the two common-mode loops are shown below.
    MODE            --> ctrl (comparator against 0.44 VDDD, drivers on 6/7 VDD) --> bias switches
 ```
 
-The core holds the OTA, the first-stage common-mode feedback (cmfb1) and the DDA, and is the drawn cell. The bias block, the control block and the feedback network (rppd resistors with cap_cmim lead capacitors) are placed beside it in the top cell lardiff. The control block compares MODE with a fraction of VDDD and drives every mode switch, each an NMOS, between VSS and a rail at 6/7 of VDD, so that no gate of the IP is more than 3.3 V from another terminal of its device at any supply up to 3.6 V.
+The core holds the OTA, the first-stage common-mode feedback (cmfb1) and the DDA, and is the drawn cell. The bias block, the control block and the feedback network (rppd resistors with cap_cmim lead capacitors) are placed beside it in the top cell lardiff. The control block compares MODE with a fraction of VDDD and drives every mode switch, each an NMOS, between VSS and a rail at 6/7 of VDD, so that, while IREF flows, no gate of the IP is more than 3.3 V from another terminal of its device at any supply up to 3.6 V.
 
 ## 3. Pins
 
@@ -38,7 +38,7 @@ The pins of the top cell lardiff are listed below in the order of its subcircuit
 | INP, INN | input | Differential input around VCM |
 | OUTP, OUTN | output | Differential output, rated for 2 pF to VSS on each pin |
 | VCM | input | Output common-mode reference, 1.8 V |
-| IREF | input | Bias reference, 10 uA +-5 % into the pin. The source must comply down to 1.85 V |
+| IREF | input | Bias reference, 10 uA +-5 % into the pin, which must flow whenever VDD is above 3.3 V. The source must comply down to 1.85 V |
 | MODE | input | 1.2 V CMOS input referred to VDDD. 1 selects the fast mode. 0, an open pin or an absent VDDD selects the slow mode. A 0.25 uA pull-down inside holds an open pin low against up to 0.25 uA of leakage |
 
 The 10 uA into IREF is supplied from its own source and is not included in the supply current of section 5. Every figure of section 5 holds with IREF anywhere in 9.5 to 10.5 uA: at its ends the slow-mode current at tt is 52.3 and 57.6 uA, the slow-mode bandwidth at ss_hot 2.82 and 3.06 MHz, and the least differential phase margin 66.4 deg (Control block and operating point, runs outside CI, section 4).
@@ -179,7 +179,7 @@ Away from VCM the feedback network carries about 2.7 uA of DC into each output, 
 
 ## 9. Gate voltage rating
 
-No gate of the IP comes more than 3.3 V from another terminal of its device at any supply up to 3.6 V, in either mode, over a supply ramp from 0 V of 5 us or longer and on both MODE edges, which is the gate rating of the SG13G2 Process Specification (sections 2.4 to 2.6) for hv NMOS of at least 0.6 um and hv PMOS of at least 0.5 um, the lengths that every device of the IP keeps. The mode switches are NMOS devices driven between VSS and NRAIL, a rail at 6/7 of VDD made by matched resistor segments, so it depends neither on IREF nor on the resistors' corner. NRAIL is 2.51 to 2.57 V at 3.0 V, the drive of every switch, and 2.94 to 3.09 V at 3.6 V. The rows gate_over (ff_cold, both modes) and gate_over_mismatch (ss_hot at 3.6 V with IREF at 10.5 uA, 20 mismatch samples) of section 5 hold the count of devices over the rating at 0. The largest gate voltage and NRAIL at 3.6 V are given below (runs gate-record, and run cm-nulling for the mismatch row).
+No gate of the IP comes more than 3.3 V from another terminal of its device at any supply up to 3.6 V, in either mode, over a supply ramp from 0 V of 5 us or longer and on both MODE edges with IREF flowing from the start of the ramp, which is the gate rating of the SG13G2 Process Specification (sections 2.4 to 2.6) for hv NMOS of at least 0.6 um and hv PMOS of at least 0.5 um, the lengths that every device of the IP keeps. With IREF absent and VDD above 3.3 V, the first-stage common-mode sense and reference devices and two bias cascodes hold nearly the whole supply across their gates and exceed the rating. The mode switches are NMOS devices driven between VSS and NRAIL, a rail at 6/7 of VDD made by matched resistor segments, so it depends neither on IREF nor on the resistors' corner. NRAIL is 2.51 to 2.57 V at 3.0 V, the drive of every switch, and 2.94 to 3.09 V at 3.6 V. The rows gate_over (ff_cold, both modes) and gate_over_mismatch (ss_hot at 3.6 V with IREF at 10.5 uA, 20 mismatch samples) of section 5 hold the count of devices over the rating at 0. The largest gate voltage and NRAIL at 3.6 V are given below (runs gate-record, and run cm-nulling for the mismatch row).
 
 | Condition | Largest gate voltage (V) | NRAIL, slow and fast mode (V) |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The cell cells/ctrl.spice reads MODE and drives every mode switch of the IP. Each switch is an NMOS whose gate swings between VSS and the rail NRAIL, which is 6/7 of VDD, so that no gate of the IP is more than 3.09 V from another terminal of its device at 3.6 V. The SG13G2 Process Specification (sections 2.4 to 2.6) rates the hv gate at 3.3 V for NMOS lengths of at least 0.6 um and PMOS lengths of at least 0.5 um, and every device of the IP keeps those lengths.
+The cell cells/ctrl.spice reads MODE and drives every mode switch of the IP. Each switch is an NMOS whose gate swings between VSS and the rail NRAIL, which is 6/7 of VDD, so that, while IREF flows, no gate of the IP is more than 3.09 V from another terminal of its device at 3.6 V. The SG13G2 Process Specification (sections 2.4 to 2.6) rates the hv gate at 3.3 V for NMOS lengths of at least 0.6 um and PMOS lengths of at least 0.5 um, and every device of the IP keeps those lengths.
 
 NRAIL is the tap of seven equal rhigh segments (0.94 Mohm each, 0.5 uA at 3.3 V), one above the rail and six below, with 4.5 pF of cap_cmim from VDD to NRAIL and 0.7 pF from NRAIL to VSS in the same ratio. The rail is a ratio of matched parts, so process, temperature, IREF and mismatch move it by a few mV only, and the capacitors hold the ratio during a supply ramp of any speed. They also supply the charge that the drivers take at a MODE edge. At 3.0 V the drive is 2.57 V, more than the 2.47 V that the former clamp gave at its low corner.
 
