@@ -191,7 +191,7 @@ def folded(layout, name, width, total, count, pitch):
         links.append(("Metal1", (a + b) / 2, y))
     last = (count - 1) * pitch + width / 2
     ends = [(width / 2, low), (last, low if count % 2 == 0 else high)]
-    return cell, {"ends": ends, "links": links, "length": length, "low": low}
+    return cell, {"ends": ends, "links": links}
 
 
 # ----------------------------------------------------------------------
@@ -449,9 +449,9 @@ def draw(layout):
     # The first segment's end takes the bottom plate on Metal5, the last
     # one's the output riser on Metal3.
     nulling, fold = folded(layout, "dda_nulling", *NULLING, SEGMENT_PITCH)
-    plate_x = {side: cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5) for side in "PN"}
+    riser_x = {side: cap_x[side] + (MIM_SIDE - 1.5 if side == "P" else 1.5) for side in "PN"}
     band_y = kit.snap(cap_top + 0.8)
-    near = kit.snap(plate_x["P"] - 1.2)
+    near = kit.snap(riser_x["P"] - 1.2)
 
     def folded_at(side, point):
         x, y = near - point[1], band_y + point[0]
@@ -469,9 +469,9 @@ def draw(layout):
         box(top, "Metal5", plate_end[0] - 0.3, cap_top - 1.0, plate_end[0] + 0.3, plate_end[1] + 0.3)
         inner["Z" + side] = ("Metal1", *plate_end)
         via(top, *output_end, "Metal1", "Metal3")
-        path(top, "Metal3", [output_end, (plate_x[side], output_end[1])], WIRE)
+        path(top, "Metal3", [output_end, (riser_x[side], output_end[1])], WIRE)
         jog = upper["LR"] + 0.6
-        path(top, "Metal3", [(x, y), (x, jog), (plate_x[side], jog), (plate_x[side], band_top)], WIRE)
+        path(top, "Metal3", [(x, y), (x, jog), (riser_x[side], jog), (riser_x[side], band_top)], WIRE)
 
     sense_end = max(x for x, name in taps if name in ("SENP", "SENN"))
     for net, y in list(channel.items()) + list(upper.items()):
@@ -497,7 +497,7 @@ def draw(layout):
     path(top, "Metal2", [(edge, vss_y), (tail["left"] + 0.25, vss_y)], WIRE)
     pins["VSS"] = kit.port(top, "Metal2", "VSS", edge, vss_y - 0.15, edge + 0.6, vss_y + 0.15)
     for side, net in (("P", "OUTP"), ("N", "OUTN")):
-        x = plate_x[side]
+        x = riser_x[side]
         pins[net] = kit.port(top, "Metal3", net, x - 0.15, band_top - 0.6, x + 0.15, band_top)
     return top, pins, inner
 
