@@ -160,7 +160,7 @@ def sink_row(top, layout, x0, y0):
     above = y0 + height
 
     # Each output track lies between VBNS and a VBNF track. With the outputs
-    # outermost, OUTP lay over the units and OUTN beside open field, which
+    # outermost, OUTP lay beside the units and OUTN beside open field, which
     # gave OUTN 2 fF more to the substrate.
     tracks = {"VBNF": above + 0.9, "OUTP": above + 1.65, "VBNS": above + 2.4, "OUTN": above + 3.15, "VBNF2": above + 3.9}
 

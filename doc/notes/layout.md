@@ -328,5 +328,5 @@ The problems below were found by signoff's DRC and pex checks, by the own extrac
 | xota_OUTPC and xota_OUTNC to VBNC, 10.9 fF against 12.5 fF | The cascodes' gate strip along the top couples more to the upper track, wherever the tracks are placed | A second VBNC bar along the lower edge of the cascodes |
 | OUTP and OUTN to VDD, 3.7 fF against 1.6 fF in the DDA | The VDD riser and the stubs of the load resistors' VDD end ran on Metal4 under the P capacitor's bottom plate | The ends leave on Metal2 and drop on Metal4 outside the capacitors, with a VDD line along the N capacitor that mirrors the drop |
 | x1n and x1p to VBN, 0.9 fF against 2.5 fF | In CMFB1, X1P ran beside VBN and X1N beside VREF1 only | A second VBN track above X1N, as long as the first |
-| OUTP and OUTN to VSS, 18.6 fF against 20.6 fF (10.5 %), once the DDA's nulling resistors took the Miller capacitors' bottom plates off the outputs | In the OTA's sink row OUTP ran over the units and OUTN beside open field, 13.6 against 15.5 fF in the OTA alone. The bottom plates' coupling had hidden it under the 10 % limit | The sink tracks run VBNF OUTP VBNS OUTN VBNF, so each output lies between VBNS and a VBNF track (17.6 against 18.2 fF) |
+| OUTP and OUTN to VSS, 18.6 fF against 20.6 fF (10.5 %), once the DDA's nulling resistors took the Miller capacitors' bottom plates off the outputs | In the OTA's sink row OUTP ran beside the units and OUTN beside open field, 13.6 against 15.5 fF in the OTA alone. The bottom plates' coupling had hidden it under the 10 % limit | The sink tracks run VBNF OUTP VBNS OUTN VBNF, so each output lies between VBNS and a VBNF track (17.6 against 18.2 fF) |
 
