@@ -130,7 +130,7 @@ The make targets are listed below. CORNER takes tt, ss or ff, or a corner name o
 | `make datasheet RUN=NAME` | the datasheet's and this file's tables, the datasheet's curves and the run's tables in doc/results/ from the last sign-off runs |
 | `make check` | tests, model, layout, symmetry check, own rules and both sign-off configurations, the project's test command |
 
-CI runs .ci/run, which installs the Python packages (numpy, spicelib, matplotlib, pytest) and the Debian packages it uses, checks for the tools above and OpenVAF, prints signoff/pending and runs `make check`. `make check` runs the two sign-off configurations side by side. A whole run took 1065 s in a clean clone of commit 487fb07 on this machine (8 cores), with signoff/lardiff.toml at SIGNOFF PASS and signoff/core.toml at SIGNOFF OPEN for the tool's LVS item.
+CI runs .ci/run, which installs the Python packages (numpy, spicelib, matplotlib, pytest) and the Debian packages it uses, checks for the tools above and OpenVAF, prints signoff/pending and runs `make check`. `make check` runs the two sign-off configurations side by side. Two whole runs in clean clones of commit 7152c57 on this machine (8 cores) took 1317 s and 1657 s, with signoff/lardiff.toml at SIGNOFF PASS and signoff/core.toml at SIGNOFF OPEN for the tool's LVS item. The same decks ran about 1.3 times slower in the second run, so the machine's load sets much of the difference.
 
 ## 5. Layout of the repository
 

@@ -164,7 +164,7 @@ The output CM margins are given below in degrees.
 | ff_cold | slow | 84.91 | 85.75 | 80.38 | 81.56 | 71.80 | 74.07 |
 | ff_cold | fast | 91.77 | 92.80 | 90.36 | 91.52 | 88.59 | 89.93 |
 
-The least margin is 62.21 deg at 2.4 V with IREF at 9.5 uA, ss_hot_bcs, slow mode, with the crossover at 0.733 MHz. The row pm_cm_edge holds that condition in both modes. Over the same 60 runs the differential margin was 64.54 deg or more and the first-stage CM margin 84.06 deg or more.
+The least margin is 62.21 deg at 2.4 V with IREF at 9.5 uA, ss_hot_bcs, slow mode, with the crossover at 0.733 MHz. The row pm_cm_edge holds that condition in both modes. Over the same 60 runs the differential margin was 64.54 deg or more and the first-stage CM margin 84.06 deg or more. The same condition at the five crossings of the crossings configuration (`signoff sim benches/crossings.toml stb --corner ff_hot_3v0,fs_hot,sf_cold_3v6,ss_cold_3v6,ff_hot_3v6 --at mode=0,1 --at vicm=2.4 --at iref_ua=9.5 --at cload_pf=2 --samples 0`, run cm-edges-crossings on the tree of commit 7152c57, whose cells and drawn core are those of commit b1e3de6) gave 62.71 deg or more, least at fs_hot in slow mode, every operating point by stepping.
 
 The same condition was run once over 40 mismatch samples of other seeds than the sign-off's, as below. The specification holds no margin over mismatch at the edges, so these figures are a record, not a row.
 
