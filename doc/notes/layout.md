@@ -295,7 +295,7 @@ The first-stage outputs carry 28 fF more each, from their VDD shields and from t
 
 The extraction feeds every transistor row of signoff/lardiff.toml. The stability and tone benches were run on it with `signoff sim signoff/lardiff.toml BENCH --corner CORNER --at mode=M --out build/RUN`, at the corners where those rows bind. The README's results (run model-fit-2) give the old figures, and the tone bench was also run at ss_hot in slow mode on the old core, once with the old extraction and once with the fold, to separate the two changes. The results are given below.
 
-| Bench, corner, mode | Figure | model-fit-2 | Old core, old extraction | Old core, fold | Present core |
+| Bench, corner, mode | Figure | model-fit-2 | Old core, old extraction | Old core, fold | Mirrored core (commit a30fd04) |
 |---|---|---|---|---|---|
 | stb, ss_hot_bcs, fast | pm_dm (deg) | 76.67 | | | 75.99 |
 | stb, ss_hot_bcs, fast | pm_cm (deg) | 66.8 | | | 67.57 |
@@ -312,7 +312,7 @@ The extraction feeds every transistor row of signoff/lardiff.toml. The stability
 | tone, ss_hot_bcs, fast | voc_2f (mV) | 0.477 | | | 0.601 |
 | tone, ss_hot_bcs, fast | voc_2f at vicm = 1.2 V (mV) | 0.4831 | | | 0.607 |
 
-No phase margin moved by more than 1 deg and no HD3 by more than 1 dB. The Voc tone at 2f rose by 24 % to 27 %, and the whole rise comes with the fold, on the old core as on the present one. It is the coupling between the interleaved degeneration segments, which now reaches the moving source nodes instead of ending on floating body nodes, so the old figures were low. The tone at f fell by 13 % on the old extraction and by 19 % on the same fold, which is the effect of the symmetric drawing. Every figure still meets its limit (1 mV for the Voc tone at 2f). The stability bench takes 22 s a corner without its mismatch samples and 3.2 min with them, and the tone bench 1.6 min a corner.
+No phase margin moved by more than 1 deg and no HD3 by more than 1 dB. The Voc tone at 2f rose by 24 % to 27 %, and the whole rise comes with the fold, on the old core as on the mirrored one. It is the coupling between the interleaved degeneration segments, which now reaches the moving source nodes instead of ending on floating body nodes, so the old figures were low. The tone at f fell by 13 % on the old extraction and by 19 % on the same fold, which is the effect of the symmetric drawing. Every figure still meets its limit (1 mV for the Voc tone at 2f). The stability bench takes 22 s a corner without its mismatch samples and 3.2 min with them, and the tone bench 1.6 min a corner.
 
 ### 11.5 Drawing problems met
 
